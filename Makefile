@@ -1,0 +1,26 @@
+PYTHON ?= python3
+
+.PHONY: all netlists cells test clean
+.DELETE_ON_ERROR:
+
+all: netlists cells build/gds/onarow.gds
+
+netlists: build/spice/onarow_bitcell8t.spice
+
+build/spice/onarow_bitcell8t.spice: xschem/onarow_bitcell8t.sch xschem/onarow_bitcell8t.sym
+	mkdir -p build/spice "$(HOME)/.xschem"
+	xschem -n -s -q -x --rcfile xschem/xschemrc -o build/spice -N onarow_bitcell8t.spice --tcl 'set top_is_subckt 1' xschem/onarow_bitcell8t.sch
+
+cells: netlists
+	$(PYTHON) -m onarow.build
+
+# The file list is taken by the shell, because make's own wildcard can miss files written by onarow.build.
+build/gds/onarow.gds: cells
+	$(PYTHON) -m onarow.merge $@ $$(find build/gds -maxdepth 1 -name '*.gds' ! -name onarow.gds | sort)
+
+test: all
+	$(PYTHON) -m pytest -v tests
+	signoff run signoff/onarow.toml
+
+clean:
+	rm -rf build

@@ -1,0 +1,160 @@
+Design review
+=============
+
+This table tracks the findings of the design review of the architecture
+(DR1 to DR9) and the three cases of the second review (R2-1 to R2-3). For
+each finding it gives the fix, or the reason for none, and the test or run
+that covers it. Today the bitcell (onarow_bitcell8t) and its mirrored 2x2
+tile (onarow_tile8t_2x2) exist as layout, with DRC, LVS and extraction in
+``signoff run signoff/onarow.toml``. Most covering tests belong to later
+parts, and those rows say "not built yet". Figures quoted here come from
+the schematic runs of the design review, not from this project.
+
+Review of the architecture
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 32 30 24
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR1
+     - high
+     - The CI time. In the design review's schematic runs a 16x16 deck took
+       125 s to its operating point and 832 s for 24 pattern cycles, so all
+       benches would need about 75 min on 2 cores against 60 min.
+     - ngspice runs with the kit's spinit settings and KLU, transients use
+       an explicit 25 ps step, and only measured nets are saved.
+       pattern_1v0 runs at tt_27 and ss_n40 only. No row is dropped.
+     - Not built yet: ``doc/ci_budget.md``, written by the part that first
+       builds the extracted 16x16 array, and the seconds of each signoff
+       check in every later part.
+   * - DR2
+     - high
+     - Drivers at ss_n40. Every sky130_fd_sc_hd pull-up is hvt, and with a
+       buf_1 on RWL the 150 mV swing came at 2.71 ns, 10% inside the 3 ns
+       row before extraction.
+     - Wordline drivers of at least buf_4, sized at ss_n40, and an own read
+       inverter skewed to a high trip point.
+     - Not built yet: swing_ns and access_ns of the read bench at ss_n40 on
+       the extracted 16x16 array.
+   * - DR3
+     - high
+     - The pattern row could not reach 24, because alternating write and
+       read cycles give at most 12 reads.
+     - Two uncounted write cycles set both corner words, and each of the
+       24 counted cycles writes one corner word and reads the other.
+     - Not built yet: the pattern bench on the extracted 16x16 array, and a
+       unit test of its expected-data bookkeeping.
+   * - DR4
+     - high
+     - An unwritten cell sits at S = SB = 0.6 V, where its read stack leaks
+       enough to spoil the read and leak figures.
+     - The leak, read and wtrip benches set every cell, check the stored
+       node, and print no figure when the check fails.
+     - Not built yet: a test in which the state check fails and no figure
+       is printed.
+   * - DR5
+     - medium
+     - The bitcell's write bench holds the bitlines with ideal sources, and
+       weak write drivers took the margin at fs_27 from 239 mV to 188 mV.
+     - Write drivers of at least buf_4 and inv_4, and a wtrip bench through
+       the array's own write path.
+     - Not built yet: the wtrip bench on the extracted 16x16 array and its
+       200 mV ``[[goal]]`` at fs_27.
+   * - DR6
+     - medium
+     - ngspice's gmin current flows through the source as well as the drain,
+       which inflated the read stack's off-current 110 times at ss_n40.
+     - Every leakage and characterisation deck sets gmin to 1e-15 or lower.
+     - Not built yet: a test of the characterisation study that a tenfold
+       lower gmin moves Ioff by less than 1%.
+   * - DR7
+     - medium
+     - The fault "read stack shortened until the leak ratio fails" cannot be
+       planted, because the shortest legal stack still gives a ratio of
+       1.28e4 at ff_125 and no model exists below 0.15 um.
+     - None for the literal fault, which stays pending as out of reach and
+       leaves the design unchanged. A second fault bypasses RA in a copy,
+       which brings the ratio to about 1/15.
+     - Not built yet: the ``[[fault]]`` for the bypassed stack (must fail
+       ``spec:rbl_ratio``), and the three attempts in the section below.
+   * - DR8
+     - medium
+     - A dummy device on a shared bitline contact either shorts the bitline
+       or adds a device in LVS, and an odd word count puts the other
+       boundary type at one edge.
+     - Dedicated edge cells with their diffusion pulled back on the core
+       side, and a 9x15 array in sign-off.
+     - Not built yet: signoff drc and lvs of onarow_array8t_9x15.
+   * - DR9
+     - low
+     - The bitcell area budget of 10 um2 was optimistic. The n-row needs
+       3.55 to 3.7 um, which gives 10.7 to 11.1 um2 at a tapped height of
+       about 3 um.
+     - The budget states 11 um2 against the 12 um2 limit, which is
+       unchanged.
+     - The bitcell_area row of ``signoff run signoff/onarow.toml``, on the
+       layout of onarow_bitcell8t that this part builds.
+
+Second review
+-------------
+
+These cases concern the array, the periphery, the Liberty files and the
+behavioural Verilog, none of which exist yet. The rules themselves are
+stated for the array's user in ``doc/array.md``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 24 26
+
+   * - Id
+     - Case
+     - Status
+     - Rule
+     - Measured by
+   * - R2-1
+     - At ss_n40, D changes to 1 as WE falls after a 0 was written. WBLB
+       falls through one nfet of inv_4, while WWL falls later because the
+       buffer's first stage rises through a weak hvt pull-up, so the cell
+       can flip. No rule sets the timing of D.
+     - not built yet
+     - D is held for t_hold(D) after WE falls.
+     - t_hold(D) at every corner on the extracted 16x16 array, given in the
+       Liberty files and the datasheet. The pattern bench changes D at that
+       limit.
+   * - R2-2
+     - RBL has no keeper. At ff_125, with the selected cell at 0 and the 15
+       others at 1, the plan's figures give a leak of at least
+       27 uA / 1.28e4 = 2.1 nA on about 25 fF, so RBL reaches VDD/2 in
+       about 7 us and Q reads 1. A 32 kHz clock holds a read phase for
+       15.6 us. The
+       design review's schematic run reported a droop of 61 mV after 20 us
+       at ff_125 but did not state the other cells' states, so it does not
+       settle the case.
+     - not built yet
+     - The time from PRE_N rising to the capture of Q stays below
+       t_read_max.
+     - t_read_max at ff_125 on the extracted 16x16 array, with the selected
+       cell at 0 and the 15 others of the column at 1, given in the port
+       table and the datasheet.
+   * - R2-3
+     - A word read while it is written returns neither word (01 read while
+       10 is written gives 11).
+     - not built yet
+     - WE and RE of one word are not asserted in the same read phase.
+     - The port table and the datasheet state the rule. The behavioural
+       Verilog returns X on Q when both are asserted, and its simulation
+       will contain a case that asserts both.
+
+Planted faults out of reach
+---------------------------
+
+The three attempts for the fault "read stack shortened until the leak ratio
+fails" are recorded here, with the best ratio that each reached, when the
+characterisation study runs. The study has not run yet, so no attempt is
+recorded.

@@ -1,0 +1,37 @@
+"""Build every cell"""
+
+import argparse
+import sys
+
+from onarow import magic
+from onarow.layout import Library
+from onarow.primitives import access, bitcell8t, cross_pair, read_stack, tile8t
+
+
+def build_all(out_dir):
+    library = Library(out_dir)
+    pair = cross_pair.build(library)
+    gate = access.build(library)
+    stack = read_stack.build(library)
+    bitcell = bitcell8t.build(library, pair, gate, stack)
+    tile = tile8t.build(library, bitcell)
+    written = [library.write(sheet) for sheet in (pair, gate, stack, bitcell, tile)]
+    for path in written:
+        print(f"build: wrote {path}")
+    return written
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Build the Onarow cells into GDS files.")
+    parser.add_argument("--out", default="build/gds", help="folder for the cell GDS files")
+    args = parser.parse_args(argv)
+    try:
+        build_all(args.out)
+    except magic.DeviceError as error:
+        print(f"build: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,1 @@
+"""Onarow layout primitives"""

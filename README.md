@@ -1,0 +1,47 @@
+# Onarow
+
+Onarow is a library of layout primitives for the SKY130 process and of the low-voltage 8T SRAM arrays that are built from them. An array holds from 8 to 16 words of 8 to 16 bits (8x8 up to 16x16) and runs from a 1.2 V rail. Every word has a write wordline and a read wordline, so one word can be written while another is read. The bitcell (onarow_bitcell8t) and its 2x2 tile (onarow_tile8t_2x2) are built now, and the arrays are built from them later.
+
+## What you need
+
+The build and the tests run these tools from your PATH:
+
+| Tool | Used for |
+|---|---|
+| Magic | device layout and extraction |
+| Netgen | LVS |
+| KLayout, with its Python module `klayout.db` | cell placement and the GDS merge |
+| ngspice | simulation |
+| xschem 3.4 | schematics and netlists |
+| `signoff` | sign-off checks |
+
+Magic has no package in Debian 13, so it must come with the machine, as it does on the chip machine image. `.ci/run` installs the other tools from Debian (netgen-lvs, klayout, ngspice, xschem, make) when they are missing. The SKY130 process kit (sky130A) must be installed under `$PDK_ROOT`. You also need Python 3.11 with pytest, which you can install with `python3 -m pip install ".[test]"`.
+
+The project needs the `signoff` command and does not ship it. A design is signed off only when the last line of `signoff run signoff/onarow.toml` is SIGNOFF PASS. A last line of SIGNOFF OPEN means that every check that failed is listed in `signoff/pending`.
+
+## Building and testing
+
+On a fresh machine, run these two commands from the root of the repository. The first builds everything, and the second runs the tests.
+
+```
+make
+make test
+```
+
+`make` netlists the schematics into `build/spice/`, writes every cell to `build/gds/` with `python3 -m onarow.build`, and merges the cells into `build/gds/onarow.gds`. The merge stops with an error when two files hold different cells of the same name. `make test` runs the pytest tests and then the sign-off. You can choose another interpreter with `make PYTHON=python3.11`, and `make clean` removes `build/`.
+
+## Repository
+
+| Folder | Contents |
+|---|---|
+| `onarow/` | the Python package, which generates the devices with Magic, places the cells with klayout.db and merges the GDS |
+| `xschem/` | schematics, symbols and the xschem set-up |
+| `signoff/` | the sign-off configuration, the specification and the pending list |
+| `tests/` | pytest tests |
+| `doc/` | the design review and the array's port and timing rules |
+| `.ci/` | the CI script, which installs the tools, builds, runs the tests and prints the pending list |
+| `build/` | everything that the build writes, which is not kept in git |
+
+## Specification
+
+`signoff/onarow.limits.toml` is the locked specification. You must not edit it, because `signoff lock` compares it with the locked copy. `signoff/pending` lists what is not met yet, one row per open item with its reason. A row is removed when its item passes.
