@@ -2,7 +2,8 @@ Design review
 =============
 
 This table tracks the findings of the design review of the architecture
-(DR1 to DR9) and the three cases of the second review (R2-1 to R2-3). For
+(DR1 to DR9), the three cases of the second review (R2-1 to R2-3) and
+the findings of the bitcell layout (L1, L2). For
 each finding it gives the fix, or the reason for none, and the test or run
 that covers it. Today the bitcell (onarow_bitcell8t) and its mirrored 2x2
 tile (onarow_tile8t_2x2) exist as layout, with DRC, LVS and extraction in
@@ -150,6 +151,46 @@ stated for the array's user in ``doc/array.md``.
      - The port table and the datasheet state the rule. The behavioural
        Verilog returns X on Q when both are asserted, and its simulation
        will contain a case that asserts both.
+
+Findings from the layout
+------------------------
+
+These cases came up while the bitcell was drawn with Magic's generated
+devices.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 32 30 24
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - L1
+     - medium
+     - The first sizes put a 0.42 um pull-down beside a 0.55 um access
+       device on one diffusion. Where their contacts coincide, the wider
+       diffusion ends exactly at the narrower gate's edge, and Magic's full
+       rules flag poly.4 (poly spacing to diffusion, 0.075 um). Separate
+       contacts with a diffusion bridge cost 0.68 um of width, which takes
+       the bitcell past 12 um2.
+     - PD0 and PD1 are 0.55/0.15, like PG0 and PG1. The write margin
+       depends on PG against PU, which keep their first sizes.
+     - The schematic carries the new size, and ``signoff run
+       signoff/onarow.toml`` passes drc and lvs of onarow_bitcell8t with
+       it. Its effect on the hold and write rows is not measured yet: the
+       hold and write benches are not built.
+   * - L2
+     - low
+     - The cross-coupling of a single n row and p row needs the two gate
+       ties to cross. li alone can't make both ties beside the drain
+       columns at one contacted pitch of 0.44 um.
+     - The ties sit at two heights between the rows, and the n and p drains
+       of each inverter are joined on met2, which leaves met1 free for the
+       RWL track. The pair is therefore not point-symmetric.
+     - ``signoff run signoff/onarow.toml``, drc and lvs of
+       onarow_bitcell8t and onarow_tile8t_2x2.
 
 Planted faults out of reach
 ---------------------------

@@ -1,0 +1,38 @@
+"""Layout pictures for the documents"""
+
+import os
+import sys
+from pathlib import Path
+
+import klayout.lay as lay
+
+# Cells to draw and the PNG each becomes
+PICTURES = {"onarow_bitcell8t": "doc/bitcell8t.png", "onarow_tile8t_2x2": "doc/tile8t_2x2.png"}
+
+
+def render(cell, gds, png, width=800):
+    view = lay.LayoutView()
+    view.load_layout(str(gds))
+    view.load_layer_props(str(Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/klayout/tech/sky130A.lyp"))
+    view.max_hier()
+    view.zoom_fit()
+    box = view.box()
+    view.save_image(str(png), width, int(width * box.height() / box.width()))
+
+
+def main():
+    if not os.environ.get("PDK_ROOT"):
+        print("render: PDK_ROOT is not set", file=sys.stderr)
+        return 1
+    for cell, png in PICTURES.items():
+        gds = Path("build/gds") / f"{cell}.gds"
+        if not gds.is_file():
+            print(f"render: {gds} is missing; run make first", file=sys.stderr)
+            return 1
+        render(cell, gds, png)
+        print(f"render: wrote {png}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

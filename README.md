@@ -38,7 +38,7 @@ make test
 | `xschem/` | schematics, symbols and the xschem set-up |
 | `signoff/` | the sign-off configuration, the specification and the pending list |
 | `tests/` | pytest tests |
-| `doc/` | the design review and the array's port and timing rules |
+| `doc/` | the bitcell's description, the design review and the array's port and timing rules |
 | `.ci/` | the CI script, which installs the tools, builds, runs the tests and prints the pending list |
 | `build/` | everything that the build writes, which is not kept in git |
 
