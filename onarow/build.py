@@ -14,10 +14,12 @@ def build_all(out_dir):
     gate = access.build(library)
     stack = read_stack.build(library)
     bitcell = bitcell8t.build(library, pair, gate, stack)
-    tile = tile8t.build(library, bitcell)
-    written = [library.write(sheet) for sheet in (pair, gate, stack, bitcell, tile)]
+    tiles = [tile8t.build(library, bitcell, words, bits) for words, bits in tile8t.SIZES]
+    written = [library.write(sheet) for sheet in (pair, gate, stack, bitcell, *tiles)]
     for path in written:
         print(f"build: wrote {path}")
+    for path in library.drop_stale_devices():
+        print(f"build: removed {path}, which no cell uses now")
     return written
 
 

@@ -42,6 +42,7 @@ class Library:
         self.layout.dbu = 0.001
         self.out_dir = Path(out_dir)
         self.devices = {}
+        self.device_files = set()
 
     def cell(self, name):
         if self.layout.has_cell(name):
@@ -53,6 +54,7 @@ class Library:
         key = (model, round(w, 3), round(l, 3))
         if key not in self.devices:
             made = magic.device(model, w, l, self.out_dir)
+            self.device_files.add(made.gds.name)
             source = db.Layout()
             source.read(str(made.gds))
             found = source.cell(made.cell)
@@ -62,6 +64,13 @@ class Library:
             target.copy_tree(found)
             self.devices[key] = target
         return self.devices[key]
+
+    def drop_stale_devices(self):
+        """Remove device GDS files that an earlier build made and this one no longer uses."""
+        stale = [path for path in self.out_dir.glob("sky130_fd_pr__*.gds") if path.name not in self.device_files]
+        for path in stale:
+            path.unlink()
+        return stale
 
     def write(self, sheet):
         self.out_dir.mkdir(parents=True, exist_ok=True)

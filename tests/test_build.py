@@ -4,7 +4,8 @@ import klayout.db as db
 
 from onarow import build
 
-CELLS = ("onarow_cross_pair", "onarow_access", "onarow_read_stack", "onarow_bitcell8t", "onarow_tile8t_2x2")
+CELLS = ("onarow_cross_pair", "onarow_access", "onarow_read_stack", "onarow_bitcell8t",
+         "onarow_tile8t_2x2", "onarow_tile8t_3x3")
 
 
 def test_build_writes_every_cell(tmp_path):
@@ -17,15 +18,16 @@ def test_build_writes_every_cell(tmp_path):
     assert not list(tmp_path.glob("*.part"))
 
 
-def test_tile_places_four_bitcells(tmp_path):
-    print("counting the bitcells in the tile", flush=True)
+def test_tiles_place_every_orientation(tmp_path):
+    print("counting the bitcells in the tiles", flush=True)
     assert build.main(["--out", str(tmp_path)]) == 0
-    layout = db.Layout()
-    layout.read(str(tmp_path / "onarow_tile8t_2x2.gds"))
-    tile = layout.cell("onarow_tile8t_2x2")
-    placed = [inst for inst in tile.each_inst() if inst.cell.name == "onarow_bitcell8t"]
-    assert len(placed) == 4
-    assert len({(inst.trans.is_mirror(), inst.trans.angle) for inst in placed}) == 4
+    for words, bits in ((2, 2), (3, 3)):
+        name = f"onarow_tile8t_{words}x{bits}"
+        layout = db.Layout()
+        layout.read(str(tmp_path / f"{name}.gds"))
+        placed = [inst for inst in layout.cell(name).each_inst() if inst.cell.name == "onarow_bitcell8t"]
+        assert len(placed) == words * bits
+        assert len({(inst.trans.is_mirror(), inst.trans.angle) for inst in placed}) == 4
 
 
 def test_wrong_kit_fails_and_writes_nothing(tmp_path, monkeypatch, capsys):
@@ -34,3 +36,12 @@ def test_wrong_kit_fails_and_writes_nothing(tmp_path, monkeypatch, capsys):
     assert build.main(["--out", str(tmp_path / "out")]) == 1
     assert "nokit" in capsys.readouterr().err
     assert not (tmp_path / "out").exists() or not any((tmp_path / "out").iterdir())
+
+
+def test_stale_device_is_removed(tmp_path):
+    print("building over a device file that no cell uses", flush=True)
+    stale = tmp_path / "sky130_fd_pr__nfet_01v8_STALE.gds"
+    stale.write_bytes(b"")
+    assert build.main(["--out", str(tmp_path)]) == 0
+    assert not stale.exists()
+    assert list(tmp_path.glob("sky130_fd_pr__*.gds"))

@@ -12,7 +12,6 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 SCHEMATIC = "xschem/onarow_bitcell8t.sch"
 SYMBOL = "xschem/onarow_bitcell8t.sym"
-TILE_NETLIST = ROOT / "xschem" / "onarow_tile8t_2x2.spice"
 TIMEOUT_S = 120
 
 PORTS = ["WWL", "RWL", "WBL", "WBLB", "RBL", "VDD", "VSS"]
@@ -109,17 +108,20 @@ def test_bitcell_netlist(tmp_path):
         assert params["nf"] == "1" and params["mult"] == "1", name
 
 
-def test_tile_netlist_is_current(tmp_path):
+@pytest.mark.parametrize("words, bits", [(2, 2), (3, 3)])
+def test_tile_netlist_is_current(tmp_path, words, bits):
     spec = importlib.util.spec_from_file_location("tile", ROOT / "xschem" / "tile.py")
     tile = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(tile)
+    committed = ROOT / "xschem" / f"onarow_tile8t_{words}x{bits}.spice"
 
     # write a fresh copy and compare
-    fresh = tile.write_tile(tmp_path / TILE_NETLIST.name)
+    fresh = tile.write_tile(tmp_path / committed.name, words=words, bits=bits)
     print("comparing", fresh.name, "with the committed copy", flush=True)
-    assert TILE_NETLIST.is_file(), "committed tile netlist is missing"
-    assert fresh.read_text() == TILE_NETLIST.read_text()
+    assert committed.is_file(), "committed tile netlist is missing"
+    assert fresh.read_text() == committed.read_text()
     assert fresh.read_text().splitlines()[0].startswith("*")
+    assert sum(line.startswith("X") for line in fresh.read_text().splitlines()) == words * bits
 
 
 # xschem exits with an error on the first and last cut, and on the middle cut it exits

@@ -44,9 +44,11 @@ The cell is 3.76 um wide along the word and 2.97 um high along the bit. Neighbou
 
 The n and p drains of each inverter are joined on short met2 straps, because the RWL track crosses the gap between the rows on met1. The bitlines WBL, WBLB and RBL run on met2 over the whole cell height. met3 and above are free.
 
-## Tile
+## Tiles
 
-onarow_tile8t_2x2 places four bitcells, with word 1 mirrored up and down and bit 1 mirrored left and right. Its ports are WWL0, RWL0, WWL1, RWL1, WBL0, WBLB0, RBL0, WBL1, WBLB1, RBL1, VDD and VSS. It is signed off on its own, to show that the bitcell abuts its mirror images in both directions. Its schematic is written by `xschem/tile.py`.
+onarow_tile8t_2x2 places four bitcells, with word 1 mirrored up and down and bit 1 mirrored left and right. Its ports are WWL0, RWL0, WWL1, RWL1, WBL0, WBLB0, RBL0, WBL1, WBLB1, RBL1, VDD and VSS. It shows that the bitcell abuts its mirror images in both directions, but a 2x2 tile holds only one kind of seam in each direction (the VDD edges and the WBLB edges meet). onarow_tile8t_3x3 adds the other two (the VSS edges and the RBL edges), with the ports named in the same way for three words and three bits. Its two VDD rails are joined by the level above. Both tiles are signed off on their own, and their schematics are written by `xschem/tile.py`.
+
+No diffusion crosses the outline, so neighbours share rails, wells and implants but no contact. An edge cell therefore never sits on a live bitline diffusion.
 
 ## Sign-off figures
 
@@ -54,5 +56,6 @@ onarow_tile8t_2x2 places four bitcells, with word 1 mirrored up and down and bit
 |---|---|---|
 | onarow_bitcell8t.area_um2 | 11.449 | `signoff run signoff/onarow.toml`, 2026-12-25 |
 | onarow_tile8t_2x2.area_um2 | 44.669 | the same run |
+| onarow_tile8t_3x3.area_um2 | 101.35 | the same run |
 
-drc (the kit's KLayout deck and Magic's full rules), lvs and pex passed on both cells in that run. The hold, write and retention benches are not built yet.
+drc (the kit's KLayout deck and Magic's full rules), lvs and pex passed on the three cells in that run. The hold, write and retention benches are not built yet.
