@@ -3,7 +3,7 @@ Design review
 
 This table tracks the findings of the design review of the architecture
 (DR1 to DR9), the three cases of the second review (R2-1 to R2-3) and
-the findings of the bitcell layout (L1, L2). For
+the findings of the bitcell layout (L1 to L3). For
 each finding it gives the fix, or the reason for none, and the test or run
 that covers it. Today the bitcell (onarow_bitcell8t) and its mirrored 2x2
 tile (onarow_tile8t_2x2) exist as layout, with DRC, LVS and extraction in
@@ -106,8 +106,9 @@ Second review
 -------------
 
 These cases concern the array, the periphery, the Liberty files and the
-behavioural Verilog, none of which exist yet. The rules themselves are
-stated for the array's user in ``doc/array.md``.
+behavioural Verilog, none of which exist yet. Each was run as the shortest
+schematic simulation that could show it, one block at one corner. The rules
+are stated for the array's user in ``doc/array.md``.
 
 .. list-table::
    :header-rows: 1
@@ -115,7 +116,7 @@ stated for the array's user in ``doc/array.md``.
 
    * - Id
      - Case
-     - Status
+     - Status on 2026-12-25
      - Rule
      - Measured by
    * - R2-1
@@ -123,34 +124,48 @@ stated for the array's user in ``doc/array.md``.
        falls through one nfet of inv_4, while WWL falls later because the
        buffer's first stage rises through a weak hvt pull-up, so the cell
        can flip. No rule sets the timing of D.
-     - not built yet
+     - Shown at schematic level, open. ``benches/review/d_hold.sp`` (one
+       bitcell, buf_4 and inv_4 drivers, estimated loads) flipped the cell.
+       WWL fell 1239 ps after WE, WBLB 67 ps after D, and D had to be held
+       850 ps after WE fell.
      - D is held for t_hold(D) after WE falls.
      - t_hold(D) at every corner on the extracted 16x16 array, given in the
        Liberty files and the datasheet. The pattern bench changes D at that
-       limit.
+       limit. Not built yet: the periphery and the array.
    * - R2-2
      - RBL has no keeper. At ff_125, with the selected cell at 0 and the 15
        others at 1, the plan's figures give a leak of at least
        27 uA / 1.28e4 = 2.1 nA on about 25 fF, so RBL reaches VDD/2 in
        about 7 us and Q reads 1. A 32 kHz clock holds a read phase for
-       15.6 us. The
-       design review's schematic run reported a droop of 61 mV after 20 us
-       at ff_125 but did not state the other cells' states, so it does not
-       settle the case.
-     - not built yet
+       15.6 us.
+     - Shown at schematic level, open, and worse than the case says.
+       ``benches/review/rbl_droop.sp`` (16 bitcells, 25 fF, ideal
+       precharge) leaked 3.9 nA, and RBL reached VDD/2 4.7 us after the
+       precharge was released. With every cell at 0 it still reached VDD/2
+       in 10.4 us. The design review's 61 mV after 20 us was not
+       reproduced.
      - The time from PRE_N rising to the capture of Q stays below
-       t_read_max.
+       t_read_max. A keeper on RBL is the alternative, and it would change
+       the read path of DR2.
      - t_read_max at ff_125 on the extracted 16x16 array, with the selected
        cell at 0 and the 15 others of the column at 1, given in the port
-       table and the datasheet.
+       table and the datasheet. Not built yet: the periphery and the array.
    * - R2-3
      - A word read while it is written returns neither word (01 read while
        10 is written gives 11).
-     - not built yet
+     - Not shown at the one timing that was run, still open.
+       ``benches/review/read_during_write.sp`` (tt_27, RWL and WWL rising
+       together, ideal sources) returned the new word 10. The result
+       depends on the skew between RWL and WWL and on the corner, which
+       were not swept.
      - WE and RE of one word are not asserted in the same read phase.
      - The port table and the datasheet state the rule. The behavioural
        Verilog returns X on Q when both are asserted, and its simulation
-       will contain a case that asserts both.
+       will contain a case that asserts both. Not built yet.
+
+The figures of this table come from one run of ``python3
+benches/review/run.py`` on 2026-12-25, at schematic level with lumped
+loads. ``benches/review/README.md`` gives the method and its limits.
 
 Findings from the layout
 ------------------------
@@ -179,8 +194,10 @@ devices.
        depends on PG against PU, which keep their first sizes.
      - The schematic carries the new size, and ``signoff run
        signoff/onarow.toml`` passes drc and lvs of onarow_bitcell8t with
-       it. Its effect on the hold and write rows is not measured yet: the
-       hold and write benches are not built.
+       it. ``benches/review/pd_width.sp`` gave a write margin at fs_27 of
+       234.4 mV with PD at 0.55 against 241.6 mV with PD at 0.42 (schematic,
+       ``python3 benches/review/run.py``, 2026-12-25). The hold and write
+       rows on the extracted cell are not measured yet.
    * - L2
      - low
      - The cross-coupling of a single n row and p row needs the two gate
@@ -191,6 +208,17 @@ devices.
        RWL track. The pair is therefore not point-symmetric.
      - ``signoff run signoff/onarow.toml``, drc and lvs of
        onarow_bitcell8t and onarow_tile8t_2x2.
+   * - L3
+     - low
+     - DR8 assumes that neighbours share bitline contacts across the cell
+       outline. The drawn bitcell runs its diffusion along the word, so a
+       bitline contact could only be shared with the next bit, which would
+       short two bitlines.
+     - No diffusion crosses the outline, and neighbours share only rails,
+       wells and implants. An edge cell then never sits on a live bitline
+       diffusion. The dummy edge cells and the 9x15 array stay in the plan.
+     - drc and lvs of onarow_tile8t_3x3, which holds both seams in each
+       direction. The 9x15 array is not built yet.
 
 Planted faults out of reach
 ---------------------------

@@ -102,53 +102,77 @@ xb15 wwl rwl_off wbl wblb rbl_cells_b vdd 0 onarow_bitcell8t
 .control
 set num_threads=1
 save v(rbl_a) v(rbl_b) i(vsense_a) i(vsense_b)
-foreach n 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  save v(xa$n.s) v(xb$n.s)
-end
+save v(xa0.s) v(xa1.s) v(xa2.s) v(xa3.s) v(xa4.s) v(xa5.s) v(xa6.s) v(xa7.s) v(xa8.s) v(xa9.s) v(xa10.s) v(xa11.s) v(xa12.s) v(xa13.s) v(xa14.s) v(xa15.s) v(xb0.s) v(xb1.s) v(xb2.s) v(xb3.s) v(xb4.s) v(xb5.s) v(xb6.s) v(xb7.s) v(xb8.s) v(xb9.s) v(xb10.s) v(xb11.s) v(xb12.s) v(xb13.s) v(xb14.s) v(xb15.s)
 tran 5n 30.01u
 
 * check every stored node over the whole run
-let bad = 0
-if vecmax(v(xa0.s)) > 0.12
-  let bad = bad + 1
-end
-foreach n 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  if vecmin(v(xa$n.s)) < 1.08
-    let bad = bad + 1
-  end
-end
-foreach n 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  if vecmax(v(xb$n.s)) > 0.12
-    let bad = bad + 1
-  end
-end
-if bad > 0
-  echo "state check failed in $&bad cells"
+* A missing vector makes its line fail, so the count falls short.
+let ok = 0
+let ok = ok + (vecmax(v(xa0.s)) lt 0.12)
+let ok = ok + (vecmin(v(xa1.s)) gt 1.08)
+let ok = ok + (vecmin(v(xa2.s)) gt 1.08)
+let ok = ok + (vecmin(v(xa3.s)) gt 1.08)
+let ok = ok + (vecmin(v(xa4.s)) gt 1.08)
+let ok = ok + (vecmin(v(xa5.s)) gt 1.08)
+let ok = ok + (vecmin(v(xa6.s)) gt 1.08)
+let ok = ok + (vecmin(v(xa7.s)) gt 1.08)
+let ok = ok + (vecmin(v(xa8.s)) gt 1.08)
+let ok = ok + (vecmin(v(xa9.s)) gt 1.08)
+let ok = ok + (vecmin(v(xa10.s)) gt 1.08)
+let ok = ok + (vecmin(v(xa11.s)) gt 1.08)
+let ok = ok + (vecmin(v(xa12.s)) gt 1.08)
+let ok = ok + (vecmin(v(xa13.s)) gt 1.08)
+let ok = ok + (vecmin(v(xa14.s)) gt 1.08)
+let ok = ok + (vecmin(v(xa15.s)) gt 1.08)
+let ok = ok + (vecmax(v(xb0.s)) lt 0.12)
+let ok = ok + (vecmax(v(xb1.s)) lt 0.12)
+let ok = ok + (vecmax(v(xb2.s)) lt 0.12)
+let ok = ok + (vecmax(v(xb3.s)) lt 0.12)
+let ok = ok + (vecmax(v(xb4.s)) lt 0.12)
+let ok = ok + (vecmax(v(xb5.s)) lt 0.12)
+let ok = ok + (vecmax(v(xb6.s)) lt 0.12)
+let ok = ok + (vecmax(v(xb7.s)) lt 0.12)
+let ok = ok + (vecmax(v(xb8.s)) lt 0.12)
+let ok = ok + (vecmax(v(xb9.s)) lt 0.12)
+let ok = ok + (vecmax(v(xb10.s)) lt 0.12)
+let ok = ok + (vecmax(v(xb11.s)) lt 0.12)
+let ok = ok + (vecmax(v(xb12.s)) lt 0.12)
+let ok = ok + (vecmax(v(xb13.s)) lt 0.12)
+let ok = ok + (vecmax(v(xb14.s)) lt 0.12)
+let ok = ok + (vecmax(v(xb15.s)) lt 0.12)
+if ok ne 32
+  echo "state check passed in $&ok of 32 cells"
   quit 1
 end
 echo "state_ok = 1"
 
 * measure from the release at 10 ns
-meas tran t_cross when v(rbl_a)=0.6 fall=1
+meas tran ta_half when v(rbl_a)=0.6 fall=1
+meas tran tb_half when v(rbl_b)=0.6 fall=1
 meas tran va_15u6 find v(rbl_a) at=15.61u
 meas tran va_20u find v(rbl_a) at=20.01u
-meas tran ia_1u find i(vsense_a) at=1.01u
 meas tran vb_15u6 find v(rbl_b) at=15.61u
 meas tran vb_20u find v(rbl_b) at=20.01u
-meas tran ib_1u find i(vsense_b) at=1.01u
+meas tran ia_start find i(vsense_a) at=20n
+meas tran ia_half find i(vsense_a) when v(rbl_a)=0.6 fall=1
+meas tran ib_start find i(vsense_b) at=20n
 
-let t_half_us = (t_cross - 10n) / 1u
+let t_half_us = (ta_half - 10n) / 1u
 let droop_20u_mv = (1.2 - va_20u) * 1000
-let leak_na = ia_1u / 1n
+let leak_start_na = ia_start / 1n
+let leak_half_na = ia_half / 1n
+let t_half_all0_us = (tb_half - 10n) / 1u
 let droop_20u_all0_mv = (1.2 - vb_20u) * 1000
-let leak_all0_na = ib_1u / 1n
+let leak_start_all0_na = ib_start / 1n
 echo "t_half_us = $&t_half_us"
 echo "v_rbl_15u6 = $&va_15u6"
 echo "droop_20u_mv = $&droop_20u_mv"
-echo "leak_na = $&leak_na"
+echo "leak_start_na = $&leak_start_na"
+echo "leak_half_na = $&leak_half_na"
+echo "t_half_all0_us = $&t_half_all0_us"
 echo "v_rbl_15u6_all0 = $&vb_15u6"
 echo "droop_20u_all0_mv = $&droop_20u_all0_mv"
-echo "leak_all0_na = $&leak_all0_na"
+echo "leak_start_all0_na = $&leak_start_all0_na"
 .endc
 
 .end

@@ -37,6 +37,7 @@ make test
 | `onarow/` | the Python package, which generates the devices with Magic, places the cells with klayout.db and merges the GDS |
 | `xschem/` | schematics, symbols and the xschem set-up |
 | `signoff/` | the sign-off configuration, the specification and the pending list |
+| `benches/` | studies that are not sign-off rows, such as the review cases in `benches/review/` |
 | `tests/` | pytest tests |
 | `doc/` | the bitcell's description, the design review and the array's port and timing rules |
 | `.ci/` | the CI script, which installs the tools, builds, runs the tests and prints the pending list |

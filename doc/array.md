@@ -1,6 +1,6 @@
 # Onarow 8T SRAM array
 
-The array (onarow_array8t_RxC) holds R words of C bits, with R and C from 8 to 16, and runs from a 1.2 V rail. It is planned and not built yet, so no figure on this page comes from a run of the array. Each word has its own write port and read port, so you can write one word while you read another. Your chip keeps the decoder and the clocking in its own logic and drives one-hot word enables into the array.
+The array (onarow_array8t_RxC) holds R words of C bits, with R and C from 8 to 16, and runs from a 1.2 V rail. It is planned and not built yet, so no figure on this page comes from a run of the array. The figures quoted below come from schematic studies of the bitcell in `benches/review/`. Each word has its own write port and read port, so you can write one word while you read another. Your chip keeps the decoder and the clocking in its own logic and drives one-hot word enables into the array.
 
 ## Ports
 
@@ -31,8 +31,8 @@ You must keep the rules below. The limits will be measured on the extracted arra
 | t_hold(D) | D must not change for at least t_hold(D) after WE falls. | At every corner on the extracted 16x16 array. |
 | t_read_max | The time from PRE_N rising to the capture of Q must not exceed t_read_max. | At ff_125 on the extracted 16x16 array, with the selected cell at 0 and the 15 others of the column at 1. |
 
-The D hold time is needed because, when D changes as WE falls, the write driver moves WBLB through a single inverter stage while WWL falls later through the wordline buffer. The cell that was just written can then take the new value of D. This is worst at ss_n40.
+The D hold time is needed because, when D changes as WE falls, the write driver moves WBLB through a single inverter stage while WWL falls later through the wordline buffer. The cell that was just written can then take the new value of D. This is worst at ss_n40, where a schematic study with estimated loads (`benches/review/d_hold.sp`) needed 850 ps.
 
-The read phase has a maximum because RBL has no keeper. When the selected cell stores 0, the leakage of the unselected cells that store 1 slowly discharges RBL, and Q will eventually read 1. An estimate from the plan's figures gives about 7 us at ff_125 to reach VDD/2. A slow clock (32 kHz, for example) holds a read phase for longer than that. Note that the read inverter trips above VDD/2, so Q can change before RBL reaches VDD/2.
+The read phase has a maximum because RBL has no keeper. When the selected cell stores 0, the leakage of the unselected cells that store 1 slowly discharges RBL, and Q will eventually read 1. A schematic study at ff_125 (`benches/review/rbl_droop.sp`, 25 fF on RBL) reached VDD/2 in 4.7 us, and in 10.4 us even with every cell of the column at 0. A slow clock (32 kHz, for example) holds a read phase of 15.6 us, far longer than that. Note that the read inverter trips above VDD/2, so Q can change before RBL reaches VDD/2.
 
-WE and RE of one word must never be asserted in the same read phase. A word that is read while it is written returns neither the old nor the new word, and the behavioural Verilog returns X on Q in that case. Writing one word while reading another is allowed.
+WE and RE of one word must never be asserted in the same read phase. Depending on the skew between the wordlines, a word that is read while it is written can return neither the old nor the new word, so the behavioural Verilog returns X on Q in that case. Writing one word while reading another is allowed.
