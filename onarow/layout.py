@@ -21,8 +21,8 @@ NSDM = (93, 44)
 PSDM = (94, 20)
 NPC = (95, 20)
 LVTN = (125, 44)
-LABEL = {MET1: (68, 5), MET2: (69, 5), LI: (67, 5)}
-PIN = {MET1: (68, 16), MET2: (69, 16), LI: (67, 16)}
+LABEL = {MET1: (68, 5), MET2: (69, 5)}
+PIN = {MET1: (68, 16), MET2: (69, 16)}
 
 # Cut sizes and enclosures (um)
 LICON_SIZE = 0.17
@@ -131,21 +131,12 @@ class Sheet:
         self.around(LI, x, y, 0.165, 0.085)
         return x
 
-    def mcon(self, x, y, met1=True, met1_along_x=True):
+    def mcon(self, x, y):
+        """An mcon alone; its met1 comes from a rail, a track or a via landing."""
         self.square(MCON, x, y, MCON_SIZE)
-        if met1:
-            if met1_along_x:
-                self.around(MET1, x, y, 0.145, 0.115)
-            else:
-                self.around(MET1, x, y, 0.115, 0.145)
 
-    def via1(self, x, y, met1=True, met2=True):
+    def via1(self, x, y):
+        """A via1 with its met1 and met2 landings."""
         self.square(VIA1, x, y, VIA1_SIZE)
-        if met1:
-            self.around(MET1, x, y, 0.13, 0.16)
-        if met2:
-            self.around(MET2, x, y, 0.13, 0.16)
-
-    def bbox_um(self):
-        box = self.cell.bbox()
-        return box.left / 1000, box.bottom / 1000, box.right / 1000, box.top / 1000
+        self.around(MET1, x, y, 0.13, 0.16)
+        self.around(MET2, x, y, 0.13, 0.16)

@@ -1,14 +1,14 @@
 """8T bitcell"""
 
 from onarow.primitives import access, cross_pair, plan, read_stack
-from onarow.layout import LI, LICON, MET1, MET2, NSDM, NWELL, PSDM, TAP
+from onarow.layout import LI, LICON, LICON_SIZE, MET1, MET2, NSDM, NWELL, PSDM, TAP
 
 NAME = "onarow_bitcell8t"
 PORTS = ("WWL", "RWL", "WBL", "WBLB", "RBL", "VDD", "VSS")
 
 
 def via_stack(sheet, x, y):
-    sheet.mcon(x, y, met1=False)
+    sheet.mcon(x, y)
     sheet.via1(x, y)
 
 
@@ -30,29 +30,29 @@ def build(library, pair=None, gate=None, stack=None):
 
     # Tap the substrate under the VSS contact
     sheet.around(TAP, plan.X_VSS, plan.Y_PTAP, 0.205, 0.145)
-    sheet.square(LICON, plan.X_VSS, plan.Y_PTAP, 0.17)
+    sheet.square(LICON, plan.X_VSS, plan.Y_PTAP, LICON_SIZE)
     sheet.box(PSDM, plan.X_VSS - 0.33, 0, plan.X_VSS + 0.33, plan.Y_PTAP + 0.27)
 
     # Tap the n-well beside the p row
     x_ntap = 0.85
     sheet.box(TAP, x_ntap - 0.35, plan.Y_PROW - 0.21, x_ntap + 0.35, plan.Y_PROW + 0.21)
-    sheet.square(LICON, x_ntap, plan.Y_PROW, 0.17)
+    sheet.square(LICON, x_ntap, plan.Y_PROW, LICON_SIZE)
     sheet.box(NSDM, x_ntap - 0.475, plan.Y_PROW - 0.335, x_ntap + 0.475, height)
 
     # Run the supply contacts to the rails
     for x in (plan.X_VSS, plan.X_RVSS):
         sheet.box(LI, x - 0.085, 0, x + 0.085, plan.Y_NROW)
-        sheet.mcon(x, plan.Y_VSS_MCON, met1=False)
+        sheet.mcon(x, plan.Y_VSS_MCON)
     for x in (plan.X_VSS, x_ntap):
         sheet.box(LI, x - 0.085, plan.Y_PROW - 0.165, x + 0.085, height)
-        sheet.mcon(x, plan.Y_VDD_MCON, met1=False)
+        sheet.mcon(x, plan.Y_VDD_MCON)
 
     # Draw the rails and wordlines along the word
     for bottom, top in (plan.VSS_RAIL, plan.WWL_TRACK, plan.RWL_TRACK, plan.VDD_RAIL):
         sheet.box(MET1, 0, bottom, width, top)
     for x in (plan.X_PG0, plan.X_PG1):
-        sheet.mcon(x, plan.Y_WWL, met1=False)
-    sheet.mcon(plan.X_RA + read_stack.SHIFT_RA, plan.Y_RWL, met1=False)
+        sheet.mcon(x, plan.Y_WWL)
+    sheet.mcon(plan.X_RA + read_stack.SHIFT_RA, plan.Y_RWL)
 
     # Drop the bitlines to their contacts
     for x in (plan.X_RBL, plan.X_WBL, plan.X_WBLB):
