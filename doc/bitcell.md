@@ -48,6 +48,8 @@ The n and p drains of each inverter are joined on short met2 straps, because the
 
 onarow_tile8t_2x2 places four bitcells, with word 1 mirrored up and down and bit 1 mirrored left and right. Its ports are WWL0, RWL0, WWL1, RWL1, WBL0, WBLB0, RBL0, WBL1, WBLB1, RBL1, VDD and VSS. It shows that the bitcell abuts its mirror images in both directions, but a 2x2 tile holds only one kind of seam in each direction (the VDD edges and the WBLB edges meet). onarow_tile8t_3x3 adds the other two (the VSS edges and the RBL edges), with the ports named in the same way for three words and three bits. Its two VDD rails are joined by the level above. Both tiles are signed off on their own, and their schematics are written by `xschem/tile.py`.
 
+![2x2 tile layout](tile8t_2x2.png)
+
 No diffusion crosses the outline, so neighbours share rails, wells and implants but no contact. An edge cell therefore never sits on a live bitline diffusion.
 
 ## Sign-off figures
