@@ -5,7 +5,7 @@ These ngspice decks study the cases R2-1 to R2-3 of the second design review (se
 | Deck | Case | Corner | Circuit |
 |---|---|---|---|
 | `rbl_droop.sp` | R2-2 | ff_125 | Two columns of 16 bitcells on one RBL each, with 25 fF on RBL and an ideal precharge switch that opens at 10 ns. Column a has the selected cell at 0 and the 15 others at 1. Column b has every cell at 0. |
-| `d_hold.sp` | R2-1 | ss_n40 | One bitcell with WWL driven by buf_4 from WE, WBL by buf_4 from D and WBLB by inv_4 from D, and lumped loads for the rest of the word and column. 65 copies let D rise from 100 ps before to 1500 ps after WE falls, in 25 ps steps. |
+| `d_hold.sp` (written by `d_hold.py`) | R2-1 | ss_n40 | One bitcell with WWL driven by buf_4 from WE, WBL by buf_4 from D and WBLB by inv_4 from D, and lumped loads for the rest of the word and column. 65 copies let D rise from 100 ps before to 1500 ps after WE falls, in 25 ps steps. |
 | `pd_width.sp` | L1 | fs_27 | The bitcell with PD0 and PD1 at 0.55/0.15 beside a six-device write core with the first sizes (PD at 0.42/0.15), both written by a WWL ramp of 1 us with WBL at 0 V and WBLB at VDD. |
 | `read_during_write.sp` | R2-3 | tt_27 | Two bitcells of one word holding 01, each with a precharged RBL, 25 fF and the skewed read inverter (pfet_01v8 1.26/0.15, nfet_01v8 0.42/0.15). RWL and WWL rise together while ideal sources drive the data 10. |
 
