@@ -5,11 +5,18 @@ PYTHON ?= python3
 
 all: netlists cells build/gds/onarow.gds
 
-netlists: build/spice/onarow_bitcell8t.spice
+BENCHES = hold write retention
+
+netlists: build/spice/onarow_bitcell8t.spice $(BENCHES:%=build/benches/%.spice)
 
 build/spice/onarow_bitcell8t.spice: xschem/onarow_bitcell8t.sch xschem/onarow_bitcell8t.sym
 	mkdir -p build/spice "$(HOME)/.xschem"
 	xschem -n -s -q -x --rcfile xschem/xschemrc -o build/spice -N onarow_bitcell8t.spice --tcl 'set top_is_subckt 1' xschem/onarow_bitcell8t.sch
+
+# Testbenches netlist to plain decks, each with the bitcell's schematic inline
+build/benches/%.spice: xschem/%_bench.sch xschem/onarow_bitcell8t.sch xschem/onarow_bitcell8t.sym
+	mkdir -p build/benches "$(HOME)/.xschem"
+	xschem -n -s -q -x --rcfile xschem/xschemrc -o build/benches -N $*.spice --tcl 'set undo_type memory' $<
 
 cells: netlists
 	$(PYTHON) -m onarow.build
