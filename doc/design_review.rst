@@ -3,13 +3,15 @@ Design review
 
 This table tracks the findings of the design review of the architecture
 (DR1 to DR9), the three cases of the second review (R2-1 to R2-3) and
-the findings of the bitcell layout (L1 to L3). For
-each finding it gives the fix, or the reason for none, and the test or run
-that covers it. Today the bitcell (onarow_bitcell8t) and its mirrored 2x2
-tile (onarow_tile8t_2x2) exist as layout, with DRC, LVS and extraction in
-``signoff run signoff/onarow.toml``. Most covering tests belong to later
-parts, and those rows say "not built yet". Figures quoted here come from
-the schematic runs of the design review, not from this project.
+the findings of the bitcell layout (L1 to L3) and the review of the first
+changes (K1 to K5). For each finding it gives the fix, or the reason for
+none, and the test or run that covers it. Today the bitcell
+(onarow_bitcell8t) and its mirrored tiles exist as layout, with DRC, LVS
+and extraction in ``signoff run signoff/onarow.toml``, and the bitcell's
+hold, write and retention benches run on the extracted cell. Most covering
+tests belong to later parts, and those rows say "not built yet". In the
+failing cases, figures come from the schematic runs of the design review,
+not from this project.
 
 Review of the architecture
 --------------------------
@@ -32,8 +34,10 @@ Review of the architecture
        an explicit 25 ps step, and only measured nets are saved.
        pattern_1v0 runs at tt_27 and ss_n40 only. No row is dropped.
      - Not built yet: ``doc/ci_budget.md``, written by the part that first
-       builds the extracted 16x16 array, and the seconds of each signoff
-       check in every later part.
+       builds the extracted 16x16 array. The bitcell decks load the kit's
+       combined library and use KLU, and the spec check with the hold,
+       write and retention benches took 37 s on 8 cores in the run of
+       2026-12-25 (125 ngspice runs), and the two bitcell faults 6 s.
    * - DR2
      - high
      - Drivers at ss_n40. Every sky130_fd_sc_hd pull-up is hvt, and with a
@@ -57,23 +61,32 @@ Review of the architecture
        enough to spoil the read and leak figures.
      - The leak, read and wtrip benches set every cell, check the stored
        node, and print no figure when the check fails.
-     - Not built yet: a test in which the state check fails and no figure
-       is printed.
+     - Not built yet for the leak, read and wtrip benches. The bitcell's
+       write bench checks that S holds 1 before WWL rises, and
+       ``tests/test_measure.py::test_write_trip_fails_on_bad_input[state]``
+       shows that it then prints no figure.
    * - DR5
      - medium
      - The bitcell's write bench holds the bitlines with ideal sources, and
        weak write drivers took the margin at fs_27 from 239 mV to 188 mV.
      - Write drivers of at least buf_4 and inv_4, and a wtrip bench through
        the array's own write path.
-     - Not built yet: the wtrip bench on the extracted 16x16 array and its
-       200 mV ``[[goal]]`` at fs_27.
+     - The bitcell half: the write_margin row of ``signoff run
+       signoff/onarow.toml``, whose write bench holds WBL and WBLB with
+       sources on the extracted cell (229.4 mV at fs_27 in the run of
+       2026-12-25), and
+       ``tests/test_benches.py::test_write_ramp_trip_matches_a_dc_sweep``,
+       which holds the ramp's trip to a DC sweep at fs_27. Not built yet:
+       the wtrip bench on the extracted 16x16 array and its 200 mV
+       ``[[goal]]`` at fs_27.
    * - DR6
      - medium
      - ngspice's gmin current flows through the source as well as the drain,
        which inflated the read stack's off-current 110 times at ss_n40.
      - Every leakage and characterisation deck sets gmin to 1e-15 or lower.
      - Not built yet: a test of the characterisation study that a tenfold
-       lower gmin moves Ioff by less than 1%.
+       lower gmin moves Ioff by less than 1%. The hold, write and retention
+       decks of the bitcell set gmin to 1e-15 as well.
    * - DR7
      - medium
      - The fault "read stack shortened until the leak ratio fails" cannot be
@@ -219,6 +232,58 @@ devices.
        diffusion. The dummy edge cells and the 9x15 array stay in the plan.
      - drc and lvs of onarow_tile8t_3x3, which holds both seams in each
        direction. The 9x15 array is not built yet.
+
+Review of the first changes
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 32 30 24
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - K1
+     - high
+     - A sizing that reaches 200 mV at fs_27 and 1.0 V blinds the planted
+       pull-up fault, which then gives at least 256 mV at 1.2 V.
+     - PU 0.42/0.20 with PG and PD unchanged, and the 1.0 V write row
+       stays an unmet stretch row with its best figure.
+     - The ``pullup_widened`` ``[[fault]]`` of ``signoff run
+       signoff/onarow.toml``, on today's sizes (PU 0.42/0.15): the
+       fourfold pull-up gave 110.7 mV at fs_27 and 146.5 mV at ss_125 on
+       the extracted cell, so spec:write_margin fails. write_margin_1v0 is
+       107.2 mV at fs_27 and stays in ``signoff/pending``. Not built yet:
+       the final sizes and their sizing study.
+   * - K2
+     - medium
+     - netgen with the kit's set-up keeps tied-off dummy devices, so
+       every array with dummy edge cells would fail LVS.
+     - The tiler writes the dummies into the array schematic, or the edge
+       cells have no poly over diffusion.
+     - Not built yet: signoff lvs of the 9x15 core and of every array.
+   * - K3
+     - medium
+     - At ss_n40 and 1.0 V, D had to be held 18 ns, and a pattern bench
+       that changes D exactly at t_hold passes or fails by one time step.
+     - t_hold(D) is defined by a stored-node excursion below 10% of VDD,
+       and the pattern bench changes D at t_hold plus 20%.
+     - Not built yet: the pattern bench and the Liberty hold and
+       pulse-width tables.
+   * - K4
+     - medium
+     - A column hold window of 100 us with a 25 ps step would cost about
+       3,700 s.
+     - A 20 us window with a 5 ns maximum step.
+     - Not built yet: the column bench.
+   * - K5
+     - low
+     - The area budget was stale for PG and PD at 0.65 um.
+     - The budget states 11.45 um2 for the drawn cell.
+     - The bitcell_area row of ``signoff run signoff/onarow.toml``:
+       11.449 um2 in the run of 2026-12-25.
 
 Planted faults out of reach
 ---------------------------

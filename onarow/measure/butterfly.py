@@ -30,8 +30,8 @@ def check_curve(sweep, output, supply, name):
         raise DataError(f"the {name} curve leaves the rails ({np.min(output):g} to {np.max(output):g} V)")
 
 
-def lobes(s_sweep, sb_of_s, sb_sweep, s_of_sb):
-    """Sides of the largest squares in the two lobes, as (S low, S high), in volts.
+def squares(s_sweep, sb_of_s, sb_sweep, s_of_sb):
+    """The largest squares in the two lobes, as (side, left, bottom) for S low and for S high, in volts.
 
     The first curve is SB against S, the second S against SB. Along each line SB = S + c
     the square between the curves has the side |S on the first curve - S on the second|.
@@ -53,22 +53,34 @@ def lobes(s_sweep, sb_of_s, sb_sweep, s_of_sb):
 
     # split the gap into runs of one sign, leaving out touches
     runs = []
-    for sign, value in zip(np.sign(np.where(np.abs(gap) < TOUCH_V, 0, gap)), np.abs(gap)):
+    for index, value in enumerate(gap):
+        sign = 0 if abs(value) < TOUCH_V else np.sign(value)
         if sign == 0:
             continue
         if runs and runs[-1][0] == sign:
-            runs[-1][1] = max(runs[-1][1], value)
+            if abs(value) > abs(gap[runs[-1][1]]):
+                runs[-1][1] = index
         else:
-            runs.append([sign, value])
+            runs.append([sign, index])
 
     # a lobe of S high below the metastable point, a lobe of S low above it
-    best = (0.0, 0.0)
+    def square(index):
+        left = min(s_first[index], s_second[index])
+        return float(abs(gap[index])), float(left), float(left + offsets[index])
+
+    best = ((0.0, 0.0, 0.0), (0.0, 0.0, 0.0))
     for below, above in zip(runs, runs[1:]):
         if below[0] < 0 < above[0]:
-            pair = (float(above[1]), float(below[1]))
-            if min(pair) > min(best):
+            pair = (square(above[1]), square(below[1]))
+            if min(pair[0][0], pair[1][0]) > min(best[0][0], best[1][0]):
                 best = pair
     return best
+
+
+def lobes(s_sweep, sb_of_s, sb_sweep, s_of_sb):
+    """Sides of the largest squares in the two lobes, as (S low, S high), in volts."""
+    low, high = squares(s_sweep, sb_of_s, sb_sweep, s_of_sb)
+    return low[0], high[0]
 
 
 def read_butterfly(folder):

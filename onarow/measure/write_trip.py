@@ -32,12 +32,12 @@ def trip(time, wordline, stored, complement, supply):
     if np.min(stored[before]) < (1 - STATE_SHARE) * supply or np.max(complement[before]) > STATE_SHARE * supply:
         raise DataError("the cell does not hold S = 1 before the wordline rises")
 
-    # find the first crossing of S below SB
+    # take the last fall of S below SB, so that a glitch that recovers is not the trip
     gap = stored - complement
     falls = np.nonzero((gap[:-1] > 0) & (gap[1:] <= 0))[0]
     if falls.size == 0:
         return False, None
-    index = falls[0]
+    index = falls[-1]
     share = gap[index] / (gap[index] - gap[index + 1])
     level = wordline[index] + share * (wordline[index + 1] - wordline[index])
 

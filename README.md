@@ -15,7 +15,7 @@ The build and the tests run these tools from your PATH:
 | xschem 3.4 | schematics and netlists |
 | `signoff` | sign-off checks |
 
-Magic has no package in Debian 13, so it must come with the machine, as it does on the chip machine image. `.ci/run` installs the other tools from Debian (netgen-lvs, klayout, ngspice, xschem, make) when they are missing. The SKY130 process kit (sky130A) must be installed under `$PDK_ROOT`. You also need Python 3.11 with pytest, which you can install with `python3 -m pip install ".[test]"`.
+Magic has no package in Debian 13, so it must come with the machine, as it does on the chip machine image. `.ci/run` installs the other tools from Debian (netgen-lvs, klayout, ngspice, xschem, make) when they are missing. The SKY130 process kit (sky130A) must be installed under `$PDK_ROOT`. You also need Python 3.11 with NumPy and pytest, which you can install with `python3 -m pip install ".[test]"`. The pictures in `doc/` are drawn with Matplotlib (`python3 -m pip install ".[doc]"`), which the build and the tests do not need.
 
 The project needs the `signoff` command and does not ship it. A design is signed off only when the last line of `signoff run signoff/onarow.toml` is SIGNOFF PASS. A last line of SIGNOFF OPEN means that every check that failed is listed in `signoff/pending`.
 
@@ -28,17 +28,17 @@ make
 make test
 ```
 
-`make` netlists the schematics into `build/spice/`, writes every cell to `build/gds/` with `python3 -m onarow.build`, and merges the cells into `build/gds/onarow.gds`. The merge stops with an error when two files hold different cells of the same name. `make test` runs the pytest tests and then the sign-off. You can choose another interpreter with `make PYTHON=python3.11`, and `make clean` removes `build/`.
+`make` netlists the schematics into `build/spice/` and the testbenches into `build/benches/`, writes every cell to `build/gds/` with `python3 -m onarow.build`, and merges the cells into `build/gds/onarow.gds`. The merge stops with an error when two files hold different cells of the same name. `make test` runs the pytest tests and then the sign-off. You can choose another interpreter with `make PYTHON=python3.11`, and `make clean` removes `build/`.
 
 ## Repository
 
 | Folder | Contents |
 |---|---|
-| `onarow/` | the Python package, which generates the devices with Magic, places the cells with klayout.db and merges the GDS |
-| `xschem/` | schematics, symbols and the xschem set-up |
+| `onarow/` | the Python package, which generates the devices with Magic, places the cells with klayout.db and merges the GDS, and whose `measure/` folder turns the bench data into figures |
+| `xschem/` | schematics, symbols, the testbenches (`*_bench.sch`) and the xschem set-up |
 | `signoff/` | the sign-off configuration, the specification and the pending list |
 | `benches/` | studies that are not sign-off rows, such as the review cases in `benches/review/` |
-| `tests/` | pytest tests |
+| `tests/` | pytest tests, with the inputs that the project writes in `tests/cases/` and the planted-fault patches in `tests/faults/` |
 | `doc/` | the bitcell's description, the design review and the array's port and timing rules |
 | `.ci/` | the CI script, which installs the tools, builds, runs the tests and prints the pending list |
 | `build/` | everything that the build writes, which is not kept in git |

@@ -44,6 +44,15 @@ The cell is 3.76 um wide along the word and 2.97 um high along the bit. Neighbou
 
 The n and p drains of each inverter are joined on short met2 straps, because the RWL track crosses the gap between the rows on met1. The bitlines WBL, WBLB and RBL run on met2 over the whole cell height. met3 and above are free.
 
+## Layers
+
+| Layer | Use |
+|---|---|
+| poly, li1 | Gates, the poly contacts and the cross-coupling ties |
+| met1 | WWL, RWL, VDD and VSS along the word |
+| met2 | WBL, WBLB and RBL along the bit, and the short straps that join the n and p drains |
+| met3 and above | Free |
+
 ## Tiles
 
 onarow_tile8t_2x2 places four bitcells, with word 1 mirrored up and down and bit 1 mirrored left and right. Its ports are WWL0, RWL0, WWL1, RWL1, WBL0, WBLB0, RBL0, WBL1, WBLB1, RBL1, VDD and VSS. It shows that the bitcell abuts its mirror images in both directions, but a 2x2 tile holds only one kind of seam in each direction (the VDD edges and the WBLB edges meet). onarow_tile8t_3x3 adds the other two (the VSS edges and the RBL edges), with the ports named in the same way for three words and three bits. Its two VDD rails are joined by the level above. Both tiles are signed off on their own, and their schematics are written by `xschem/tile.py`.
@@ -51,6 +60,66 @@ onarow_tile8t_2x2 places four bitcells, with word 1 mirrored up and down and bit
 ![2x2 tile layout](tile8t_2x2.png)
 
 No diffusion crosses the outline, so neighbours share rails, wells and implants but no contact. An edge cell therefore never sits on a live bitline diffusion.
+
+## Benches
+
+The hold, write and retention testbenches are drawn in xschem (`xschem/hold_bench.sch`, `xschem/write_bench.sch` and `xschem/retention_bench.sch`) and netlisted by `make` into `build/benches/`. signoff runs each deck on the extracted cell at every corner, and a post script in `onarow/measure/` turns the curves that the deck writes with `wrdata` into the printed figure. Every deck sets gmin to 1e-15.
+
+| Bench | Set-up | Figure |
+|---|---|---|
+| hold | WWL and RWL at 0 V, the bitlines at VDD. One DC sweep forces S and records SB, the other forces SB and records S. | snm_mv, the side of the largest square in the smaller lobe of the butterfly |
+| write | WBL at 0 V and WBLB at VDD from sources, S set to VDD with `.ic`, WWL ramped from 0 V to VDD in 1 us | margin_mv, VDD minus WWL where S last falls below SB, and flipped, 1 when the cell ends written (S below 10% of VDD, SB above 90%) |
+| retention | the hold butterfly at every supply from VDD down to 50 mV in 10 mV steps | vdr_mv, the lowest supply down to which both lobes stay open at every step |
+
+The hold bench drives the swept node through 1 mOhm and leaves the other node behind 1e15 Ohm, and `alter` swaps the two resistors between the sweeps. Both curves therefore come from one instance, which matters under mismatch, because two instances would be two different cells. The largest square is found along the lines SB = S + c, where the square between the two curves has the side |S on one curve minus S on the other|. The lobe of S low lies above the metastable crossing and the lobe of S high below it. A butterfly with no such crossing has no lobe.
+
+A lobe counts as open in the retention bench when its square is at least 1 mV. The lobes shrink by about 5 mV for every 10 mV of supply near the closing point, so the threshold moves the figure by less than one step. The sweep stops at the first supply where a lobe closes. Note that at fs_27 small lobes of 1 to 4 mV open again at 380 mV and 320 mV, because the inverters then switch within about 10 mV of the supply.
+
+The methods are checked in `tests/test_measure.py` and `tests/test_benches.py`. The largest square agrees with a bisection that grows a square from each point of one curve until it meets the other, within 0.1 mV on the extracted cell at tt_27, and with the hand calculation min(a, VDD - b) on step curves that switch at a and b. The write trip of the ramp at fs_27 is 0.9658 V against 0.9630 V from a DC sweep of WWL started from the written state (schematic netlist). The ramp crosses a few millivolts later, because the cell slows down near the fold. The retention figure at tt_27 is 210 mV against 200 mV from the supply at which the loop gain at the metastable crossing falls to one (schematic netlist).
+
+## Measured figures
+
+The table is printed by `python3 doc/figures.py` from `build/signoff/onarow/spec/values.csv` of the run `signoff run signoff/onarow.toml` on 2026-12-25, on the extracted cell. The rows at 1.0 V and retention are stretch rows.
+
+| Corner | Hold SNM, 1.2 V (mV) | Hold SNM, 1.0 V (mV) | Write margin, 1.2 V (mV) | Write margin, 1.0 V (mV) | Retention (mV) |
+|---|---|---|---|---|---|
+| tt_27 | 525 | 430 | 348 | 228 | 210 |
+| ss_27 | 529 | 436 | 333 | 217 | 160 |
+| ff_27 | 510 | 418 | 375 | 251 | 240 |
+| sf_27 | 448 | 378 | 483 | 375 | 80 |
+| fs_27 | 461 | 346 | 229 | 107 | 420 |
+| ss_n40 | 528 | 446 | 331 | 225 | 120 |
+| ss_125 | 506 | 410 | 328 | 208 | 240 |
+| ff_n40 | 523 | 435 | 375 | 251 | 180 |
+| ff_125 | 467 | 378 | 370 | 245 | 300 |
+
+| Row | Limit | Worst | Where |
+|---|---|---|---|
+| hold_snm | at least 120 mV | 447.7 mV | sf_27 |
+| write_margin | at least 200 mV | 229.4 mV | fs_27 |
+| mc_hold_snm | at least 40 mV | 464.0 mV | tt_27, mean 507.2 mV less 3 sigma of 14.4 mV, 40 samples |
+| mc_write | every sample flips | 40 of 40 | tt_27, margins from 281 to 438 mV, mean 351 mV, sigma 33.9 mV |
+| bitcell_area | at most 12 um2 | 11.449 um2 | |
+| hold_snm_1v0 (stretch) | at least 120 mV | 346.5 mV | fs_27 |
+| write_margin_1v0 (stretch) | at least 200 mV | 107.2 mV, unmet | fs_27 |
+| retention (stretch) | at most 700 mV | 420 mV | fs_27 |
+
+The write margin is thinnest at fs_27, the corner of the strongest pull-up against the access device, and at 1.0 V it misses the stretch row there by 93 mV. Every other corner gives at least 208 mV at 1.0 V. The mismatch statistics of the write margin come from the post logs of the same run.
+
+![Hold butterfly at sf_27](butterfly_sf_27.png)
+
+The butterfly is drawn at sf_27, the corner of the smallest hold SNM at 1.2 V, by `python3 doc/plot_butterfly.py sf_27 doc/butterfly_sf_27.png` from the same run. The dashed squares are the largest square of each lobe.
+
+## Planted faults
+
+Two faults of the bitcell are planted by signoff in a copy of the project, each from a patch in `tests/faults/`.
+
+| Fault | Patch | Caught by | Figure |
+|---|---|---|---|
+| Pull-ups PU0 and PU1 widened fourfold to 1.68/0.15 | `pullup_widened.patch` moves the p row and the VDD rail up by 1.26 um and widens the schematic's pull-ups too, so the cell still extracts and matches | spec:write_margin | 110.7 mV at fs_27 and 146.5 mV at ss_125 |
+| SB gate pad stretched toward the n row, 0.065 um from the diffusion | `poly_diff_spacing.patch` | drc of onarow_bitcell8t (Magic's poly.4) | 4 errors in the bitcell |
+
+The kit's KLayout deck that signoff runs has no poly-to-diffusion rule, so the second fault is caught by Magic's full rules alone.
 
 ## Sign-off figures
 
@@ -60,4 +129,4 @@ No diffusion crosses the outline, so neighbours share rails, wells and implants 
 | onarow_tile8t_2x2.area_um2 | 44.669 | the same run |
 | onarow_tile8t_3x3.area_um2 | 101.35 | the same run |
 
-drc (the kit's KLayout deck and Magic's full rules), lvs and pex passed on the three cells in that run. The hold, write and retention benches are not built yet.
+drc (the kit's KLayout deck and Magic's full rules), lvs and pex passed on the three cells in that run.
