@@ -37,7 +37,9 @@ Review of the architecture
        builds the extracted 16x16 array. The bitcell decks load the kit's
        combined library and use KLU, and the spec check with the hold,
        write and retention benches took 37 s on 8 cores in the run of
-       2026-12-25 (125 ngspice runs), and the two bitcell faults 6 s.
+       2026-12-25 (125 ngspice runs), and the two bitcell faults 6 s. The
+       same run held to two cores with ``taskset -c 0,1`` took 99 s for
+       spec and 106 s in all.
    * - DR2
      - high
      - Drivers at ss_n40. Every sky130_fd_sc_hd pull-up is hvt, and with a

@@ -1,12 +1,12 @@
 """Bench measurements"""
 
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from onarow.measure import butterfly, retention, write_trip
 from onarow.measure.wrdata import DataError, read_blocks
-
-from pathlib import Path
 
 CASES = Path(__file__).resolve().parent / "cases"
 POINTS = 401
@@ -171,8 +171,8 @@ def test_snm_fails_on_bad_input(tmp_path, capsys, damage):
     elif damage == "truncated":
         target.write_text("\n".join(lines[:200]))
     else:
-        write_butterfly(tmp_path, inverter(0.5, 1.2), inverter(0.5, 1.0), 1.0)
-        (tmp_path / "hold_s.txt").write_text((tmp_path / "hold_s.txt").read_text())
+        # the sweep of SB ran at 1.0 V while the sweep of S ran at 1.2 V
+        write_butterfly(tmp_path, inverter(0.5, 1.0), inverter(0.5, 1.0), 1.0)
         write_table(tmp_path / "hold_s.txt", butterfly.S_COLUMNS,
                     [np.column_stack([*inverter(0.5, 1.2), np.full(inverter(0.5, 1.2)[0].size, 1.2)])])
     assert butterfly.main([str(tmp_path)]) == 1

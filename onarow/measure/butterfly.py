@@ -1,12 +1,11 @@
 """Hold butterfly and its static noise margin"""
 
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from onarow.measure.wrdata import DataError, read_blocks, supply_of
+from onarow.measure.wrdata import DataError, read_blocks, run_folder, supply_of
 
 # Columns of the two sweeps written by the hold deck
 S_COLUMNS = ("v-sweep", "v(xdut.sb)", "v(vdd)")
@@ -97,7 +96,7 @@ def read_butterfly(folder):
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    folder = argv[0] if argv else os.environ.get("SIGNOFF_DIR", ".")
+    folder = run_folder(argv)
     try:
         supply, s_sweep, sb_of_s, sb_sweep, s_of_sb = read_butterfly(folder)
         low, high = lobes(s_sweep, sb_of_s, sb_sweep, s_of_sb)

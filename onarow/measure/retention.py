@@ -1,11 +1,10 @@
 """Data retention voltage from hold butterflies at falling supplies"""
 
-import os
 import sys
 from pathlib import Path
 
 from onarow.measure.butterfly import SB_COLUMNS, S_COLUMNS, check_curve, lobes
-from onarow.measure.wrdata import DataError, read_blocks, supply_of
+from onarow.measure.wrdata import DataError, read_blocks, run_folder, supply_of
 
 # A lobe whose largest square is smaller than this is taken as closed
 OPEN_MV = 1.0
@@ -51,7 +50,7 @@ def retention(rows, open_mv=OPEN_MV):
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    folder = argv[0] if argv else os.environ.get("SIGNOFF_DIR", ".")
+    folder = run_folder(argv)
     try:
         rows = butterflies(folder)
         lowest, closed = retention(rows)

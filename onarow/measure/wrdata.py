@@ -1,6 +1,7 @@
 """ngspice wrdata tables"""
 
 import math
+import os
 from pathlib import Path
 
 import numpy as np
@@ -59,3 +60,8 @@ def supply_of(block, column):
     if supply <= 0 or np.max(np.abs(values - supply)) > 1e-6 * supply:
         raise DataError(f"the supply column is not one positive value ({values.min():g} to {values.max():g})")
     return supply
+
+
+def run_folder(argv):
+    """The folder named on the command line, else signoff's run folder, else the current one."""
+    return Path(argv[0]) if argv else Path(os.environ.get("SIGNOFF_DIR", "."))

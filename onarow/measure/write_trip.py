@@ -1,12 +1,11 @@
 """Write trip of a bitcell on a slow wordline ramp"""
 
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from onarow.measure.wrdata import DataError, read_blocks, supply_of
+from onarow.measure.wrdata import DataError, read_blocks, run_folder, supply_of
 
 COLUMNS = ("time", "v(wwl)", "v(xdut.s)", "v(xdut.sb)", "v(vdd)")
 
@@ -54,7 +53,7 @@ def read_write(folder):
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    folder = argv[0] if argv else os.environ.get("SIGNOFF_DIR", ".")
+    folder = run_folder(argv)
     try:
         supply, time, wordline, stored, complement = read_write(folder)
         flipped, level = trip(time, wordline, stored, complement, supply)

@@ -1,6 +1,6 @@
 # Onarow
 
-Onarow is a library of layout primitives for the SKY130 process and of the low-voltage 8T SRAM arrays that are built from them. An array holds from 8 to 16 words of 8 to 16 bits (8x8 up to 16x16) and runs from a 1.2 V rail. Every word has a write wordline and a read wordline, so one word can be written while another is read. The bitcell (onarow_bitcell8t) and its mirrored tiles (onarow_tile8t_2x2 and onarow_tile8t_3x3) are built now, and the arrays are built from them later.
+Onarow is a library of layout primitives for the SKY130 process and of the low-voltage 8T SRAM arrays that are built from them. An array holds from 8 to 16 words of 8 to 16 bits (8x8 up to 16x16) and runs from a 1.2 V rail. Every word has a write wordline and a read wordline, so one word can be written while another is read. The bitcell (onarow_bitcell8t) and its mirrored tiles (onarow_tile8t_2x2 and onarow_tile8t_3x3) are built now, and the arrays are built from them later. The bitcell's hold, write and retention testbenches run on its extracted layout at every corner, and `doc/bitcell.md` gives their figures.
 
 ## What you need
 
