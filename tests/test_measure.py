@@ -224,7 +224,7 @@ def test_cell_that_does_not_write_prints_no_margin(tmp_path, capsys, case):
     assert "flipped = 0" in out and "margin_mv" not in out
 
 
-@pytest.mark.parametrize("damage", ["missing", "garbled", "state"])
+@pytest.mark.parametrize("damage", ["missing", "garbled", "state", "two blocks"])
 def test_write_trip_fails_on_bad_input(tmp_path, capsys, damage):
     print("write input damaged:", damage, flush=True)
     write_run(tmp_path, 0.9, start_high=damage != "state")
@@ -233,6 +233,9 @@ def test_write_trip_fails_on_bad_input(tmp_path, capsys, damage):
     elif damage == "garbled":
         text = (tmp_path / "write.txt").read_text().splitlines()
         (tmp_path / "write.txt").write_text("\n".join(text[:50] + ["1.0e-9 0.1"] + text[50:]))
+    elif damage == "two blocks":
+        text = (tmp_path / "write.txt").read_text()
+        (tmp_path / "write.txt").write_text(text + text)
     assert write_trip.main([str(tmp_path)]) == 1
     assert "flipped" not in capsys.readouterr().out
 

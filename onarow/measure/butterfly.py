@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from onarow.measure.wrdata import DataError, read_blocks, run_folder, supply_of
+from onarow.measure.wrdata import DataError, read_block, run_folder, supply_of
 
 # Columns of the two sweeps written by the hold deck
 S_COLUMNS = ("v-sweep", "v(xdut.sb)", "v(vdd)")
@@ -84,8 +84,8 @@ def lobes(s_sweep, sb_of_s, sb_sweep, s_of_sb):
 
 def read_butterfly(folder):
     folder = Path(folder)
-    (first,) = read_blocks(folder / "hold_s.txt", S_COLUMNS) or [None]
-    (second,) = read_blocks(folder / "hold_sb.txt", SB_COLUMNS) or [None]
+    first = read_block(folder / "hold_s.txt", S_COLUMNS)
+    second = read_block(folder / "hold_sb.txt", SB_COLUMNS)
     supply = supply_of(first, 2)
     if abs(supply_of(second, 2) - supply) > 1e-6 * supply:
         raise DataError("the two sweeps ran at different supplies")

@@ -53,6 +53,14 @@ def read_blocks(path, columns):
     return [np.array(rows) for rows in blocks]
 
 
+def read_block(path, columns):
+    """Read a table that must hold exactly one block."""
+    blocks = read_blocks(path, columns)
+    if len(blocks) != 1:
+        raise DataError(f"{path} holds {len(blocks)} blocks where one is expected")
+    return blocks[0]
+
+
 def supply_of(block, column):
     """The supply of a block, which must be the same on every row."""
     values = block[:, column]

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from onarow.measure.wrdata import DataError, read_blocks, run_folder, supply_of
+from onarow.measure.wrdata import DataError, read_block, run_folder, supply_of
 
 COLUMNS = ("time", "v(wwl)", "v(xdut.s)", "v(xdut.sb)", "v(vdd)")
 
@@ -46,7 +46,7 @@ def trip(time, wordline, stored, complement, supply):
 
 
 def read_write(folder):
-    (block,) = read_blocks(Path(folder) / "write.txt", COLUMNS)
+    block = read_block(Path(folder) / "write.txt", COLUMNS)
     supply = supply_of(block, 4)
     return supply, block[:, 0], block[:, 1], block[:, 2], block[:, 3]
 
