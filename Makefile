@@ -1,6 +1,6 @@
 PYTHON ?= python3
 
-.PHONY: all netlists cells test clean
+.PHONY: all netlists cells test characterise clean
 .DELETE_ON_ERROR:
 
 all: netlists cells build/gds/onarow.gds
@@ -28,6 +28,12 @@ build/gds/onarow.gds: cells
 test: all
 	$(PYTHON) -m pytest -v tests
 	signoff run signoff/onarow.toml
+
+# The whole device study, outside CI. The pictures need Matplotlib.
+characterise:
+	$(PYTHON) -m onarow.characterise --publish doc
+	PYTHONPATH=. $(PYTHON) doc/characterisation_tables.py
+	PYTHONPATH=. $(PYTHON) doc/plot_characterisation.py
 
 clean:
 	rm -rf build

@@ -8,7 +8,9 @@ changes (K1 to K5). For each finding it gives the fix, or the reason for
 none, and the test or run that covers it. Today the bitcell
 (onarow_bitcell8t) and its mirrored tiles exist as layout, with DRC, LVS
 and extraction in ``signoff run signoff/onarow.toml``, and the bitcell's
-hold, write and retention benches run on the extracted cell. Most covering
+hold, write and retention benches run on the extracted cell. The device
+characterisation study (``doc/characterisation.md``) covers DR6 and the
+attempts of DR7. Most covering
 tests belong to later parts, and those rows say "not built yet". In the
 failing cases, figures come from the schematic runs of the design review,
 not from this project.
@@ -86,9 +88,15 @@ Review of the architecture
      - ngspice's gmin current flows through the source as well as the drain,
        which inflated the read stack's off-current 110 times at ss_n40.
      - Every leakage and characterisation deck sets gmin to 1e-15 or lower.
-     - Not built yet: a test of the characterisation study that a tenfold
-       lower gmin moves Ioff by less than 1%. The hold, write and retention
-       decks of the bitcell set gmin to 1e-15 as well.
+       The characterisation decks set gmin to 1e-19 and abstol to 1e-20,
+       because the least off-current there is about 0.1 fA (nfet_01v8_lvt
+       at ss_n40), and gmin 1e-15 on 1.2 V alone would add 1.2 fA.
+     - ``tests/test_characterise.py::test_tenfold_lower_gmin_moves_ioff_by_less_than_one_percent``
+       runs both devices at every length at ss_n40, the corner of the least
+       leakage, with gmin 1e-19 and 1e-20. Every resolved Ioff (11 of 14)
+       was unchanged in the run of 2026-12-25, and the same test shows that
+       the benches' gmin of 1e-15 moves each of them by more than 1%. The
+       hold, write and retention decks of the bitcell set gmin to 1e-15.
    * - DR7
      - medium
      - The fault "read stack shortened until the leak ratio fails" cannot be
@@ -97,8 +105,11 @@ Review of the architecture
      - None for the literal fault, which stays pending as out of reach and
        leaves the design unchanged. A second fault bypasses RA in a copy,
        which brings the ratio to about 1/15.
-     - Not built yet: the ``[[fault]]`` for the bypassed stack (must fail
-       ``spec:rbl_ratio``), and the three attempts in the section below.
+     - The three attempts in the section below, from the characterisation
+       study (``make characterise``, run of 2026-12-25), which confirm it:
+       the least ratio of any legal length is 1.25e4 at 1.2 V. Not built
+       yet: the ``[[fault]]`` for the bypassed stack (must fail
+       ``spec:rbl_ratio``), which needs the leak bench of the array.
    * - DR8
      - medium
      - A dummy device on a shared bitline contact either shorts the bitline
@@ -290,7 +301,42 @@ Review of the first changes
 Planted faults out of reach
 ---------------------------
 
-The three attempts for the fault "read stack shortened until the leak ratio
-fails" are recorded here, with the best ratio that each reached, when the
-characterisation study runs. The study has not run yet, so no attempt is
-recorded.
+The fault "read stack shortened until the leak ratio fails" would need a
+read stack whose 15 unselected copies leak more than a tenth of the read
+current. Three attempts were made in the characterisation study, each with
+the shortest stack that the kit models (two nfet_01v8_lvt 0.42/0.15 in
+series, the bitcell's own). The figures come from ``python3 -m
+onarow.characterise --publish doc`` on 2026-12-25 and are kept in
+``doc/characterisation_stack.csv``. None comes near the window of 10, so the
+row fault:read_stack_shortened stays in ``signoff/pending`` as out of reach,
+and the design is not changed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 46 20 26
+
+   * - Attempt
+     - Stack and conditions
+     - Least ratio
+     - Where
+   * - 1
+     - L = 0.15 um at every corner at 1.2 V, the hottest fast corner
+       leaking most (283.7 pA a stack at ff_125)
+     - 1.25e4
+     - ff_125, read current 53.2 uA
+   * - 2
+     - L = 0.15 um at every corner at 1.0 V, where the read current falls
+       faster than the leak
+     - 7538
+     - ff_125, read current 28.5 uA
+   * - 3
+     - L = 0.15 um, the least read current of any corner and supply against
+       15 times the greatest leak of any corner and supply, a pairing that
+       no corner holds
+     - 2634
+     - read 11.2 uA at fs_27 and 1.0 V, leak 283.7 pA at ff_125 and 1.2 V
+
+A fourth try at L = 0.14 um stopped in ngspice with "could not find a valid
+modelname", because the kit's nfet_01v8_lvt bins start at 0.15 um. A run
+that can't start is no catch. Every longer length gave a larger least ratio
+at 1.2 V (1.31e4 to 2.04e4), so no legal length fails the window.

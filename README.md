@@ -30,16 +30,18 @@ make test
 
 `make` netlists the schematics into `build/spice/` and the testbenches into `build/benches/`, writes every cell to `build/gds/` with `python3 -m onarow.build`, and merges the cells into `build/gds/onarow.gds`. The merge stops with an error when two files hold different cells of the same name. `make test` runs the pytest tests and then the sign-off. You can choose another interpreter with `make PYTHON=python3.11`, and `make clean` removes `build/`.
 
+`make characterise` reruns the device characterisation study, which sweeps the channel length of nfet_01v8 and nfet_01v8_lvt at every corner and chooses the read-stack length (`doc/characterisation.md`). It is not part of `make test`, which runs a short form of it (two corners, three lengths) among the pytest tests. Its pictures need Matplotlib.
+
 ## Repository
 
 | Folder | Contents |
 |---|---|
-| `onarow/` | the Python package, which generates the devices with Magic, places the cells with klayout.db and merges the GDS, and whose `measure/` folder turns the bench data into figures |
+| `onarow/` | the Python package, which generates the devices with Magic, places the cells with klayout.db and merges the GDS, whose `measure/` folder turns the bench data into figures, and whose `characterise/` folder holds the device study |
 | `xschem/` | schematics, symbols, the testbenches (`*_bench.sch`) and the xschem set-up |
 | `signoff/` | the sign-off configuration, the specification and the pending list |
 | `benches/` | studies that are not sign-off rows, such as the review cases in `benches/review/` |
 | `tests/` | pytest tests, with the inputs that the project writes in `tests/cases/` and the planted-fault patches in `tests/faults/` |
-| `doc/` | the bitcell's description, the design review and the array's port and timing rules |
+| `doc/` | the bitcell's description, the device characterisation, the design review and the array's port and timing rules |
 | `.ci/` | the CI script, which installs the tools, builds, runs the tests and prints the pending list |
 | `build/` | everything that the build writes, which is not kept in git |
 
