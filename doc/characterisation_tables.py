@@ -68,8 +68,7 @@ def stack_tables(rows):
 
 def main():
     try:
-        rows = study.read_csv(DOC / "characterisation_devices.csv", study.DEVICE_COLUMNS)
-        stacks = study.read_csv(DOC / "characterisation_stack.csv", study.STACK_COLUMNS)
+        rows, stacks = study.read_tables(DOC)
     except DataError as error:
         print(f"characterisation_tables: {error}; run make characterise first", file=sys.stderr)
         return 1

@@ -105,8 +105,7 @@ def leakage_window(rows):
 
 def main():
     try:
-        rows = study.read_csv(DOC / "characterisation_devices.csv", study.DEVICE_COLUMNS)
-        stacks = study.read_csv(DOC / "characterisation_stack.csv", study.STACK_COLUMNS)
+        rows, stacks = study.read_tables(DOC)
     except DataError as error:
         print(f"plot_characterisation: {error}; run make characterise first", file=sys.stderr)
         return 1

@@ -14,8 +14,6 @@ from onarow.measure.wrdata import DataError, read_block
 from onarow.primitives import plan
 
 ROOT = Path(__file__).resolve().parent.parent
-PUBLISHED = ROOT / "doc" / "characterisation_devices.csv"
-PUBLISHED_STACK = ROOT / "doc" / "characterisation_stack.csv"
 LVT = "sky130_fd_pr__nfet_01v8_lvt"
 REGULAR = "sky130_fd_pr__nfet_01v8"
 
@@ -385,8 +383,7 @@ def test_study_agrees_with_op(short_study, device, corner_name, length):
 
 def test_published_table_matches_the_short_study(short_study):
     _, device_rows, stack_rows = short_study
-    published = study.read_csv(PUBLISHED, study.DEVICE_COLUMNS)
-    published_stack = study.read_csv(PUBLISHED_STACK, study.STACK_COLUMNS)
+    published, published_stack = study.read_tables(ROOT / "doc")
     for rows, table, keys in ((device_rows, published, ("device", "corner", "length_um")),
                               (stack_rows, published_stack, ("device", "corner", "length_um", "vdd"))):
         for row in rows:
@@ -401,7 +398,7 @@ def test_published_table_matches_the_short_study(short_study):
 
 
 def test_bitcell_read_stack_has_the_chosen_length():
-    rows = study.read_csv(PUBLISHED_STACK, study.STACK_COLUMNS)
+    _, rows = study.read_tables(ROOT / "doc")
     names = [found.name for found in decks.corners()]
     chosen = window.choose_length(rows, LVT, decks.VDD, names)
     assert plan.READ == (LVT, decks.WIDTH, chosen["length_um"])
@@ -486,3 +483,21 @@ def test_no_model_below_the_shortest_length(tmp_path):
     with pytest.raises(study.RunError):
         study.run_deck(decks.stack_deck(LVT, corner("ff_125"), lengths=(0.14,)), tmp_path)
     assert "could not find a valid modelname" in (tmp_path / "run.log").read_text()
+
+
+@pytest.mark.parametrize("damage", ["missing", "columns", "word", "short", "empty"])
+def test_a_missing_or_garbled_table_fails(tmp_path, damage):
+    path = tmp_path / "table.csv"
+    header = ",".join(study.STACK_COLUMNS)
+    good = f"{LVT},tt_27,0.15,1.2,44.7,0.54,5.5e6"
+    text = {
+        "missing": None,
+        "columns": "device,corner\n" + good + "\n",
+        "word": header + "\n" + good.replace("44.7", "fast") + "\n",
+        "short": header + "\n" + good.rsplit(",", 2)[0] + "\n",
+        "empty": "# written by hand for this test\n" + header + "\n",
+    }[damage]
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(DataError):
+        study.read_csv(path, study.STACK_COLUMNS)

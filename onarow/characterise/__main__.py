@@ -48,9 +48,9 @@ def main(argv=None):
     if args.publish:
         targets.append(Path(args.publish))
     for folder in targets:
-        study.write_csv(folder / "characterisation_devices.csv", device_rows, study.DEVICE_COLUMNS, command.strip())
-        study.write_csv(folder / "characterisation_stack.csv", stack_rows, study.STACK_COLUMNS, command.strip())
-        print(f"characterise: wrote {folder}/characterisation_devices.csv and characterisation_stack.csv")
+        study.write_csv(folder / study.DEVICE_TABLE, device_rows, study.DEVICE_COLUMNS, command.strip())
+        study.write_csv(folder / study.STACK_TABLE, stack_rows, study.STACK_COLUMNS, command.strip())
+        print(f"characterise: wrote {folder}/{study.DEVICE_TABLE} and {study.STACK_TABLE}")
 
     # agreement with .op
     found = study.disagreements(device_rows)

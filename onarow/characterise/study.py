@@ -221,6 +221,16 @@ def study(out, corner_list, devices=decks.DEVICES, lengths=decks.LENGTHS, jobs=2
     return device_found, stack_found
 
 
+DEVICE_TABLE = "characterisation_devices.csv"
+STACK_TABLE = "characterisation_stack.csv"
+
+
+def read_tables(folder):
+    """The device and read-stack tables that a study wrote into a folder."""
+    folder = Path(folder)
+    return read_csv(folder / DEVICE_TABLE, DEVICE_COLUMNS), read_csv(folder / STACK_TABLE, STACK_COLUMNS)
+
+
 def write_csv(path, rows, columns, generator):
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
