@@ -108,7 +108,7 @@ The write margin is thinnest at fs_27, the corner of the strongest pull-up again
 
 ![Hold butterfly at sf_27](butterfly_sf_27.png)
 
-The butterfly is drawn at sf_27, the corner of the smallest hold SNM at 1.2 V, by `python3 doc/plot_butterfly.py sf_27 doc/butterfly_sf_27.png` from the same run. The dashed squares are the largest square of each lobe.
+The butterfly is drawn at sf_27, the corner of the smallest hold SNM at 1.2 V, by `PYTHONPATH=. python3 doc/plot_butterfly.py sf_27 doc/butterfly_sf_27.png` from the same run. The dashed squares are the largest square of each lobe.
 
 ## Planted faults
 
