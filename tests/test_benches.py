@@ -1,13 +1,12 @@
 """Bench decks against second methods"""
 
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import numpy as np
 import pytest
 
+from onarow.characterise import study
 from onarow.measure import butterfly, retention, write_trip
 from onarow.measure.wrdata import read_blocks
 
@@ -34,13 +33,7 @@ def deck(name, corner, control=None, nodeset=False):
 
 
 def run(text, folder):
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH")
-    (folder / "run.sp").write_text(text)
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
-                            timeout=TIMEOUT_S)
-    errors = [line for line in result.stdout.splitlines() + result.stderr.splitlines() if line.startswith("Error")]
-    assert result.returncode == 0 and not errors, result.stdout[-2000:] + result.stderr[-2000:]
+    study.run_deck(text, folder, timeout=TIMEOUT_S)
 
 
 def test_write_ramp_trip_matches_a_dc_sweep(tmp_path):
