@@ -18,8 +18,8 @@ PORTS = ["WWL", "RWL", "WBL", "WBLB", "RBL", "VDD", "VSS"]
 
 # name: model, W, L, drain, gate, source, body
 DEVICES = {
-    "XPU0": ("sky130_fd_pr__pfet_01v8", "0.42", "0.15", "S", "SB", "VDD", "VDD"),
-    "XPU1": ("sky130_fd_pr__pfet_01v8", "0.42", "0.15", "SB", "S", "VDD", "VDD"),
+    "XPU0": ("sky130_fd_pr__pfet_01v8", "0.42", "0.20", "S", "SB", "VDD", "VDD"),
+    "XPU1": ("sky130_fd_pr__pfet_01v8", "0.42", "0.20", "SB", "S", "VDD", "VDD"),
     "XPD0": ("sky130_fd_pr__nfet_01v8", "0.55", "0.15", "S", "SB", "VSS", "VSS"),
     "XPD1": ("sky130_fd_pr__nfet_01v8", "0.55", "0.15", "SB", "S", "VSS", "VSS"),
     "XPG0": ("sky130_fd_pr__nfet_01v8", "0.55", "0.15", "WBL", "WWL", "S", "VSS"),

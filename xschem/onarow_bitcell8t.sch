@@ -38,7 +38,7 @@ N 660 -200 720 -200 {lab=VSS}
 N 660 -170 720 -170 {lab=X}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -200 0 0 {name=PU0
 W=0.42
-L=0.15
+L=0.20
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -74,7 +74,7 @@ C {devices/lab_pin.sym} 80 0 0 1 {name=l7 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 80 30 0 1 {name=l8 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 320 -200 0 0 {name=PU1
 W=0.42
-L=0.15
+L=0.20
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

@@ -68,7 +68,8 @@ def build(library, pair=None, gate=None, stack=None):
 
     # Fill the wells and implants to the outline so that mirrored neighbours merge
     sheet.box(NWELL, 0, plan.Y_PROW - 0.52, width, plan.Y_PROW + 0.52)
-    sheet.box(PSDM, plan.X_PD0 - 0.49, plan.Y_PROW - 0.335, width, height)
+    # p implant from the pull-up diffusion (0.29 past the gate) plus its 0.125 enclosure
+    sheet.box(PSDM, plan.X_PU0 - plan.PU[2] / 2 - 0.415, plan.Y_PROW - 0.335, width, height)
     sheet.box(NSDM, 0, plan.Y_NROW - 0.40, width, plan.Y_NROW + 0.40)
 
     # Label the ports

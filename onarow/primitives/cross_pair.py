@@ -18,10 +18,13 @@ def build(library):
     pfet = library.device(*plan.PU)
 
     # Place PD0 and PU0 on the left gate, PD1 and PU1 on the right
-    for x in (-HALF, HALF):
+    for x, shift in ((-HALF, -plan.PU_SHIFT), (HALF, plan.PU_SHIFT)):
         sheet.place(nfet, x, 0)
-        sheet.place(pfet, x, ROW)
+        sheet.place(pfet, x + shift, ROW)
         sheet.box(POLY, x - 0.075, 0.21, x + 0.075, ROW - 0.21)
+
+        # Widen the gate to the pull-up's length above PD's end cap, so that no poly notch faces the pads
+        sheet.box(POLY, x + shift - plan.PU[2] / 2, plan.PD[1] / 2 + 0.13, x + shift + plan.PU[2] / 2, ROW - 0.21)
 
     # Tie the left gate (SB) to the right drain; its pad keeps 0.21 um from PG0's end cap
     x_sb = sheet.poly_contact(-HALF, Y_SB, shift=-0.02)

@@ -1,7 +1,7 @@
 """Bitcell floor plan"""
 
-# Sizes of the first design (W, L in um)
-PU = ("sky130_fd_pr__pfet_01v8", 0.42, 0.15)
+# Device sizes (W, L in um)
+PU = ("sky130_fd_pr__pfet_01v8", 0.42, 0.20)
 PD = ("sky130_fd_pr__nfet_01v8", 0.55, 0.15)
 PG = ("sky130_fd_pr__nfet_01v8", 0.55, 0.15)
 READ = ("sky130_fd_pr__nfet_01v8_lvt", 0.42, 0.15)
@@ -40,6 +40,12 @@ X_PD1 = X_VSS + PITCH / 2
 X_SB = X_VSS + PITCH
 X_PG1 = X_SB + PITCH / 2
 X_WBLB = X_SB + PITCH
+
+# The longer pull-up gates move outward, so that PU0 and PU1 still share the VDD contact.
+# The S and SB contacts of the p row then sit 2 * PU_SHIFT outside the n row's.
+PU_SHIFT = (PU[2] - PD[2]) / 2
+X_PU0 = X_PD0 - PU_SHIFT
+X_PU1 = X_PD1 + PU_SHIFT
 
 # Rails and tracks (bottom, top)
 VSS_RAIL = (0.0, 0.30)
