@@ -1,6 +1,6 @@
 PYTHON ?= python3
 
-.PHONY: all netlists cells test characterise clean
+.PHONY: all netlists cells test characterise sizing clean
 .DELETE_ON_ERROR:
 
 all: netlists cells build/gds/onarow.gds
@@ -34,6 +34,10 @@ characterise:
 	$(PYTHON) -m onarow.characterise --publish doc
 	PYTHONPATH=. $(PYTHON) doc/characterisation_tables.py
 	PYTHONPATH=. $(PYTHON) doc/plot_characterisation.py
+
+# The bitcell sizing study, outside CI. The picture needs Matplotlib.
+sizing: netlists
+	$(PYTHON) benches/sizing/sizing.py --publish doc
 
 clean:
 	rm -rf build

@@ -8,7 +8,9 @@ changes (K1 to K5). For each finding it gives the fix, or the reason for
 none, and the test or run that covers it. Today the bitcell
 (onarow_bitcell8t) and its mirrored tiles exist as layout, with DRC, LVS
 and extraction in ``signoff run signoff/onarow.toml``, and the bitcell's
-hold, write and retention benches run on the extracted cell. The device
+hold, write and retention benches run on the extracted cell. The sizing
+study (``benches/sizing/``) covers K1 and the attempts at the 1.0 V write
+row. The device
 characterisation study (``doc/characterisation.md``) covers DR6 and the
 attempts of DR7. Most covering
 tests belong to later parts, and those rows say "not built yet". In the
@@ -77,8 +79,8 @@ Review of the architecture
        the array's own write path.
      - The bitcell half: the write_margin row of ``signoff run
        signoff/onarow.toml``, whose write bench holds WBL and WBLB with
-       sources on the extracted cell (229.4 mV at fs_27 in the run of
-       2026-12-25), and
+       sources on the extracted cell (266.7 mV at fs_27 with PU 0.42/0.20
+       in the run of 2026-12-25 at commit dc118c7), and
        ``tests/test_benches.py::test_write_ramp_trip_matches_a_dc_sweep``,
        which holds the ramp's trip to a DC sweep at fs_27. Not built yet:
        the wtrip bench on the extracted 16x16 array and its 200 mV
@@ -221,9 +223,10 @@ devices.
      - The schematic carries the new size, and ``signoff run
        signoff/onarow.toml`` passes drc and lvs of onarow_bitcell8t with
        it. ``benches/review/pd_width.sp`` gave a write margin at fs_27 of
-       234.4 mV with PD at 0.55 against 241.6 mV with PD at 0.42 (schematic,
-       ``python3 benches/review/run.py``, 2026-12-25). The hold and write
-       rows on the extracted cell are not measured yet.
+       270.5 mV with PD at 0.55 against 277.6 mV with PD at 0.42, with the
+       pull-ups at 0.42/0.20 in both (schematic, ``python3
+       benches/review/run.py``, 2026-12-25). The hold and write rows on the
+       extracted cell are met (``doc/bitcell.md``).
    * - L2
      - low
      - The cross-coupling of a single n row and p row needs the two gate
@@ -264,12 +267,17 @@ Review of the first changes
        pull-up fault, which then gives at least 256 mV at 1.2 V.
      - PU 0.42/0.20 with PG and PD unchanged, and the 1.0 V write row
        stays an unmet stretch row with its best figure.
-     - The ``pullup_widened`` ``[[fault]]`` of ``signoff run
-       signoff/onarow.toml``, on today's sizes (PU 0.42/0.15): the
-       fourfold pull-up gave 110.7 mV at fs_27 and 146.5 mV at ss_125 on
-       the extracted cell, so spec:write_margin fails. write_margin_1v0 is
-       107.2 mV at fs_27 and stays in ``signoff/pending``. Not built yet:
-       the final sizes and their sizing study.
+     - The sizing study (``make sizing``, schematic, 2026-12-25, table in
+       ``doc/bitcell.md``) scanned 24 sizings at the nine corners. PU
+       0.42/0.20 with PG and PD at 0.55/0.15 gave 269.6 mV at 1.2 V,
+       145.2 mV at 1.0 V and 170.5 mV with the fourfold pull-up, and
+       ``tests/test_sizing.py`` reruns two of its candidates at fs_27 in CI.
+       On the extracted cell, ``signoff run signoff/onarow.toml`` at commit
+       dc118c7 gave a worst write margin of 266.7 mV (fs_27), and the
+       ``pullup_widened`` ``[[fault]]`` (PU 1.68/0.20) 170.6 mV at fs_27,
+       so spec:write_margin fails by 29.4 mV. write_margin_1v0 is 142.5 mV
+       at fs_27 and stays in ``signoff/pending`` with the three attempts
+       below.
    * - K2
      - medium
      - netgen with the kit's set-up keeps tied-off dummy devices, so
@@ -296,7 +304,64 @@ Review of the first changes
      - The area budget was stale for PG and PD at 0.65 um.
      - The budget states 11.45 um2 for the drawn cell.
      - The bitcell_area row of ``signoff run signoff/onarow.toml``:
-       11.449 um2 in the run of 2026-12-25.
+       11.449 um2 with the final sizes (PU 0.42/0.20, PG and PD 0.55/0.15)
+       in the run at commit dc118c7. A copy of the cell drawn with PG and
+       PD at 0.65/0.15 (every row above the n row raised by 0.10 um,
+       outside the repository) measured 11.825 um2 in the same check,
+       against the budget's 11.83 um2.
+
+The 1.0 V write row
+-------------------
+
+The stretch row write_margin_1v0 asks for 200 mV at every corner at 1.0 V.
+With the final sizes the extracted cell gives 142.5 mV at fs_27 and at
+least 232 mV at the other corners (``signoff run signoff/onarow.toml`` at
+commit dc118c7). Three attempts were made to raise the fs_27 figure. The
+first and third come from the sizing study (schematic, ``python3
+benches/sizing/sizing.py --publish doc``, 2026-12-25), and the second was
+also drawn and extracted. Every attempt that gains at 1.0 V hides the
+planted pull-up fault, so none is taken, and stretch:operation_1v0 stays
+in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 34 18 18 22
+
+   * - Attempt
+     - Sizing
+     - fs_27, 1.0 V
+     - Fourfold pull-up, worst at 1.2 V
+     - Outcome
+   * - 1
+     - A longer pull-up, PU 0.42/0.35 with PG and PD at 0.55/0.15
+     - 193.8 mV
+     - 252.4 mV at fs_27
+     - misses 200 mV, and the fault passes the row
+   * - 2
+     - A wider access device and pull-down, PG and PD at 0.65/0.15 with
+       PU 0.42/0.20, drawn with every row above the n row raised by
+       0.10 um (``benches/sizing/wide_access.patch``) and extracted by
+       signoff in a copy outside the repository
+     - 165.4 mV extracted (168.0 mV schematic)
+     - 202.9 mV extracted at fs_27 (202.0 mV schematic)
+     - misses 200 mV, and the fault passes the row. The cell gives
+       294.2 mV at 1.2 V and measures 11.825 um2.
+   * - 3
+     - A stronger access device than pull-down, PG 0.75/0.15 with PD
+       0.55/0.15 and PU 0.42/0.20, which needs a diffusion jog at each
+       shared contact (footprint estimated, not drawn)
+     - 189.5 mV
+     - 235.4 mV at fs_27
+     - misses 200 mV, the fault passes the row, and the estimated
+       12.69 um2 exceeds the area row
+
+The only sizings of the study that reach 200 mV at 1.0 V join a longer
+pull-up to a wider access device (PU 0.42/0.30 with PG and PD at 0.65, or
+PU 0.42/0.35 with PG and PD at 0.60 or 0.65). They give 204.1 to
+215.5 mV and leave the fourfold pull-up at 261.2 mV or more, so the fault
+would not be caught (K1). The best 1.0 V figure of a sizing that keeps the fault caught is
+145.3 mV (PU 0.42/0.18 with PG and PD at 0.60/0.15, schematic), and the
+best on an extracted cell is the final cell's 142.5 mV.
 
 Planted faults out of reach
 ---------------------------

@@ -232,25 +232,25 @@ def test_a_fourfold_pull_up_that_did_not_flip_is_caught():
     assert sizing.meets(row(fault_1v2_mv=None))["fault"] is True
 
 
+@pytest.mark.parametrize("order", ["smaller first", "smaller last"])
+def test_choice_takes_the_smaller_area(order):
+    smaller = row(write_1v0_mv=145.9, area_um2=11.449)
+    larger = row(write_1v0_mv=146.0, area_um2=11.637)
+    rows = [smaller, larger] if order == "smaller first" else [larger, smaller]
+    assert sizing.choose(rows) is smaller
+
+
 @pytest.mark.parametrize("order", ["better first", "better last"])
-def test_choice_takes_the_larger_margin_at_1v0(order):
-    better = row(write_1v0_mv=146.0, area_um2=11.637)
+def test_equal_areas_go_to_the_larger_margin_at_1v0(order):
+    better = row(write_1v0_mv=146.0, area_um2=11.449)
     worse = row(write_1v0_mv=145.9, area_um2=11.449)
     rows = [better, worse] if order == "better first" else [worse, better]
     assert sizing.choose(rows) is better
 
 
-@pytest.mark.parametrize("order", ["smaller first", "smaller last"])
-def test_tie_goes_to_the_smaller_area(order):
-    smaller = row(write_1v0_mv=145.2, area_um2=11.449)
-    larger = row(write_1v0_mv=145.2, area_um2=11.637)
-    rows = [smaller, larger] if order == "smaller first" else [larger, smaller]
-    assert sizing.choose(rows) is smaller
-
-
 @pytest.mark.parametrize("order", ["flipped first", "flipped last"])
 def test_a_cell_that_did_not_flip_at_1v0_ranks_last(order):
-    flipped = row(write_1v0_mv=10.0, area_um2=11.9)
+    flipped = row(write_1v0_mv=10.0, area_um2=11.449)
     stuck = row(write_1v0_mv=None, area_um2=11.449)
     rows = [flipped, stuck] if order == "flipped first" else [stuck, flipped]
     assert sizing.choose(rows) is flipped
@@ -295,14 +295,38 @@ def test_area_of_the_drawn_cell(length):
     print(f"L = {length}: {footprint:.4f} um2, {basis}", flush=True)
     assert footprint == pytest.approx(3.76 * 3.045)
     assert footprint == pytest.approx(11.449, abs=5e-4)
-    assert basis == "floor plan"
+    assert basis == "floor plan, drawn"
 
 
 def test_area_of_wider_devices():
     footprint, basis = sizing.area(Candidate(0.20, 0.65, 0.65))
     assert footprint == pytest.approx(3.76 * 3.145)
     assert footprint == pytest.approx(11.83, abs=5e-3)
-    assert basis == "floor plan"
+    assert basis == "floor plan, drawn"
+
+
+def test_area_of_an_undrawn_length():
+    footprint, basis = sizing.area(Candidate(0.25, 0.55, 0.55))
+    assert footprint == pytest.approx(3.76 * 3.045)
+    assert basis == "floor plan, not drawn"
+
+
+def test_area_rule_against_the_built_bitcell():
+    import klayout.db as db
+    from onarow.primitives import plan
+
+    gds = ROOT / "build" / "gds" / "onarow_bitcell8t.gds"
+    if not gds.is_file():
+        pytest.fail(f"{gds} is missing; run make first")
+    layout = db.Layout()
+    layout.read(str(gds))
+    box = layout.cell("onarow_bitcell8t").dbbox()
+    built = box.width() * box.height()
+    footprint, basis = sizing.area(Candidate(plan.PU[2], plan.PG[1], plan.PD[1]))
+    print(f"built {box.width():.3f} x {box.height():.3f} = {built:.4f} um2, rule {footprint:.4f} um2 ({basis})",
+          flush=True)
+    assert footprint == pytest.approx(built, abs=1e-6)
+    assert basis == "floor plan, drawn"
 
 
 def test_area_of_a_wider_access_device_is_an_estimate():

@@ -7,10 +7,10 @@
 .option klu
 .temp 27
 
-* write core with the first sizes, PD at 0.42/0.15
+* write core with the bitcell's sizes but PD at 0.42/0.15
 .subckt core_pd042 wwl wbl wblb vdd vss
-xpu0 s sb vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad='0.42*0.29' as='0.42*0.29' pd='2*(0.42+0.29)' ps='2*(0.42+0.29)' nrd='0.29/0.42' nrs='0.29/0.42'
-xpu1 sb s vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad='0.42*0.29' as='0.42*0.29' pd='2*(0.42+0.29)' ps='2*(0.42+0.29)' nrd='0.29/0.42' nrs='0.29/0.42'
+xpu0 s sb vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.20 nf=1 ad='0.42*0.29' as='0.42*0.29' pd='2*(0.42+0.29)' ps='2*(0.42+0.29)' nrd='0.29/0.42' nrs='0.29/0.42'
+xpu1 sb s vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.20 nf=1 ad='0.42*0.29' as='0.42*0.29' pd='2*(0.42+0.29)' ps='2*(0.42+0.29)' nrd='0.29/0.42' nrs='0.29/0.42'
 xpd0 s sb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad='0.42*0.29' as='0.42*0.29' pd='2*(0.42+0.29)' ps='2*(0.42+0.29)' nrd='0.29/0.42' nrs='0.29/0.42'
 xpd1 sb s vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad='0.42*0.29' as='0.42*0.29' pd='2*(0.42+0.29)' ps='2*(0.42+0.29)' nrd='0.29/0.42' nrs='0.29/0.42'
 xpg0 wbl wwl s vss sky130_fd_pr__nfet_01v8 W=0.55 L=0.15 nf=1 ad='0.55*0.29' as='0.55*0.29' pd='2*(0.55+0.29)' ps='2*(0.55+0.29)' nrd='0.29/0.55' nrs='0.29/0.55'

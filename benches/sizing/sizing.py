@@ -76,6 +76,10 @@ WELL_OVERHANG_UM = 0.075
 POLY_DIFFUSION_UM = 0.075
 LONGEST_PU_UM = 0.45
 
+# Sizes (PU L, PG W, PD W) whose layout has been drawn and passed drc and lvs. PG and PD
+# at 0.65 was drawn in a copy with every row above the n row raised by 0.10 um.
+DRAWN = {(0.15, 0.55, 0.55), (0.20, 0.55, 0.55), (0.20, 0.65, 0.65)}
+
 # Earlier schematic run of the 6T core with ideal bitlines, (PU L, PG = PD W) to
 # (worst at 1.2 V, fs_27 at 1.0 V, fourfold pull-up worst at 1.2 V) in mV
 EARLIER = {
@@ -134,7 +138,9 @@ def area(candidate):
     The cell is 3.76 um wide along the word and 2.97 um high, and the n-well reaches
     0.075 um past the top edge. A longer pull-up moves the S and SB contacts of the p row
     outward by L - 0.15 um each, and the p row has room for that up to L = 0.45 um, so the
-    width holds over that range. The n row already sits at the licon spacing from the
+    width holds over that range. The present drawing of the p row follows this only up to
+    L = 0.20 um: at 0.35 um its S and SB straps and the widened gate broke li.3 and poly.2,
+    so a longer pull-up needs those redrawn, and its area is not drawn. The n row already sits at the licon spacing from the
     contacts above and below it, so PG and PD wider than 0.55 um add their extra width to
     the height. When PG is wider than PD, the shared drain contact of each pull-down and
     access device needs a diffusion jog at least 0.075 um from the narrower gate (Magic's
@@ -150,9 +156,10 @@ def area(candidate):
         raise SizingError(f"PG W = {access:g} um is narrower than PD W = {pull_down:g} um, which the floor plan does not cover")
 
     height = CELL_HEIGHT_UM + WELL_OVERHANG_UM + (access - NARROW_PD_UM)
-    if math.isclose(access, pull_down):
-        return CELL_WIDTH_UM * height, "floor plan"
-    return (CELL_WIDTH_UM + 2 * POLY_DIFFUSION_UM) * height, "estimate, not drawn"
+    if not math.isclose(access, pull_down):
+        return (CELL_WIDTH_UM + 2 * POLY_DIFFUSION_UM) * height, "estimate, not drawn"
+    drawn = any(all(math.isclose(a, b) for a, b in zip(size, (length, access, pull_down))) for size in DRAWN)
+    return CELL_WIDTH_UM * height, "floor plan, drawn" if drawn else "floor plan, not drawn"
 
 
 # Netlist
@@ -487,10 +494,11 @@ REASONS = {
 
 
 def choose(rows):
-    """The row that meets every target with the largest worst margin at 1.0 V.
+    """The row of the smallest area that meets every target, and of those the largest worst margin at 1.0 V.
 
-    A cell that does not flip at 1.0 V ranks below every margin, a tie goes to the
-    smaller area, and a full tie to the earlier row.
+    The area comes first, because the periphery is matched to the cell's pitch. A cell
+    that does not flip at 1.0 V ranks below every margin, and a full tie goes to the
+    earlier row.
     """
     if not rows:
         raise SizingError("no candidate to choose from")
@@ -510,7 +518,7 @@ def choose(rows):
         low = row.get("write_1v0_mv", math.nan)
         if low is not None and not (isinstance(low, (int, float)) and math.isfinite(low)):
             raise SizingError(f"the worst margin at {LOW_SUPPLY_V:g} V is {low!r}")
-        return (low is not None, low if low is not None else 0.0, -row["area_um2"])
+        return (-round(row["area_um2"], 3), low is not None, low if low is not None else 0.0)
 
     ranks = [rank(row) for row in qualified]
     best = 0
@@ -620,9 +628,9 @@ def print_table(rows, chosen_row):
         mark = "chosen" if row is chosen_row else ("all met" if not missed else "misses " + ", ".join(missed))
         print(f"{row['pu_l_um']:5.2f} {row['pg_w_um']:5.2f} {row['pd_w_um']:5.2f}  {pair(row, 'write_1v2')} "
               f"{pair(row, 'write_1v0')} {text_of(row['write_1v0_fs_27_mv']):>9}  {pair(row, 'fault_1v2')} "
-              f"{pair(row, 'hold_1v2')} {pair(row, 'hold_1v0')} {row['area_um2']:6.3f}{'*' if row['area_basis'] != 'floor plan' else ' '} "
+              f"{pair(row, 'hold_1v2')} {pair(row, 'hold_1v0')} {row['area_um2']:6.3f}{' ' if row['area_basis'] == 'floor plan, drawn' else '*'} "
               f"{mark}", flush=True)
-    print("* estimate, not drawn", flush=True)
+    print("* area not drawn", flush=True)
 
 
 def comparison(rows):

@@ -32,6 +32,8 @@ make test
 
 `make characterise` reruns the device characterisation study, which sweeps the channel length of nfet_01v8 and nfet_01v8_lvt at every corner and chooses the read-stack length (`doc/characterisation.md`). It is not part of `make test`, which runs a short form of it (two corners, three lengths) among the pytest tests. Its pictures need Matplotlib.
 
+`make sizing` reruns the bitcell sizing study, which scans the write margin against the pull-up length and the access and pull-down widths at every corner and shows why the bitcell has its sizes (`doc/bitcell.md`). `make test` runs two of its candidates at fs_27 among the pytest tests. Its picture needs Matplotlib.
+
 ## Repository
 
 | Folder | Contents |
@@ -39,7 +41,7 @@ make test
 | `onarow/` | the Python package, which generates the devices with Magic, places the cells with klayout.db and merges the GDS, whose `measure/` folder turns the bench data into figures, and whose `characterise/` folder holds the device study |
 | `xschem/` | schematics, symbols, the testbenches (`*_bench.sch`) and the xschem set-up |
 | `signoff/` | the sign-off configuration, the specification and the pending list |
-| `benches/` | studies that are not sign-off rows, such as the review cases in `benches/review/` |
+| `benches/` | studies that are not sign-off rows, such as the review cases in `benches/review/` and the bitcell sizing study in `benches/sizing/` |
 | `tests/` | pytest tests, with the inputs that the project writes in `tests/cases/` and the planted-fault patches in `tests/faults/` |
 | `doc/` | the bitcell's description, the device characterisation, the design review and the array's port and timing rules |
 | `.ci/` | the CI script, which installs the tools, builds, runs the tests and prints the pending list |

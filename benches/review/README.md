@@ -6,7 +6,7 @@ These ngspice decks study the cases R2-1 to R2-3 of the second design review (se
 |---|---|---|---|
 | `rbl_droop.sp` | R2-2 | ff_125 | Two columns of 16 bitcells on one RBL each, with 25 fF on RBL and an ideal precharge switch that opens at 10 ns. Column a has the selected cell at 0 and the 15 others at 1. Column b has every cell at 0. |
 | `d_hold.sp` (written by `d_hold.py`) | R2-1 | ss_n40 | One bitcell with WWL driven by buf_4 from WE, WBL by buf_4 from D and WBLB by inv_4 from D, and lumped loads for the rest of the word and column. 65 copies let D rise from 100 ps before to 1500 ps after WE falls, in 25 ps steps. |
-| `pd_width.sp` | L1 | fs_27 | The bitcell with PD0 and PD1 at 0.55/0.15 beside a six-device write core with the first sizes (PD at 0.42/0.15), both written by a WWL ramp of 1 us with WBL at 0 V and WBLB at VDD. |
+| `pd_width.sp` | L1 | fs_27 | The bitcell with PD0 and PD1 at 0.55/0.15 beside a six-device write core with the bitcell's other sizes and PD at 0.42/0.15, both written by a WWL ramp of 1 us with WBL at 0 V and WBLB at VDD. |
 | `read_during_write.sp` | R2-3 | tt_27 | Two bitcells of one word holding 01, each with a precharged RBL, 25 fF and the skewed read inverter (pfet_01v8 1.26/0.15, nfet_01v8 0.42/0.15). RWL and WWL rise together while ideal sources drive the data 10. |
 
 ## Running the studies
@@ -74,14 +74,14 @@ With ideal, aligned wordline edges at tt_27 the read returns the new word 10, no
 
 ### L1, write trip against the pull-down width at fs_27
 
-This figure comes from a later run of `python3 benches/review/run.py` on 2026-12-25, after `pd_width.sp` was added. The other decks gave the same figures in that run.
+These figures come from a run of `python3 benches/review/run.py` on 2026-12-25 after the pull-ups were lengthened to 0.42/0.20 in the bitcell and in the deck's write core. The other decks gave the same figures as the tables above in that run, to the printed digits.
 
 | Figure | Value |
 |---|---|
-| Write margin with PD at 0.55/0.15 (margin_pd055_mv) | 234.4 |
-| Write margin with PD at 0.42/0.15 (margin_pd042_mv) | 241.6 |
+| Write margin with PD at 0.55/0.15 (margin_pd055_mv) | 270.5 |
+| Write margin with PD at 0.42/0.15 (margin_pd042_mv) | 277.6 |
 
-The wider pull-down of the other inverter lowers its trip point, so S must fall further before the cell flips, and the margin at fs_27 drops by 7 mV. Both lie above the 200 mV row. The 241.6 mV of the first sizes agrees with the 238 mV to 239 mV of the design review's schematic runs.
+The wider pull-down of the other inverter lowers its trip point, so S must fall further before the cell flips, and the margin at fs_27 drops by 7 mV. Both lie above the 200 mV row. An earlier run with the first pull-ups (0.42/0.15) in both gave 234.4 mV and 241.6 mV, the same drop of 7 mV, and its 241.6 mV agreed with the 238 mV to 239 mV of the design review's schematic runs.
 
 ## Limits of the method
 

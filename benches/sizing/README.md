@@ -1,8 +1,8 @@
 # Bitcell sizing study
 
-The write margin of onarow_bitcell8t is set by the access devices (PG0, PG1) against the pull-ups (PU0, PU1), and it is thinnest at fs_27. The product is moving the pull-ups from 0.42/0.15 to 0.42/0.20 with PG and PD at 0.55/0.15. This study scans the write margin against the PU length and the PG and PD widths on the bitcell's schematic netlist at every corner of the specification, at 1.2 V and 1.0 V. It also takes the hold SNM at both supplies, the footprint from the floor plan, and the margin of the planted fault (pull-ups widened fourfold), and chooses one sizing by the targets below.
+The write margin of onarow_bitcell8t is set by the access devices (PG0, PG1) against the pull-ups (PU0, PU1), and it is thinnest at fs_27. This study scans the write margin against the PU length and the PG and PD widths on the bitcell's schematic netlist at every corner of the specification, at 1.2 V and 1.0 V. It also takes the hold SNM at both supplies, the footprint from the floor plan, and the margin of the planted fault (pull-ups widened fourfold), and chooses one sizing by the targets below.
 
-The rule chooses PU 0.42/0.18 with PG and PD at 0.60/0.15. Its worst write margin is 271.9 mV at 1.2 V and 145.3 mV at 1.0 V (both at fs_27), the fourfold pull-up gives 168.1 mV, and the area is 11.637 um2. The product's sizing (PU 0.42/0.20, PG and PD at 0.55/0.15) also meets every target and trails the choice at 1.0 V by 0.08 mV only, which is below what the study resolves (see [Choice](#choice)).
+The rule chooses PU 0.42/0.20 with PG and PD at 0.55/0.15, the bitcell's sizes. Its worst write margin is 269.6 mV at 1.2 V and 145.2 mV at 1.0 V (both at fs_27), the fourfold pull-up gives 170.5 mV, and the area is 11.449 um2.
 
 ## Running the study
 
@@ -10,7 +10,7 @@ You need the bitcell netlist (`make netlists`), ngspice and the kit under `$PDK_
 
 | Command | What it runs | Time |
 |---|---|---|
-| `python3 benches/sizing/sizing.py --publish doc` | every candidate at all nine corners, then the choice, `doc/sizing.csv`, `doc/sizing_corners.csv` and `doc/sizing.png` | about 4 min on 8 cores (209 s to 289 s in three runs) |
+| `python3 benches/sizing/sizing.py --publish doc` | every candidate at all nine corners, then the choice, `doc/sizing.csv`, `doc/sizing_corners.csv` and `doc/sizing.png` | 3.5 to 6.5 min on 8 cores (209 s to 376 s in four runs) |
 | `python3 benches/sizing/sizing.py --corners fs_27,tt_27 --candidates 0.20:0.55,0.20:0.65:0.55` | a short form, which prints the table and makes no choice | about 10 s |
 | `python3 -m pytest -q tests/test_sizing.py` | the tests, among them a short run of PU 0.42/0.15 and 0.42/0.20 at fs_27 | about 11 s |
 
@@ -58,18 +58,18 @@ A fourfold pull-up that does not flip fails the 200 mV row outright, so it count
 
 ## Choice
 
-Among the candidates that meet every target, the one with the largest worst write margin at 1.0 V is chosen, and a tie goes to the smaller area. A cell that does not flip at 1.0 V ranks below every margin. If no candidate meets every target, the runner names how many missed each one and exits with status 1.
+Among the candidates that meet every target, those of the smallest area are kept, because the periphery is matched to the cell's pitch, and of these the one with the largest worst write margin at 1.0 V is chosen. A cell that does not flip at 1.0 V ranks below every margin. If no candidate meets every target, the runner names how many missed each one and exits with status 1.
 
 Four candidates meet every target. The margin at 1.0 V rises with PU L and with PG and PD width, while the fourfold pull-up rises with them too, so the fault limit of 180 mV bounds how strong the access device can be against the pull-up. At PG and PD of 0.55 um the fault is caught up to L = 0.20 um, at 0.60 um up to 0.18 um, and at 0.65 um only at 0.15 um.
 
 | PU | PG and PD | Worst at 1.2 V (mV) | Worst at 1.0 V (mV) | Fourfold (mV) | Area (um2) |
 |---|---|---|---|---|---|
-| 0.42/0.18 | 0.60/0.15 | 271.9 | 145.31 | 168.1 | 11.637 |
 | 0.42/0.20 | 0.55/0.15 | 269.6 | 145.23 | 170.5 | 11.449 |
 | 0.42/0.18 | 0.55/0.15 | 256.3 | 132.3 | 150.3 | 11.449 |
+| 0.42/0.18 | 0.60/0.15 | 271.9 | 145.31 | 168.1 | 11.637 |
 | 0.42/0.15 | 0.65/0.15 | 262.8 | 134.1 | 145.3 | 11.825 |
 
-PU 0.42/0.15 with PG and PD at 0.60/0.15 misses the 250 mV target by 0.26 mV (249.74 mV). The first two differ by 0.08 mV at 1.0 V. A maximum step of 0.2 ns instead of 0.1 ns moves the trips by up to 0.2 mV, so the two are equal within what the study resolves. The rule breaks a tie on area only when the margins are exactly equal, so it takes the wider cell. If you treat the two as tied, the tie-break gives the product's sizing, which is 0.188 um2 smaller and keeps the drawn PG and PD. Note that no candidate that meets the fault limit reaches the 200 mV stretch row at 1.0 V. The best of them gives 145 mV at fs_27.
+Two candidates keep the smallest area, and PU 0.42/0.20 gives the larger margin at 1.0 V of the two. PU 0.42/0.18 with PG and PD at 0.60/0.15 is 0.08 mV better at 1.0 V, which is below what the study resolves (a maximum step of 0.2 ns instead of 0.1 ns moves the trips by up to 0.2 mV), for 0.188 um2 more area and 0.05 um more cell height. PU 0.42/0.15 with PG and PD at 0.60/0.15 misses the 250 mV target by 0.26 mV (249.74 mV). Note that no candidate that meets the fault limit reaches the 200 mV stretch row at 1.0 V. The best of them gives 145 mV at fs_27.
 
 ## Results
 
@@ -79,13 +79,13 @@ Each figure is the worst over the nine corners, and the corner is given in paren
 |---|---|---|---|---|---|---|---|---|---|
 | 0.42/0.15 | 0.55 | 0.55 | 233.4 (fs_27) | 109.9 (fs_27) | 110.7 (fs_27) | 447.6 (sf_27) | 346.5 (fs_27) | 11.449 | misses margin |
 | 0.42/0.18 | 0.55 | 0.55 | 256.3 (fs_27) | 132.3 (fs_27) | 150.3 (fs_27) | 434.7 (sf_27) | 363.8 (sf_27) | 11.449 | every target |
-| 0.42/0.20 | 0.55 | 0.55 | 269.6 (fs_27) | 145.2 (fs_27) | 170.5 (fs_27) | 428.2 (sf_27) | 357.7 (sf_27) | 11.449 | every target |
+| 0.42/0.20 | 0.55 | 0.55 | 269.6 (fs_27) | 145.2 (fs_27) | 170.5 (fs_27) | 428.2 (sf_27) | 357.7 (sf_27) | 11.449 | chosen |
 | 0.42/0.22 | 0.55 | 0.55 | 280.8 (fs_27) | 156.0 (fs_27) | 186.5 (fs_27) | 422.9 (sf_27) | 352.7 (sf_27) | 11.449 | misses fault |
 | 0.42/0.25 | 0.55 | 0.55 | 294.8 (fs_27) | 169.3 (fs_27) | 205.0 (fs_27) | 416.4 (sf_27) | 346.6 (sf_27) | 11.449 | misses fault |
 | 0.42/0.30 | 0.55 | 0.55 | 307.4 (fs_27) | 182.2 (fs_27) | 232.6 (fs_27) | 408.1 (sf_27) | 337.6 (sf_27) | 11.449 | misses fault |
 | 0.42/0.35 | 0.55 | 0.55 | 319.2 (fs_27) | 193.8 (fs_27) | 252.4 (fs_27) | 401.1 (sf_27) | 329.8 (sf_27) | 11.449 | misses fault |
 | 0.42/0.15 | 0.60 | 0.60 | 249.7 (fs_27) | 123.4 (fs_27) | 129.7 (fs_27) | 446.7 (sf_27) | 353.4 (fs_27) | 11.637 | misses margin |
-| 0.42/0.18 | 0.60 | 0.60 | 271.9 (fs_27) | 145.3 (fs_27) | 168.1 (fs_27) | 433.7 (sf_27) | 362.7 (sf_27) | 11.637 | chosen |
+| 0.42/0.18 | 0.60 | 0.60 | 271.9 (fs_27) | 145.3 (fs_27) | 168.1 (fs_27) | 433.7 (sf_27) | 362.7 (sf_27) | 11.637 | every target |
 | 0.42/0.20 | 0.60 | 0.60 | 284.8 (fs_27) | 158.0 (fs_27) | 187.8 (fs_27) | 427.2 (sf_27) | 356.6 (sf_27) | 11.637 | misses fault |
 | 0.42/0.22 | 0.60 | 0.60 | 295.8 (fs_27) | 168.6 (fs_27) | 203.4 (fs_27) | 421.9 (sf_27) | 351.6 (sf_27) | 11.637 | misses fault |
 | 0.42/0.25 | 0.60 | 0.60 | 309.4 (fs_27) | 181.7 (fs_27) | 221.5 (fs_27) | 415.4 (sf_27) | 345.5 (sf_27) | 11.637 | misses fault |
@@ -114,11 +114,11 @@ The area is not simulated. It comes from the bitcell's floor plan (`doc/bitcell.
 
 | Sizes | Width (um) | Height (um) | Basis |
 |---|---|---|---|
-| PG = PD = 0.55 um | 3.76 | 2.97 + 0.075 = 3.045 | floor plan, 11.449 um2 as drawn |
-| PG = PD = W | 3.76 | 3.045 + (W - 0.55) | floor plan |
+| PG = PD = 0.55 um | 3.76 | 2.97 + 0.075 = 3.045 | floor plan, drawn at PU L of 0.15 and 0.20 um (11.449 um2), not drawn at other lengths |
+| PG = PD = W | 3.76 | 3.045 + (W - 0.55) | floor plan, drawn at W = 0.65 um with PU L of 0.20 um (11.825 um2), not drawn otherwise |
 | PG wider than PD = 0.55 um | 3.76 + 2 x 0.075 | 3.045 + (W of PG - 0.55) | estimate, not drawn |
 
-The 0.075 um of the height is the n-well that reaches past the top edge. A longer pull-up moves the S and SB contacts of the p row outward by L - 0.15 um each, and the p row has room for that up to L = 0.45 um, so the width holds for every length here. The n row already sits at the licon spacing from the contacts above and below it, so extra width of PG and PD adds to the height. When PG is wider than PD, the shared drain contact of each pull-down and access device needs a diffusion jog at least 0.075 um from the narrower gate (Magic's poly.4), which adds 2 x 0.075 um to the width. The runner refuses sizes outside this rule (PU L beyond 0.15 to 0.45 um, PD narrower than 0.55 um, or PG narrower than PD).
+The 0.075 um of the height is the n-well that reaches past the top edge. A longer pull-up moves the S and SB contacts of the p row outward by L - 0.15 um each, and the p row has room for that up to L = 0.45 um, so the width holds for every length here. The present drawing of the p row follows the rule only up to L = 0.20 um. A copy drawn at 0.35 um broke li.3 between the S and SB straps and the moved p-row contacts, and poly.2 between the widened gate and the access devices' end caps, so a longer pull-up needs those parts redrawn. `tests/test_sizing.py` holds the rule to the bounding box of the built bitcell at its own sizes. The n row already sits at the licon spacing from the contacts above and below it, so extra width of PG and PD adds to the height. When PG is wider than PD, the shared drain contact of each pull-down and access device needs a diffusion jog at least 0.075 um from the narrower gate (Magic's poly.4), which adds 2 x 0.075 um to the width. The runner refuses sizes outside this rule (PU L beyond 0.15 to 0.45 um, PD narrower than 0.55 um, or PG narrower than PD).
 
 ## Comparison with the earlier run
 
@@ -133,6 +133,10 @@ An earlier schematic run of the 6T core with ideal bitlines gave the figures bel
 
 The study's cell differs from the earlier core in its diffusion and series resistance (nrd = nrs = 0.29/W from the schematic) and in the read device RD, whose gate loads S. The earlier deck is not in the repository, so the remaining differences of up to 2.8 mV at 1.2 V are not traced to one cause. A single-instance run of the project's write deck at fs_27 with its 1 ns step gave 234.2 mV and 270.2 mV for PU 0.42/0.15 and 0.42/0.20, and 111.7 mV and 170.9 mV for their fourfold pull-ups. These lie within 1.0 mV of the study, which is the effect of the step cap.
 
+## The drawn attempt
+
+`wide_access.patch` redraws the bitcell with PG and PD at 0.65/0.15 and PU at 0.42/0.20, the second attempt at the 1.0 V write row in `doc/design_review.rst`. It raises every row above the n row by 0.10 um and widens the n row's implant, and it carries the new widths into the schematic. Its first lines say how to apply it to a copy. In a copy at commit dc118c7 it passed drc and lvs in `signoff run signoff/onarow.toml --only drc,lvs,spec`, and the extracted cell gave 294.2 mV at fs_27 and 1.2 V, 165.4 mV at 1.0 V and 11.825 um2. The same copy with the pull-ups widened fourfold gave 202.9 mV, so the fault was not caught. CI does not apply the patch.
+
 ## Limits of the method
 
-Every figure comes from the schematic netlist with no layout parasitics. For the current sizing the extracted cell gives 229.4 mV at fs_27 (`doc/bitcell.md`), 4 mV below the schematic. The layouts of the new sizes are not drawn, and the areas with PG wider than PD are estimates. Mismatch is not run, so the margins are those of the nominal cell only. The write margin comes from a ramp of 1 us, which crosses a few millivolts later than the DC trip. signoff was not run on any of the candidates.
+Every figure comes from the schematic netlist with no layout parasitics. For the chosen sizing the extracted cell gives 266.7 mV at fs_27 and 1.2 V and 142.5 mV at 1.0 V in `signoff run signoff/onarow.toml` (`doc/bitcell.md`), 2.9 mV and 2.7 mV below the study. Of the other candidates only PG and PD at 0.65/0.15 with PU 0.42/0.20 was drawn and extracted, in a copy outside the repository (`doc/design_review.rst`), and the areas with PG wider than PD are estimates. Mismatch is not run, so the margins are those of the nominal cell only. The write margin comes from a ramp of 1 us, which crosses a few millivolts later than the DC trip.
