@@ -340,13 +340,10 @@ def corner_deck(corner, chosen, cell, library):
 
 
 def kit_init():
-    pdk_root = os.environ.get("PDK_ROOT")
-    if not pdk_root:
-        raise SizingError("PDK_ROOT is not set")
-    path = Path(pdk_root) / "sky130A" / "libs.tech" / "combined" / "spinit"
-    if not path.is_file():
-        raise SizingError(f"{path} is missing")
-    return path
+    try:
+        return decks.kit_file("spinit")
+    except DeckError as error:
+        raise SizingError(str(error)) from None
 
 
 # Measurements

@@ -58,15 +58,20 @@ def corners(limits=LIMITS):
     return found
 
 
-def library():
-    """The kit's combined model library, the same one that signoff loads for the benches."""
+def kit_file(name):
+    """A file of the kit's combined ngspice folder under $PDK_ROOT."""
     pdk_root = os.environ.get("PDK_ROOT")
     if not pdk_root:
         raise DeckError("PDK_ROOT is not set")
-    path = Path(pdk_root) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+    path = Path(pdk_root) / "sky130A" / "libs.tech" / "combined" / name
     if not path.is_file():
         raise DeckError(f"{path} is missing")
     return path
+
+
+def library():
+    """The kit's combined model library, the same one that signoff loads for the benches."""
+    return kit_file("sky130.lib.spice")
 
 
 def check_device(device):
