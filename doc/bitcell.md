@@ -49,7 +49,7 @@ Among the candidates that meet every target, the smallest footprint is taken, be
 | 0.42/0.15 | 0.55/0.15 | 233.4 mV | 109.9 mV | 110.7 mV | 447.7 / 346.5 mV | 11.449 um2 |
 | 0.42/0.18 | 0.55/0.15 | 256.3 mV | 132.3 mV | 150.3 mV | 434.7 / 363.8 mV | 11.449 um2 |
 | 0.42/0.20 | 0.55/0.15 | 269.6 mV | 145.2 mV | 170.5 mV | 428.2 / 357.7 mV | 11.449 um2 |
-| 0.42/0.22 | 0.55/0.15 | 280.8 mV | 156.0 mV | 186.5 mV, not caught by 20 mV | 422.9 / 352.7 mV | 11.449 um2 |
+| 0.42/0.22 | 0.55/0.15 | 280.8 mV | 156.0 mV | 186.5 mV, under the row by 13.5 mV only | 422.9 / 352.7 mV | 11.449 um2 |
 | 0.42/0.18 | 0.60/0.15 | 271.9 mV | 145.3 mV | 168.1 mV | 433.7 / 362.7 mV | 11.637 um2 |
 | 0.42/0.20 | 0.65/0.15 | 297.0 mV | 168.0 mV | 202.0 mV, not caught | 426.8 / 356.1 mV | 11.825 um2 |
 | 0.42/0.35 | 0.65/0.15 | 344.7 mV | 215.5 mV | 280.2 mV, not caught | 399.6 / 328.1 mV | 11.825 um2 |
@@ -147,7 +147,7 @@ Two faults of the bitcell are planted by signoff in a copy of the project, each 
 
 | Fault | Patch | Caught by | Figure |
 |---|---|---|---|
-| Pull-ups PU0 and PU1 widened fourfold to 1.68/0.20 | `pullup_widened.patch` moves the p row and the VDD rail up by 1.26 um and widens the schematic's pull-ups too, so the cell still extracts and matches | spec:write_margin | 170.6 mV at fs_27, 29.4 mV under the row, and 214.9 mV at ss_125, the next corner |
+| Pull-ups PU0 and PU1 widened fourfold to 1.68/0.20 | `pullup_widened.patch` moves the p row and the VDD rail up by 1.26 um and widens the schematic's pull-ups too, so the cell still extracts and matches | spec:write_margin | 170.6 mV at fs_27, 29.4 mV under the row, and 214.9 mV at ss_125, the next lowest corner |
 | SB gate pad stretched toward the n row, 0.065 um from the diffusion | `poly_diff_spacing.patch` | drc of onarow_bitcell8t (Magic's poly.4) | 4 errors in the bitcell |
 
 The kit's KLayout deck that signoff runs has no poly-to-diffusion rule, so the second fault is caught by Magic's full rules alone.
