@@ -12,8 +12,9 @@ Y_SB = plan.Y_CROSS_SB - plan.Y_NROW
 Y_S = plan.Y_CROSS_S - plan.Y_NROW
 
 
-def build(library):
-    sheet = library.cell(NAME)
+def draw_gates(sheet):
+    """Place the four devices with their shared gates and gate pads, and return the pads' x."""
+    library = sheet.library
     nfet = library.device(*plan.PD)
     pfet = library.device(*plan.PU)
 
@@ -26,16 +27,24 @@ def build(library):
         # Widen the gate to the pull-up's length above PD's end cap, so that no poly notch faces the pads
         sheet.box(POLY, x + shift - plan.PU[2] / 2, plan.PD[1] / 2 + 0.13, x + shift + plan.PU[2] / 2, ROW - 0.21)
 
-    # Tie the left gate (SB) to the right drain; its pad keeps 0.21 um from PG0's end cap
+    # Contact both gates; SB's pad keeps 0.21 um from PG0's end cap
     x_sb = sheet.poly_contact(-HALF, Y_SB, shift=-0.02)
+    x_s = sheet.poly_contact(HALF, Y_S, shift=0.04)
+
+    # Cover both gate contacts with one npc
+    sheet.box(NPC, x_sb - 0.185, Y_SB - 0.185, x_s + 0.185, Y_S + 0.185)
+    return x_sb, x_s
+
+
+def build(library):
+    sheet = library.cell(NAME)
+    x_sb, x_s = draw_gates(sheet)
+
+    # Tie the left gate (SB) to the right drain
     sheet.box(LI, x_sb, Y_SB - 0.085, 2 * HALF + 0.085, Y_SB + 0.085)
     sheet.box(LI, 2 * HALF - 0.085, 0, 2 * HALF + 0.085, Y_SB + 0.085)
 
     # Tie the right gate (S) to the left drain of the p row
-    x_s = sheet.poly_contact(HALF, Y_S, shift=0.04)
     sheet.box(LI, -2 * HALF - 0.085, Y_S - 0.085, x_s, Y_S + 0.085)
     sheet.box(LI, -2 * HALF - 0.085, Y_S - 0.085, -2 * HALF + 0.085, ROW)
-
-    # Cover both gate contacts with one npc
-    sheet.box(NPC, x_sb - 0.185, Y_SB - 0.185, x_s + 0.185, Y_S + 0.185)
     return sheet

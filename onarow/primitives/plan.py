@@ -30,6 +30,9 @@ X_X = X_RBL + PITCH
 X_RD = X_X + PITCH / 2
 X_RVSS = X_X + PITCH
 
+# n-tap of the p row, above the read stack
+X_NTAP = 0.85
+
 # Write half columns: WBL, PG0, S, PD0, VSS, PD1, SB, PG1, WBLB
 X_WBL = 1.72
 X_PG0 = X_WBL + PITCH / 2
