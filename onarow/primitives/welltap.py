@@ -1,0 +1,88 @@
+"""Well tap strip"""
+
+from onarow.layout import LI, LICON, LICON_SIZE, MET1, NSDM, NWELL, PSDM, TAP, nm
+
+NAME = "onarow_welltap"
+PORTS = ("VDD", "VSS")
+
+# sky130_fd_sc_hd row (um)
+SITE = 0.46
+WIDTH = 2 * SITE
+HEIGHT = 2.72
+RAIL_HALF = 0.24
+LI_RAIL_HALF = 0.085
+NWELL_BOTTOM = 1.305
+NWELL_REACH = 0.19
+
+# Taps, from the drawing rules (um)
+TAP_WIDTH = 0.29
+LICON_PITCH = 0.34
+TAP_LICON_END = 0.12
+LI_LICON_END = 0.08
+NWELL_TAP_ENCLOSURE = 0.18
+PTAP_NWELL_SPACE = 0.13
+IMPLANT_ENCLOSURE = 0.125
+
+
+def name(width=WIDTH):
+    """Return the cell name for a width in um, or raise ValueError for a width that is not allowed."""
+    site_nm, least_nm = nm(SITE), nm(WIDTH)
+    exact = isinstance(width, (int, float)) and not isinstance(width, bool) and abs(width * 1000 - nm(width)) < 1e-6
+    if not exact or nm(width) < least_nm or nm(width) % site_nm:
+        raise ValueError(f"welltap width {width!r} um is not allowed; allowed widths are multiples of "
+                         f"{SITE} um from {WIDTH} um (0.92, 1.38, 1.84, ...)")
+    return NAME if nm(width) == least_nm else f"{NAME}_{nm(width)}"
+
+
+def licon_column(sheet, x, bottom, top):
+    """Fill a tap from bottom to top with centred licons; return the y of the lowest and highest."""
+    count = int((top - bottom - 2 * TAP_LICON_END - LICON_SIZE) / LICON_PITCH + 1e-6) + 1
+    first = (bottom + top) / 2 - (count - 1) * LICON_PITCH / 2
+    rows = [round(first + index * LICON_PITCH, 3) for index in range(count)]
+    for y in rows:
+        sheet.square(LICON, x, y, LICON_SIZE)
+    return rows[0], rows[-1]
+
+
+def build(library, width=WIDTH):
+    sheet = library.cell(name(width))
+    x_tap = round(width / 2, 3)
+    half_tap = TAP_WIDTH / 2
+    half_cut = LICON_SIZE / 2
+
+    # Draw the rails as the hd rows have them
+    for y in (0, HEIGHT):
+        sheet.box(MET1, 0, y - RAIL_HALF, width, y + RAIL_HALF)
+        sheet.box(LI, 0, y - LI_RAIL_HALF, width, y + LI_RAIL_HALF)
+        for site in range(nm(width) // nm(SITE)):
+            sheet.mcon(SITE / 2 + site * SITE, y)
+
+    # The n-well reaches 0.19 past both sides, as the hd cells' wells do, so that it overlaps a
+    # neighbour's well across an abutment or a gap of up to 0.19 um instead of leaving a sliver
+    # under the 1.27 um n-well spacing. It is then at least 1.30 um wide, over the 0.84 um minimum.
+    nwell_top = HEIGHT + NWELL_REACH
+    sheet.box(NWELL, -NWELL_REACH, NWELL_BOTTOM, width + NWELL_REACH, nwell_top)
+
+    # End the taps 0.125 um inside the row, so that their implants stay out of the mirrored row.
+    # The implants fill the width instead, to merge with a neighbour's implant of the same type.
+    ntap_bottom = NWELL_BOTTOM + NWELL_TAP_ENCLOSURE
+    ntap_top = HEIGHT - IMPLANT_ENCLOSURE
+    ptap_bottom = IMPLANT_ENCLOSURE
+    ptap_top = NWELL_BOTTOM - PTAP_NWELL_SPACE
+
+    # Tie the n-well to VDD
+    sheet.box(TAP, x_tap - half_tap, ntap_bottom, x_tap + half_tap, ntap_top)
+    sheet.box(NSDM, 0, ntap_bottom - IMPLANT_ENCLOSURE, width, HEIGHT)
+    lowest, _ = licon_column(sheet, x_tap, ntap_bottom, ntap_top)
+    sheet.box(LI, x_tap - half_cut, lowest - half_cut - LI_LICON_END, x_tap + half_cut, HEIGHT)
+
+    # Tie the substrate to VSS
+    sheet.box(TAP, x_tap - half_tap, ptap_bottom, x_tap + half_tap, ptap_top)
+    sheet.box(PSDM, 0, 0, width, ptap_top + IMPLANT_ENCLOSURE)
+    _, highest = licon_column(sheet, x_tap, ptap_bottom, ptap_top)
+    sheet.box(LI, x_tap - half_cut, 0, x_tap + half_cut, highest + half_cut + LI_LICON_END)
+
+    # Label the ports
+    sheet.label(MET1, "VDD", x_tap, HEIGHT)
+    sheet.label(MET1, "VSS", x_tap, 0)
+    return sheet
