@@ -7,7 +7,13 @@ from pathlib import Path
 import klayout.lay as lay
 
 # Cells to draw and the PNG each becomes
-PICTURES = {"onarow_bitcell8t": "doc/bitcell8t.png", "onarow_tile8t_2x2": "doc/tile8t_2x2.png"}
+PICTURES = {
+    "onarow_bitcell8t": "doc/bitcell8t.png",
+    "onarow_tile8t_2x2": "doc/tile8t_2x2.png",
+    "onarow_dummy_edge": "doc/dummy_edge.png",
+    "onarow_welltap": "doc/welltap.png",
+    "onarow_core8t_9x15": "doc/core8t_9x15.png",
+}
 
 
 def render(cell, gds, png, width=800):

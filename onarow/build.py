@@ -3,9 +3,9 @@
 import argparse
 import sys
 
-from onarow import magic
+from onarow import magic, tiler
 from onarow.layout import Library
-from onarow.primitives import access, bitcell8t, cross_pair, read_stack, tile8t
+from onarow.primitives import access, bitcell8t, cross_pair, dummy_edge, read_stack, tile8t, welltap
 
 
 def build_all(out_dir):
@@ -15,7 +15,10 @@ def build_all(out_dir):
     stack = read_stack.build(library)
     bitcell = bitcell8t.build(library, pair, gate, stack)
     tiles = [tile8t.build(library, bitcell, words, bits) for words, bits in tile8t.SIZES]
-    written = [library.write(sheet) for sheet in (pair, gate, stack, bitcell, *tiles)]
+    dummy = dummy_edge.build(library, gate, stack)
+    cores = [tiler.build_core(library, words, bits, bitcell, dummy) for words, bits in tiler.CORES]
+    tap = welltap.build(library)
+    written = [library.write(sheet) for sheet in (pair, gate, stack, bitcell, *tiles, dummy, *cores, tap)]
     for path in written:
         print(f"build: wrote {path}")
     for path in library.drop_stale_devices():
