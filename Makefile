@@ -1,6 +1,6 @@
 PYTHON ?= python3
 
-.PHONY: all netlists cells test characterise sizing clean
+.PHONY: all netlists cells rings test characterise sizing clean
 .DELETE_ON_ERROR:
 
 all: netlists cells build/gds/onarow.gds
@@ -25,8 +25,16 @@ cells: netlists
 build/gds/onarow.gds: cells
 	$(PYTHON) -m onarow.merge $@ $$(find build/gds -maxdepth 1 -name '*.gds' ! -name onarow.gds | sort)
 
+# Cores that make builds, as tiler.CORES lists them
+CORES = 9x15
+
+# The project's own layout check of every built core's guard ring
+rings: cells
+	for core in $(CORES); do $(PYTHON) -m onarow.checks.guard_ring build/gds/onarow_core8t_$$core.gds || exit 1; done
+
 test: all
 	$(PYTHON) -m pytest -v tests
+	$(MAKE) rings
 	signoff run signoff/onarow.toml
 
 # The whole device study, outside CI. The pictures need Matplotlib.
