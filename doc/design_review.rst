@@ -3,12 +3,15 @@ Design review
 
 This table tracks the findings of the design review of the architecture
 (DR1 to DR9), the three cases of the second review (R2-1 to R2-3) and
-the findings of the bitcell layout (L1 to L3) and the review of the first
-changes (K1 to K5). For each finding it gives the fix, or the reason for
-none, and the test or run that covers it. Today the bitcell
-(onarow_bitcell8t) and its mirrored tiles exist as layout, with DRC, LVS
-and extraction in ``signoff run signoff/onarow.toml``, and the bitcell's
-hold, write and retention benches run on the extracted cell. The sizing
+the findings of the bitcell layout (L1 to L3), the review of the first
+changes (K1 to K5) and the review of the periphery plan (P1 to P4). For
+each finding it gives the fix, or the reason for none, and the test or run
+that covers it. Today the bitcell (onarow_bitcell8t), its mirrored tiles,
+the well-tap strip (onarow_welltap) and the core onarow_core8t_9x15 (the
+bitcells inside a ring of dummy edge cells and a p-tap guard ring) exist
+as layout, with DRC, LVS and extraction in ``signoff run
+signoff/onarow.toml``, and the bitcell's hold, write and retention benches
+run on the extracted cell. The sizing
 study (``benches/sizing/``) covers K1 and the attempts at the 1.0 V write
 row. The device
 characterisation study (``doc/characterisation.md``) covers DR6 and the
@@ -43,7 +46,9 @@ Review of the architecture
        write and retention benches took 37 s on 8 cores in the run of
        2026-12-25 (125 ngspice runs), and the two bitcell faults 6 s. The
        same run held to two cores with ``taskset -c 0,1`` took 99 s for
-       spec and 106 s in all.
+       spec and 106 s in all. With the 9x15 core and the well-tap strip
+       added (run at commit b392168, 8 cores), drc took 6 s, lvs 3 s, pex
+       3 s, spec 32 s and the three faults 10 s, 42 s in all.
    * - DR2
      - high
      - Drivers at ss_n40. Every sky130_fd_sc_hd pull-up is hvt, and with a
@@ -119,7 +124,13 @@ Review of the architecture
        boundary type at one edge.
      - Dedicated edge cells with their diffusion pulled back on the core
        side, and a 9x15 array in sign-off.
-     - Not built yet: signoff drc and lvs of onarow_array8t_9x15.
+     - The core half: signoff drc and lvs of onarow_core8t_9x15 (run at
+       commit b392168). Its odd word and bit counts put the dummy ring
+       against a VSS seam at the bottom and a VDD seam at the top, and
+       against an RBL edge on the left and a WBLB edge on the right. The
+       dummies share no diffusion with the core (L3), and a probe on the
+       same day passed drc, lvs and pex of the 8x8 and 16x16 cores too.
+       Not built yet: signoff drc and lvs of onarow_array8t_9x15.
    * - DR9
      - low
      - The bitcell area budget of 10 um2 was optimistic. The n-row needs
@@ -247,7 +258,9 @@ devices.
        wells and implants. An edge cell then never sits on a live bitline
        diffusion. The dummy edge cells and the 9x15 array stay in the plan.
      - drc and lvs of onarow_tile8t_3x3, which holds both seams in each
-       direction. The 9x15 array is not built yet.
+       direction, and of onarow_core8t_9x15, whose dummy edge cells repeat
+       the bitcell's diffusion without touching a bitline (run at commit
+       b392168). The 9x15 array is not built yet.
 
 Review of the first changes
 ---------------------------
@@ -284,7 +297,14 @@ Review of the first changes
        every array with dummy edge cells would fail LVS.
      - The tiler writes the dummies into the array schematic, or the edge
        cells have no poly over diffusion.
-     - Not built yet: signoff lvs of the 9x15 core and of every array.
+     - The dummies have poly over diffusion, so ``xschem/core.py``
+       writes them into the core's schematic. signoff lvs of
+       onarow_core8t_9x15 matches with them (run at commit b392168). A
+       probe against the same schematic without the dummies failed with
+       "pfet_01v8: 271 in the layout, 270 in the schematic", because the
+       dummies' pull-ups, whose gates sit on VSS, were kept as one merged
+       device while their fully shorted nfets were dropped. The choice is
+       described in ``doc/bitcell.md``. Not built yet: lvs of every array.
    * - K3
      - medium
      - At ss_n40 and 1.0 V, D had to be held 18 ns, and a pattern bench
@@ -309,6 +329,54 @@ Review of the first changes
        PD at 0.65/0.15 (every row above the n row raised by 0.10 um,
        outside the repository) measured 11.825 um2 in the same check,
        against the budget's 11.83 um2.
+
+Review of the periphery plan
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 32 30 24
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - P1
+     - high
+     - A pattern run on "rc" takes about 35 min, past signoff's 30 min
+       limit for one run.
+     - The arrays are signed off on signoff's default "c", and the
+       crossings study compares "rc" outside CI.
+     - Not built yet: the arrays in ``signoff/onarow.toml`` and the
+       crossings study. The 9x15 core is listed with no parasitics key.
+   * - P2
+     - high
+     - The budget priced the 1.0 V pattern runs at the 1.2 V cycle, and a
+       1 us wtrip ramp at 25 ps costs about 29 min.
+     - Every array run is counted at its own length, with a 100 ps step
+       for slow pattern cycles and a 1 ns step for the wtrip ramp.
+     - Not built yet: ``doc/ci_budget.md``.
+   * - P3
+     - medium
+     - Pending reasons asked for D to change exactly at t_hold(D) and for
+       a longest read phase, which the keeper removes.
+     - The reasons are narrowed when the column lands.
+     - Not built yet: the column and its keeper.
+   * - P4
+     - low
+     - Write drivers at the 3.76 um bit pitch leave neighbouring n-wells
+       0.62 um (buf_4) and 1.08 um (inv_4) apart, under the 1.27 um
+       spacing, each needing its own tap.
+     - Continuous n-well, implant and rail strips in each write-driver
+       row, and ``onarow_welltap`` drawn to the gap.
+     - onarow_welltap is drawn 0.92 um wide for the 1.0 um gap beside a
+       buf_4, and ``welltap.build`` draws any multiple of the 0.46 um site.
+       Its n-well reaches 0.19 um past both sides, so it overlaps a
+       neighbour's well across that gap. It passes signoff drc and pex
+       (run at commit b392168), and ``tests/test_welltap.py`` stands in
+       for the lvs that signoff refuses on a cell with no device. Not
+       built yet: the write-driver rows and drc of every array.
 
 The 1.0 V write row
 -------------------

@@ -92,6 +92,63 @@ onarow_tile8t_2x2 places four bitcells, with word 1 mirrored up and down and bit
 
 No diffusion crosses the outline, so neighbours share rails, wells and implants but no contact. An edge cell therefore never sits on a live bitline diffusion.
 
+## Core
+
+A core (onarow_core8t_RxC) holds R words of C bits, each from 8 to 16, inside a ring of dummy edge cells and a p-tap guard ring. `onarow/tiler.py` places the bitcells mirrored in both directions as in the tiles, so word r starts at (r + r mod 2) times the word pitch and is mirrored when r is odd, and the same rule places bit c. One more word below and above and one more bit to the left and right hold dummy edge cells, 2(C + 2) + 2R of them, and the guard ring encloses the dummies at 0.5 um. The tiler reads the pitch and every track from `onarow/primitives/plan.py`, so a change of the bitcell's sizes needs no edit in the tiler.
+
+![Core of 9 words by 15 bits](core8t_9x15.png)
+
+The picture is drawn from `build/gds/onarow_core8t_9x15.gds` by `doc/render.py`.
+
+| Port | Layer | Place | Function |
+|---|---|---|---|
+| WWL0 to WWL(R-1), RWL0 to RWL(R-1) | met2 | left edge, outside the guard ring | Wordlines. Each runs on its met1 track over the left dummy, rises to met2 through a via1 between the dummy and the ring, and crosses the ring on met2. |
+| WBL0 to WBL(C-1), WBLB0 to WBLB(C-1), RBL0 to RBL(C-1) | met2 | bottom edge, outside the guard ring | Bitlines. Each runs on over the bottom dummy and crosses the ring. |
+| VDD | met2 | the spine over the right dummy column | Every VDD rail rises to the spine through a via1, so VDD is one net inside the core. |
+| VSS | met1 | the guard ring | Every VSS rail runs on into the ring's met1 on the right side. |
+
+The rails stop at the left dummy column's outer edge, because the WWL via lies 0.095 um above or below the VSS rail's height and needs the rail out of the way. A dummy has no met1 on the wordline tracks and no met2, so the feedthroughs touch no dummy device. A core's netlist is typed out by `xschem/core.py`, which writes the dummy cell's subcircuit and then the core with one instance per bitcell and per dummy. The netlist of the signed-off onarow_core8t_9x15 is committed beside the script.
+
+| Core | Area | Area per bit | Run |
+|---|---|---|---|
+| onarow_core8t_9x15 | 2348.2 um2 | 17.39 um2 | `signoff run signoff/onarow.toml`, 2026-12-25, commit b392168 |
+| onarow_core8t_8x8 | 1299.9 um2 | 20.31 um2 | a probe with drc, lvs and pex of signoff on the same day, outside CI |
+| onarow_core8t_16x16 | 3942.4 um2 | 15.40 um2 | the same probe |
+
+The area is the extent of the drawing, pins included. The bitcell is 11.449 um2, and the ring of dummies, the 0.5 um clearance, the 0.66 um guard ring and the 0.3 um pin stubs add the rest, which weighs less as the core grows. The 9x15 core is signed off because an odd word count and an odd bit count put both kinds of seam at the edges: the bottom dummy row meets word 0 at a VSS rail and the top one meets word 8 at a VDD rail, while the left dummy column meets bit 0 at the RBL edge and the right one meets bit 14 at the WBLB edge.
+
+## Dummy edge cells
+
+onarow_dummy_edge repeats the bitcell's devices, poly, diffusion, taps, wells, implants and rails exactly where the bitcell has them, so the outermost bitcells of a core see the same neighbourhood as the inner ones. It is one cell, placed mirrored at the four sides and the corners, because mirroring gives each seam the same shapes as a seam between two bitcells. Its wiring is its own. One li plate ties the read stack's contacts and both its gates to VSS, another ties the write half's n contacts, the access devices' gates and the shared gates of the cross pair to VSS, and a third ties the p row's contacts to VDD. The pull-ups share their gate poly with the pull-downs, so their gates sit on VSS and each pull-up conducts between two VDD nodes, which carries no current. The poly is left as the bitcell has it rather than cut between the rows.
+
+The dummies are also written into the core's schematic. netgen with the kit's set-up keeps devices whose terminals are tied off (design review K2). In the lvs of onarow_core8t_9x15, signoff dropped the dummies' nfets, whose terminals all sit on VSS, but kept the 104 pull-ups, whose gates sit on VSS, as one merged device (its netgen input at commit b392168). A probe against a schematic without the dummies failed with "pfet_01v8: 271 in the layout, 270 in the schematic (parallel ones as one)". With the dummies written in, lvs matches. The other choice, edge cells with no poly over diffusion, would hold no device, but it would also not repeat the bitcell's gates next to the outer cells, which is what the dummies are for.
+
+![Dummy edge cell](dummy_edge.png)
+
+## Guard ring
+
+`onarow/primitives/guard_ring.py` draws a closed p-tap ring around any box. The ring's cell is named after the box (onarow_guard_ring_WIDTHxHEIGHT in nm), so cores of different sizes never share a cell name. Its bands lie outside the box: the p implant from the box edge out to 0.66 um, and the tap, li and met1 centred 0.33 um outside it, 0.41, 0.41 and 0.48 um wide. A licon and an mcon are stacked at every corner and along every side at a pitch of at most 0.5 um, so the gap between neighbouring contacts is at most 0.33 um.
+
+`onarow/checks/guard_ring.py` is the project's layout check of the ring. It reads a core's GDS with klayout.db, finds every instance of onarow_bitcell8t, and passes only when a ring meets all of the limits below.
+
+| Rule | Limit |
+|---|---|
+| Gap in the p-tap ring (tap under psdm) | 0, closed as drawn, and every bitcell inside its outer edge |
+| Gap between neighbouring licons on the ring | at most 0.6 um |
+| Gap in the met1 ring | 0, closed as drawn around every bitcell |
+| VSS label | a VSS text on met1 that lies on the met1 ring or a rail joined to it |
+| Gap between neighbouring mcons that join the met1 ring to the li over the ring's licons | at most 0.6 um |
+
+A gap is measured as twice the smallest growth of the layer's shapes outside the bitcells that closes a loop around every bitcell, so on a straight side it is the edge-to-edge spacing and at a corner the larger of the two offsets. A shape of the same layer near the ring can bridge a cut, so a measured gap can be smaller than the cut itself. When no ring passes, the message names the rule that the nearest ring broke, and a core with no closed p-tap ring gives "no closed p-tap ring encloses the bitcells". `make test` runs the check on every core that `make` builds, and on onarow_core8t_9x15 it gives contact gaps of 0.33 um, 402 licons and 402 mcons, and an enclosed area of 2210.57 um2 (65.17 um by 33.92 um, the ring's box plus the implant band on each side).
+
+## Well-tap strip
+
+onarow_welltap is a strip of one n-tap and one p-tap for the sky130_fd_sc_hd rows of the periphery. It is 0.92 um wide (two 0.46 um sites), so that it fits the 1.0 um gap between two buf_4 write drivers at the 3.76 um bit pitch, and `welltap.build` draws it to any other multiple of the site from 0.92 um, named onarow_welltap_WIDTH in nm. It follows the hd row: the VSS and VDD rails are centred on the bottom and top edges (met1 0.48 um wide, li 0.17 um), the n-well runs from 1.305 um to 0.19 um above the top edge and 0.19 um past both sides, as the hd cells' wells do, and the mcons sit on the site centres. The n-tap is tied to VDD and the p-tap to VSS, each through a column of licons.
+
+![Well-tap strip](welltap.png)
+
+The strip has no device, and signoff's lvs refuses a schematic without one ("the schematic holds no device"). drc and pex pass. Until signoff can judge it, `tests/test_welltap.py` extracts the strip with Magic and requires exactly the ports VDD and VSS and no device, as `xschem/onarow_welltap.spice` has, and a copy whose rails are shorted on met1 fails that comparison. The item stays in `signoff/pending` as a 'tool:' row.
+
 ## Benches
 
 The hold, write and retention testbenches are drawn in xschem (`xschem/hold_bench.sch`, `xschem/write_bench.sch` and `xschem/retention_bench.sch`) and netlisted by `make` into `build/benches/`. signoff runs each deck on the extracted cell at every corner, and a post script in `onarow/measure/` turns the curves that the deck writes with `wrdata` into the printed figure. Every deck sets gmin to 1e-15.
@@ -143,14 +200,15 @@ The butterfly is drawn at sf_27, the corner of the smallest hold SNM at 1.2 V, b
 
 ## Planted faults
 
-Two faults of the bitcell are planted by signoff in a copy of the project, each from a patch in `tests/faults/`.
+Three faults are planted by signoff in a copy of the project, each from a patch in `tests/faults/`.
 
 | Fault | Patch | Caught by | Figure |
 |---|---|---|---|
 | Pull-ups PU0 and PU1 widened fourfold to 1.68/0.20 | `pullup_widened.patch` moves the p row and the VDD rail up by 1.26 um and widens the schematic's pull-ups too, so the cell still extracts and matches | spec:write_margin | 170.6 mV at fs_27, 29.4 mV under the row, and 214.9 mV at ss_125, the next lowest corner |
 | SB gate pad stretched toward the n row, 0.065 um from the diffusion | `poly_diff_spacing.patch` | drc of onarow_bitcell8t (Magic's poly.4) | 4 errors in the bitcell |
+| Guard ring left out of every core | `guard_ring_deleted.patch` | the guard-ring check on onarow_core8t_9x15 | "no closed p-tap ring encloses the bitcells" |
 
-The kit's KLayout deck that signoff runs has no poly-to-diffusion rule, so the second fault is caught by Magic's full rules alone.
+The kit's KLayout deck that signoff runs has no poly-to-diffusion rule, so the second fault is caught by Magic's full rules alone. The dummy edge cell draws the same gates as the bitcell, so that fault also breaks the core.
 
 ## Sign-off figures
 
@@ -159,5 +217,7 @@ The kit's KLayout deck that signoff runs has no poly-to-diffusion rule, so the s
 | onarow_bitcell8t.area_um2 | 11.449 | `signoff run signoff/onarow.toml`, 2026-12-25, commit dc118c7 |
 | onarow_tile8t_2x2.area_um2 | 44.669 | the same run |
 | onarow_tile8t_3x3.area_um2 | 101.35 | the same run |
+| onarow_core8t_9x15.area_um2 | 2348.2 | `signoff run signoff/onarow.toml`, 2026-12-25, commit b392168 |
+| onarow_welltap.area_um2 | 4.16, the extent of the n-well and rails (0.92 um by 2.72 um between the rail centres) | the same run |
 
-drc (the kit's KLayout deck and Magic's full rules), lvs and pex passed on the three cells in that run.
+drc (the kit's KLayout deck and Magic's full rules), lvs and pex passed on the bitcell and the tiles in the run at commit dc118c7, and on the bitcell, the tiles and onarow_core8t_9x15 in the run at commit b392168. In that run onarow_welltap passed drc and pex, and lvs refused it as described above.
