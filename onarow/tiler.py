@@ -34,7 +34,7 @@ def count(value, what):
         raise SizeError(f"{allowed}, not {value!r}")
     if isinstance(value, str):
         text = value.strip()
-        if not text.isdigit():
+        if not (text.isascii() and text.isdigit()):
             raise SizeError(f"{allowed}, not {value!r}")
         value = int(text)
     if not isinstance(value, int):

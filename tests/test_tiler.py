@@ -26,7 +26,7 @@ def test_counts_in_range(value, expected):
     assert tiler.count(value, "the word count") == expected
 
 
-@pytest.mark.parametrize("value", [7, 17, "7", "17", 0, -8, "9.5", 9.5, 9.0, "nine", "", "0x9", True, None])
+@pytest.mark.parametrize("value", [7, 17, "7", "17", 0, -8, "9.5", 9.5, 9.0, "nine", "", "0x9", "\u00b2", "\u0669", True, None])
 def test_counts_out_of_range_name_the_range(value):
     print("refusing the count", repr(value), flush=True)
     with pytest.raises(tiler.SizeError, match="from 8 to 16"):
@@ -42,12 +42,12 @@ def test_bad_size_stops_and_writes_nothing(tmp_path, capsys, words, bits):
     assert not out.exists()
 
 
-@pytest.mark.parametrize("words, bits", [("17", "9"), ("9", "15.0")])
-def test_core_script_stops_on_bad_size(tmp_path, capsys, words, bits):
+@pytest.mark.parametrize("counts", [["17", "9"], ["9", "15.0"], ["9"], ["9", "15", "2"]])
+def test_core_script_stops_on_bad_size(tmp_path, capsys, counts):
     core = load_core_script()
     before = sorted(path.name for path in (ROOT / "xschem").iterdir())
-    print("writing the core netlist of", words, "by", bits, flush=True)
-    assert core.main([words, bits]) == 1
+    print("writing the core netlist of", counts, flush=True)
+    assert core.main(counts) == 1
     assert "from 8 to 16" in capsys.readouterr().err
     assert sorted(path.name for path in (ROOT / "xschem").iterdir()) == before
 

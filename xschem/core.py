@@ -67,9 +67,10 @@ def write_core(words, bits, folder=FOLDER):
 
 def main(argv):
     try:
-        sizes = [(argv[0], argv[1])] if argv else tiler.CORES
         if argv and len(argv) != 2:
-            raise tiler.SizeError("give a word count and a bit count, or nothing for the signed-off cores")
+            raise tiler.SizeError("give a word count and a bit count, each from 8 to 16, "
+                                  "or nothing for the signed-off cores")
+        sizes = [tuple(argv)] if argv else tiler.CORES
         for words, bits in sizes:
             written = write_core(words, bits)
             print(f"core: wrote {written.name}")
