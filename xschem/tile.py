@@ -12,16 +12,19 @@ def cell_name(words, bits):
     return f"onarow_tile8t_{words}x{bits}"
 
 
-def tile_netlist(words=2, bits=2):
-    cell = cell_name(words, bits)
-
-    # list the word ports, then the bit ports
+def port_list(words, bits):
+    """The word ports, then the bit ports, then the supplies."""
     ports = []
     for word in range(words):
         ports += [f"WWL{word}", f"RWL{word}"]
     for bit in range(bits):
         ports += [f"WBL{bit}", f"WBLB{bit}", f"RBL{bit}"]
-    ports += ["VDD", "VSS"]
+    return ports + ["VDD", "VSS"]
+
+
+def tile_netlist(words=2, bits=2):
+    cell = cell_name(words, bits)
+    ports = port_list(words, bits)
 
     # place one bitcell per word and bit
     lines = [
