@@ -150,3 +150,28 @@ def test_ring_figures_of_a_core_match_a_hand_calculation(tmp_path):
     assert figures["ring_licons"] == figures["ring_mcons"] == 2 * along + 2 * (up - 2) == 402
     assert figures["bitcells"] == 135
     assert figures["ring_licon_gap_um"] == pytest.approx(0.33, abs=0.005)
+
+
+@pytest.mark.parametrize("layer, what", [((66, 44), "licons"), ((67, 44), "mcons")])
+def test_core_ring_missing_one_contact_fails(tmp_path, layer, what):
+    from onarow.checks import guard_ring as ring_check
+
+    print("removing one", what[:-1], "from the ring of a 9 by 15 core", flush=True)
+    tiler.main(["9", "15", "--out", str(tmp_path)])
+    path = tmp_path / "onarow_core8t_9x15.gds"
+    layout = db.Layout()
+    layout.read(str(path))
+    ring = next(cell for cell in layout.each_cell() if cell.name.startswith("onarow_guard_ring_"))
+
+    # take out the contact nearest the middle of the bottom side
+    shapes = ring.shapes(layout.layer(*layer))
+    middle = ring.bbox().center().x
+    bottom = min(shape.bbox().bottom for shape in shapes.each())
+    target = min((shape for shape in shapes.each() if shape.bbox().bottom == bottom),
+                 key=lambda shape: abs(shape.bbox().center().x - middle))
+    shapes.erase(target)
+    layout.write(str(path))
+
+    # two pitches less one contact: about 0.33 + 0.17 + 0.33 um
+    with pytest.raises(ring_check.GuardRingError, match=f"the {what} on the .* leave a gap of 0.8"):
+        ring_check.check(path)
