@@ -99,3 +99,37 @@ def test_netlist_reader_refuses_a_garbled_schematic():
     print("reading a netlist with no subcircuit", flush=True)
     with pytest.raises(ValueError, match="one .subckt"):
         subckt("* nothing here\n.ends\n")
+
+
+@pytest.mark.parametrize("kit_cell", ["sky130_fd_sc_hd__buf_4", "sky130_fd_sc_hd__inv_4"])
+def test_implants_keep_the_spacing_to_an_abutting_hd_cell(tmp_path, kit_cell):
+    import os
+    from pathlib import Path
+
+    from onarow.layout import NSDM, PSDM
+
+    print("abutting the welltap to", kit_cell, "and measuring the implant spacing", flush=True)
+    kit = db.Layout()
+    kit.read(str(Path(os.environ["PDK_ROOT"]) / "sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds"))
+    library = Library(tmp_path)
+    path = library.write(welltap.build(library))
+    strip = db.Layout()
+    strip.read(str(path))
+
+    # place the kit cell on both sides of the strip, as in a row
+    def region(layout, cell, layer, shift):
+        found = db.Region(cell.begin_shapes_rec(layout.layer(*layer)))
+        return found.moved(shift, 0)
+
+    width = round(welltap.WIDTH * 1000)
+    neighbour = kit.cell(kit_cell)
+    kit_width = neighbour.bbox().width() - 2 * 190
+    for layer in (NSDM, PSDM):
+        own = region(strip, strip.top_cell(), layer, 0)
+        beside = region(kit, neighbour, layer, -kit_width) + region(kit, neighbour, layer, width)
+        merged = (own + beside).merged()
+
+        # same-type implant keeps 0.38 um everywhere once merged
+        assert merged.space_check(380).is_empty(), f"{layer} spacing under 0.38 um beside {kit_cell}"
+        assert merged.width_check(380).is_empty(), f"{layer} width under 0.38 um beside {kit_cell}"
+        assert (own & region(strip, strip.top_cell(), PSDM if layer == NSDM else NSDM, 0)).is_empty()

@@ -14,6 +14,19 @@ LI_RAIL_HALF = 0.085
 NWELL_BOTTOM = 1.305
 NWELL_REACH = 0.19
 
+# Implant bands of the hd row: nsdm at the bottom edge and psdm at the top edge, so that the strip
+# continues its neighbours' implants and a mirrored row's
+NSDM_BAND = (-0.19, 0.19)
+PSDM_BAND = (2.53, 2.91)
+
+# The hd cells' own implants end at 1.015 (nsdm) and start at 1.355 (psdm), so the islands over the
+# taps keep the 0.38 um implant spacing from them across the cell edge
+NSDM_ISLAND_BOTTOM = 1.015 + 0.38
+PSDM_ISLAND_TOP = 1.355 - 0.38
+
+# Manufacturing grid (um)
+GRID = 0.005
+
 # Taps, from the drawing rules (um)
 TAP_WIDTH = 0.29
 LICON_PITCH = 0.34
@@ -38,7 +51,7 @@ def licon_column(sheet, x, bottom, top):
     """Fill a tap from bottom to top with centred licons; return the y of the lowest and highest."""
     count = int((top - bottom - 2 * TAP_LICON_END - LICON_SIZE) / LICON_PITCH + 1e-6) + 1
     first = (bottom + top) / 2 - (count - 1) * LICON_PITCH / 2
-    rows = [round(first + index * LICON_PITCH, 3) for index in range(count)]
+    rows = [round((first + index * LICON_PITCH) / GRID) * GRID for index in range(count)]
     for y in rows:
         sheet.square(LICON, x, y, LICON_SIZE)
     return rows[0], rows[-1]
@@ -63,22 +76,25 @@ def build(library, width=WIDTH):
     nwell_top = HEIGHT + NWELL_REACH
     sheet.box(NWELL, -NWELL_REACH, NWELL_BOTTOM, width + NWELL_REACH, nwell_top)
 
-    # End the taps 0.125 um inside the row, so that their implants stay out of the mirrored row.
-    # The implants fill the width instead, to merge with a neighbour's implant of the same type.
-    ntap_bottom = NWELL_BOTTOM + NWELL_TAP_ENCLOSURE
-    ntap_top = HEIGHT - IMPLANT_ENCLOSURE
-    ptap_bottom = IMPLANT_ENCLOSURE
-    ptap_top = NWELL_BOTTOM - PTAP_NWELL_SPACE
+    # Continue the row's implant bands across the strip
+    sheet.box(NSDM, 0, NSDM_BAND[0], width, NSDM_BAND[1])
+    sheet.box(PSDM, 0, PSDM_BAND[0], width, PSDM_BAND[1])
+
+    # Fit each tap inside its implant island, which fills the width between the bands
+    ntap_bottom = max(NWELL_BOTTOM + NWELL_TAP_ENCLOSURE, NSDM_ISLAND_BOTTOM + IMPLANT_ENCLOSURE)
+    ntap_top = PSDM_BAND[0] - IMPLANT_ENCLOSURE
+    ptap_bottom = NSDM_BAND[1] + IMPLANT_ENCLOSURE
+    ptap_top = min(NWELL_BOTTOM - PTAP_NWELL_SPACE, PSDM_ISLAND_TOP - IMPLANT_ENCLOSURE)
 
     # Tie the n-well to VDD
     sheet.box(TAP, x_tap - half_tap, ntap_bottom, x_tap + half_tap, ntap_top)
-    sheet.box(NSDM, 0, ntap_bottom - IMPLANT_ENCLOSURE, width, HEIGHT)
+    sheet.box(NSDM, 0, NSDM_ISLAND_BOTTOM, width, PSDM_BAND[0])
     lowest, _ = licon_column(sheet, x_tap, ntap_bottom, ntap_top)
     sheet.box(LI, x_tap - half_cut, lowest - half_cut - LI_LICON_END, x_tap + half_cut, HEIGHT)
 
     # Tie the substrate to VSS
     sheet.box(TAP, x_tap - half_tap, ptap_bottom, x_tap + half_tap, ptap_top)
-    sheet.box(PSDM, 0, 0, width, ptap_top + IMPLANT_ENCLOSURE)
+    sheet.box(PSDM, 0, NSDM_BAND[1], width, PSDM_ISLAND_TOP)
     _, highest = licon_column(sheet, x_tap, ptap_bottom, ptap_top)
     sheet.box(LI, x_tap - half_cut, 0, x_tap + half_cut, highest + half_cut + LI_LICON_END)
 
