@@ -373,10 +373,13 @@ Review of the periphery plan
      - onarow_welltap is drawn 0.92 um wide for the 1.0 um gap beside a
        buf_4, and ``welltap.build`` draws any multiple of the 0.46 um site.
        Its n-well reaches 0.19 um past both sides, so it overlaps a
-       neighbour's well across that gap. It passes signoff drc and pex
-       (run at commit b392168), and ``tests/test_welltap.py`` stands in
-       for the lvs that signoff refuses on a cell with no device. Not
-       built yet: the write-driver rows and drc of every array.
+       neighbour's well across that gap, and its implants continue the
+       hd row's nsdm and psdm bands. It passes signoff drc and pex, and
+       ``tests/test_welltap.py`` stands in for the lvs that signoff
+       refuses on a cell with no device and checks the implant spacing
+       against buf_4 and inv_4. A probe row of buf_4, the strip and inv_4,
+       abutted and flipped, passed signoff's drc on 2026-12-25. Not built
+       yet: the write-driver rows and drc of every array.
 
 The 1.0 V write row
 -------------------
