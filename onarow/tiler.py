@@ -145,7 +145,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Build an Onarow core of bitcells, dummies and guard ring.")
     parser.add_argument("words", help="word count, 8 to 16")
     parser.add_argument("bits", help="bit count, 8 to 16")
-    parser.add_argument("--out", default="build/gds", help="folder for the GDS file")
+    parser.add_argument("--out", default="build/cores", help="folder for the GDS file, apart from the cells that make merges")
     args = parser.parse_args(argv)
     try:
         words, bits = count(args.words, "the word count"), count(args.bits, "the bit count")

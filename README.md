@@ -30,7 +30,7 @@ make test
 
 `make` netlists the schematics into `build/spice/` and the testbenches into `build/benches/`, writes every cell to `build/gds/` with `python3 -m onarow.build`, and merges the cells into `build/gds/onarow.gds`. The merge stops with an error when two files hold different cells of the same name. `make test` runs the pytest tests, the project's guard-ring check on every core that `make` built, and then the sign-off.
 
-The signed-off core is onarow_core8t_9x15. You can build a core of any other size from 8 to 16 words and 8 to 16 bits with `python3 -m onarow.tiler WORDS BITS`, which writes `build/gds/onarow_core8t_WORDSxBITS.gds`, and type out its netlist with `python3 xschem/core.py WORDS BITS`. A count outside that range, or one that is not an integer, stops both with a message and writes no file. `python3 -m onarow.checks.guard_ring GDS` checks that every bitcell of a core lies inside a closed p-tap ring contacted to a VSS met1 ring. You can choose another interpreter with `make PYTHON=python3.11`, and `make clean` removes `build/`.
+The signed-off core is onarow_core8t_9x15. You can build a core of any other size from 8 to 16 words and 8 to 16 bits with `python3 -m onarow.tiler WORDS BITS`, which writes `build/cores/onarow_core8t_WORDSxBITS.gds` (apart from `build/gds/`, so that the merge never meets a core built from older cells), and type out its netlist with `python3 xschem/core.py WORDS BITS`. A count outside that range, or one that is not an integer, stops both with a message and writes no file. `python3 -m onarow.checks.guard_ring GDS` checks that every bitcell of a core lies inside a closed p-tap ring contacted to a VSS met1 ring. You can choose another interpreter with `make PYTHON=python3.11`, and `make clean` removes `build/`.
 
 `make characterise` reruns the device characterisation study, which sweeps the channel length of nfet_01v8 and nfet_01v8_lvt at every corner and chooses the read-stack length (`doc/characterisation.md`). It is not part of `make test`, which runs a short form of it (two corners, three lengths) among the pytest tests. Its pictures need Matplotlib.
 
