@@ -218,6 +218,6 @@ The kit's KLayout deck that signoff runs has no poly-to-diffusion rule, so the s
 | onarow_tile8t_2x2.area_um2 | 44.669 | the same run |
 | onarow_tile8t_3x3.area_um2 | 101.35 | the same run |
 | onarow_core8t_9x15.area_um2 | 2348.2 | `signoff run signoff/onarow.toml`, 2026-12-25, commit b392168 |
-| onarow_welltap.area_um2 | 4.16, the extent of the n-well and rails (0.92 um by 2.72 um between the rail centres) | the same run |
+| onarow_welltap.area_um2 | 4.16, the extent of the n-well and rails (0.92 um by 2.72 um between the rail centres) | `signoff run signoff/onarow.toml`, 2026-12-25, commit f32039c |
 
-drc (the kit's KLayout deck and Magic's full rules), lvs and pex passed on the bitcell and the tiles in the run at commit dc118c7, and on the bitcell, the tiles and onarow_core8t_9x15 in the run at commit b392168. In that run onarow_welltap passed drc and pex, and lvs refused it as described above.
+drc (the kit's KLayout deck and Magic's full rules), lvs and pex passed on the bitcell and the tiles in the run at commit dc118c7, and on the bitcell, the tiles and onarow_core8t_9x15 in the run at commit b392168. In the run at commit f32039c, after the strip's implants were redrawn, onarow_welltap passed drc and pex, lvs refused it as described above, and the other cells passed again.
