@@ -119,11 +119,14 @@ def test_ring_contacts_keep_the_pitch(start, stop, count):
     assert max(b - a for a, b in zip(centres, centres[1:])) <= guard_ring.PITCH + guard_ring.GRID
 
 
-def test_ring_refuses_an_empty_box():
-    print("drawing a ring around nothing", flush=True)
+@pytest.mark.parametrize("width, height, message", [(0, 5, "positive size"), (5, -1, "positive size"),
+                                                    (10.002, 5, "grid"), (10, 5.0001, "grid")])
+def test_ring_refuses_a_bad_box(width, height, message):
     from onarow.layout import Library
-    with pytest.raises(ValueError, match="positive size"):
-        guard_ring.build(Library("unused"), 0, 5)
+
+    print("drawing a ring around a box of", width, "by", height, flush=True)
+    with pytest.raises(ValueError, match=message):
+        guard_ring.build(Library("unused"), width, height)
 
 
 def test_make_checks_the_rings_of_every_core():

@@ -38,6 +38,8 @@ def build(library, width, height):
     """A closed p-tap ring on VSS around the box from (0, 0) to (width, height)."""
     if width <= 0 or height <= 0:
         raise ValueError(f"a guard ring needs a box of positive size, not {width} x {height} um")
+    if any(abs(round(side / GRID) * GRID - side) > 1e-9 for side in (width, height)):
+        raise ValueError(f"a guard ring needs a box on the {GRID} um grid, not {width} x {height} um")
     sheet = library.cell(name(width, height))
     left, bottom = -CENTRE, -CENTRE
     right, top = width + CENTRE, height + CENTRE
