@@ -48,7 +48,10 @@ Review of the architecture
        same run held to two cores with ``taskset -c 0,1`` took 99 s for
        spec and 106 s in all. With the 9x15 core and the well-tap strip
        added (run at commit b392168, 8 cores), drc took 6 s, lvs 3 s, pex
-       3 s, spec 32 s and the three faults 10 s, 42 s in all.
+       3 s, spec 32 s and the three faults 10 s, 42 s in all. The whole
+       ``.ci/run`` of a clean clone at commit 5e3015e, held to two cores
+       with ``taskset -c 0,1``, took 220 s, of which pytest took 99 s and
+       signoff drc 6 s, pex 7 s, lvs 7 s, spec 101 s and faults 12 s.
    * - DR2
      - high
      - Drivers at ss_n40. Every sky130_fd_sc_hd pull-up is hvt, and with a
