@@ -6,15 +6,24 @@ PYTHON ?= python3
 all: netlists cells build/gds/onarow.gds
 
 BENCHES = hold write retention
+COLUMN_BENCHES = column
 
-netlists: build/spice/onarow_bitcell8t.spice $(BENCHES:%=build/benches/%.spice)
+# Cells drawn in xschem, each netlisted as a subcircuit
+SCHEMATICS = onarow_bitcell8t onarow_precharge onarow_read_inverter
 
-build/spice/onarow_bitcell8t.spice: xschem/onarow_bitcell8t.sch xschem/onarow_bitcell8t.sym
+netlists: $(SCHEMATICS:%=build/spice/%.spice) $(BENCHES:%=build/benches/%.spice) $(COLUMN_BENCHES:%=build/benches/%.spice)
+
+build/spice/%.spice: xschem/%.sch
 	mkdir -p build/spice "$(HOME)/.xschem"
-	xschem -n -s -q -x --rcfile xschem/xschemrc -o build/spice -N onarow_bitcell8t.spice --tcl 'set top_is_subckt 1' xschem/onarow_bitcell8t.sch
+	xschem -n -s -q -x --rcfile xschem/xschemrc -o build/spice -N $*.spice --tcl 'set top_is_subckt 1' $<
 
 # Testbenches netlist to plain decks, each with the bitcell's schematic inline
 build/benches/%.spice: xschem/%_bench.sch xschem/onarow_bitcell8t.sch xschem/onarow_bitcell8t.sym
+	mkdir -p build/benches "$(HOME)/.xschem"
+	xschem -n -s -q -x --rcfile xschem/xschemrc -o build/benches -N $*.spice --tcl 'set undo_type memory' $<
+
+# The column's netlist is typed out by xschem/column.py, so its bench carries no subcircuit
+$(COLUMN_BENCHES:%=build/benches/%.spice): build/benches/%.spice: xschem/%_bench.sch xschem/onarow_column8t_16.sym
 	mkdir -p build/benches "$(HOME)/.xschem"
 	xschem -n -s -q -x --rcfile xschem/xschemrc -o build/benches -N $*.spice --tcl 'set undo_type memory' $<
 

@@ -7,11 +7,13 @@ the findings of the bitcell layout (L1 to L3), the review of the first
 changes (K1 to K5) and the review of the periphery plan (P1 to P4). For
 each finding it gives the fix, or the reason for none, and the test or run
 that covers it. Today the bitcell (onarow_bitcell8t), its mirrored tiles,
-the well-tap strip (onarow_welltap) and the core onarow_core8t_9x15 (the
-bitcells inside a ring of dummy edge cells and a p-tap guard ring) exist
-as layout, with DRC, LVS and extraction in ``signoff run
-signoff/onarow.toml``, and the bitcell's hold, write and retention benches
-run on the extracted cell. The sizing
+the well-tap strip (onarow_welltap), the core onarow_core8t_9x15 (the
+bitcells inside a ring of dummy edge cells and a p-tap guard ring) and the
+read column onarow_column8t_16 (16 bitcells on the precharge, keeper and
+read inverter) exist as layout, with DRC, LVS and extraction in
+``signoff run signoff/onarow.toml``. The bitcell's hold, write and
+retention benches run on the extracted cell, and the column bench on the
+extracted column. The sizing
 study (``benches/sizing/``) covers K1 and the attempts at the 1.0 V write
 row. The device
 characterisation study (``doc/characterisation.md``) covers DR6 and the
@@ -52,6 +54,12 @@ Review of the architecture
        ``.ci/run`` of a clean clone at commit 5e3015e, held to two cores
        with ``taskset -c 0,1``, took 220 s, of which pytest took 99 s and
        signoff drc 6 s, pex 7 s, lvs 7 s, spec 101 s and faults 12 s.
+       The column bench adds 18 runs (nine corners at 1.2 V and 1.0 V) of
+       4.5 to 7.2 s each on one thread, 100 s in all, measured by rerunning
+       signoff's decks with ngspice alone on 2026-12-25 (K4). With the
+       column added, ``signoff run signoff/onarow.toml`` took 60 s on 8
+       cores: drc 6 s, lvs 3 s, pex 3 s, spec 48 s and the four faults
+       11 s.
    * - DR2
      - high
      - Drivers at ss_n40. Every sky130_fd_sc_hd pull-up is hvt, and with a
@@ -78,7 +86,11 @@ Review of the architecture
      - Not built yet for the leak, read and wtrip benches. The bitcell's
        write bench checks that S holds 1 before WWL rises, and
        ``tests/test_measure.py::test_write_trip_fails_on_bad_input[state]``
-       shows that it then prints no figure.
+       shows that it then prints no figure. The column bench writes all 16
+       cells and checks each stored node before RWL rises, and
+       ``tests/test_column_bench.py::test_state_check_either_side_of_its_bound``
+       shows that a node 1 mV past the bound in either part prints no
+       figure.
    * - DR5
      - medium
      - The bitcell's write bench holds the bitlines with ideal sources, and
@@ -180,18 +192,24 @@ are stated for the array's user in ``doc/array.md``.
        27 uA / 1.28e4 = 2.1 nA on about 25 fF, so RBL reaches VDD/2 in
        about 7 us and Q reads 1. A 32 kHz clock holds a read phase for
        15.6 us.
-     - Shown at schematic level, open, and worse than the case says.
+     - Shown at schematic level, and worse than the case says. Closed by
+       the keeper.
        ``benches/review/rbl_droop.sp`` (16 bitcells, 25 fF, ideal
        precharge) leaked 3.9 nA, and RBL reached VDD/2 4.7 us after the
        precharge was released. With every cell at 0 it still reached VDD/2
        in 10.4 us. The design review's 61 mV after 20 us was not
        reproduced.
-     - The time from PRE_N rising to the capture of Q stays below
-       t_read_max. A keeper on RBL is the alternative, and it would change
-       the read path of DR2.
-     - t_read_max at ff_125 on the extracted 16x16 array, with the selected
-       cell at 0 and the 15 others of the column at 1, given in the port
-       table and the datasheet. Not built yet: the periphery and the array.
+     - A keeper on RBL (pfet_01v8 0.42/1.0, gate Q) in place of a longest
+       read phase, so a read of 0 holds for any length of read phase.
+     - The column bench on the extracted onarow_column8t_16 in ``signoff
+       run signoff/onarow.toml``: keep_ok is 1 over a 20 us read of 0 at
+       ff_125 (row column_keep) and at every corner at both supplies, and
+       the keeper carries 347.8 times the column's leak at ff_125 (row
+       column_keeper). The ``keeper_removed`` ``[[fault]]`` fails
+       column_keeper. Without the keeper the drawn precharge device's
+       off-current still holds RBL 64 mV below VDD, so keep_ok alone does
+       not show the keeper (L4). Not built yet: the datasheet's
+       statement.
    * - R2-3
      - A word read while it is written returns neither word (01 read while
        10 is written gives 11).
@@ -264,6 +282,25 @@ devices.
        direction, and of onarow_core8t_9x15, whose dummy edge cells repeat
        the bitcell's diffusion without touching a bitline (run at commit
        b392168). The 9x15 array is not built yet.
+   * - L4
+     - medium
+     - The keeper's removal does not fail keep_ok. The review's droop of
+       RBL to VDD/2 in 4.7 us used an ideal precharge switch. The drawn
+       precharge pfet (0.84/0.15) leaks about as much as the column's 15
+       cells when it is off, so without the keeper RBL settled 64 mV below
+       VDD at ff_125 within 5 us, and Q peaked at 0.6 mV.
+     - The keeper stays, sized as planned. The column bench also ties RBL
+       to VDD and to 150 mV below it after the hold window, and its
+       keeper_ratio (keeper current over the column's leak) is held to at
+       least 10 at ff_125, the bound that the keeper was sized to. Its
+       keeper_share (keeper current over the read current) is held to at
+       most 0.2 at ss_n40.
+     - The ``keeper_removed`` ``[[fault]]`` of ``signoff run
+       signoff/onarow.toml`` fails column_keeper (2.05 against at least
+       10). A probe of the same patch with ``signoff sim`` at every corner
+       and both supplies kept Q below 1 mV in every hold window (RBL at
+       worst 0.889 V at sf_27 and 1.0 V), so the fault can't fail keep_ok
+       as the issue asked, and keep_ok alone does not show the keeper.
 
 Review of the first changes
 ---------------------------
@@ -315,13 +352,21 @@ Review of the first changes
      - t_hold(D) is defined by a stored-node excursion below 10% of VDD,
        and the pattern bench changes D at t_hold plus 20%.
      - Not built yet: the pattern bench and the Liberty hold and
-       pulse-width tables.
+       pulse-width tables. ``doc/array.md`` states the rule, and the
+       reasons of proof:pattern_24_cycles, view:liberty, view:datasheet and
+       cell:onarow_array8t_16x16 in ``signoff/pending`` carry it.
    * - K4
      - medium
      - A column hold window of 100 us with a 25 ps step would cost about
        3,700 s.
      - A 20 us window with a 5 ns maximum step.
-     - Not built yet: the column bench.
+     - The column bench (``xschem/column_bench.sch``) runs its 20.4 us
+       keep part with a 5 ns maximum step and its 50 ns swing part with
+       25 ps, and ``tests/test_column_bench.py::test_deck_shape`` holds
+       both steps and the window's length. One run of both parts took 4.5
+       to 7.2 s per corner and supply on one thread, 100 s for the 18 runs
+       (ngspice alone on signoff's decks, 2026-12-25). Not built yet:
+       ``doc/ci_budget.md``.
    * - K5
      - low
      - The area budget was stale for PG and PD at 0.65 um.
@@ -365,7 +410,10 @@ Review of the periphery plan
      - Pending reasons asked for D to change exactly at t_hold(D) and for
        a longest read phase, which the keeper removes.
      - The reasons are narrowed when the column lands.
-     - Not built yet: the column and its keeper.
+     - ``signoff/pending`` after the column: proof:pattern_24_cycles changes
+       D at t_hold(D) plus 20%, view:datasheet gives the keeper's hold of a
+       read of 0 over 20 us at ff_125 in place of a longest read phase, and
+       cell:periphery and cell:onarow_array8t_16x16 no longer ask for one.
    * - P4
      - low
      - Write drivers at the 3.76 um bit pitch leave neighbouring n-wells

@@ -5,7 +5,8 @@ import sys
 
 from onarow import magic, tiler
 from onarow.layout import Library
-from onarow.primitives import access, bitcell8t, cross_pair, dummy_edge, read_stack, tile8t, welltap
+from onarow.primitives import (access, bitcell8t, column8t, cross_pair, dummy_edge, precharge, read_inverter, read_stack,
+                               tile8t, welltap)
 
 
 def build_all(out_dir):
@@ -18,7 +19,11 @@ def build_all(out_dir):
     dummy = dummy_edge.build(library, gate, stack)
     cores = [tiler.build_core(library, words, bits, bitcell, dummy) for words, bits in tiler.CORES]
     tap = welltap.build(library)
-    written = [library.write(sheet) for sheet in (pair, gate, stack, bitcell, *tiles, dummy, *cores, tap)]
+    inverter = read_inverter.build(library)
+    foot = precharge.build(library)
+    column = column8t.build(library, bitcell, inverter, foot)
+    cells = (pair, gate, stack, bitcell, *tiles, dummy, *cores, tap, inverter, foot, column)
+    written = [library.write(sheet) for sheet in cells]
     for path in written:
         print(f"build: wrote {path}")
     for path in library.drop_stale_devices():

@@ -1,6 +1,6 @@
 # Onarow
 
-Onarow is a library of layout primitives for the SKY130 process and of the low-voltage 8T SRAM arrays that are built from them. An array holds from 8 to 16 words of 8 to 16 bits (8x8 up to 16x16) and runs from a 1.2 V rail. Every word has a write wordline and a read wordline, so one word can be written while another is read. The bitcell (onarow_bitcell8t), its mirrored tiles (onarow_tile8t_2x2 and onarow_tile8t_3x3), the dummy edge cell, the guard ring, the well-tap strip for the periphery rows (onarow_welltap) and the core of R words by C bits (onarow_core8t_RxC, the bitcells inside a ring of dummies and a p-tap guard ring) are built now, and the arrays with their periphery are built from them later. The bitcell's hold, write and retention testbenches run on its extracted layout at every corner, and `doc/bitcell.md` gives their figures and describes the edge cells, the guard ring and the core.
+Onarow is a library of layout primitives for the SKY130 process and of the low-voltage 8T SRAM arrays that are built from them. An array holds from 8 to 16 words of 8 to 16 bits (8x8 up to 16x16) and runs from a 1.2 V rail. Every word has a write wordline and a read wordline, so one word can be written while another is read. The bitcell (onarow_bitcell8t), its mirrored tiles (onarow_tile8t_2x2 and onarow_tile8t_3x3), the dummy edge cell, the guard ring, the well-tap strip for the periphery rows (onarow_welltap), the core of R words by C bits (onarow_core8t_RxC, the bitcells inside a ring of dummies and a p-tap guard ring) and the read column (onarow_column8t_16, 16 bitcells over the RBL precharge and keeper, onarow_precharge, and the read inverter, onarow_read_inverter) are built now, and the arrays with their periphery are built from them later. The bitcell's hold, write and retention testbenches run on its extracted layout at every corner, and `doc/bitcell.md` gives their figures and describes the edge cells, the guard ring and the core. The column bench runs on the extracted column at every corner, and `doc/array.md` gives its figures with the array's ports and timing rules.
 
 ## What you need
 
@@ -30,7 +30,7 @@ make test
 
 `make` netlists the schematics into `build/spice/` and the testbenches into `build/benches/`, writes every cell to `build/gds/` with `python3 -m onarow.build`, and merges the cells into `build/gds/onarow.gds`. The merge stops with an error when two files hold different cells of the same name. `make test` runs the pytest tests, the project's guard-ring check on every core that `make` built, and then the sign-off.
 
-The signed-off core is onarow_core8t_9x15. You can build a core of any other size from 8 to 16 words and 8 to 16 bits with `python3 -m onarow.tiler WORDS BITS`, which writes `build/cores/onarow_core8t_WORDSxBITS.gds` (apart from `build/gds/`, so that the merge never meets a core built from older cells), and type out its netlist with `python3 xschem/core.py WORDS BITS`. A count outside that range, or one that is not an integer, stops both with a message and writes no file. `python3 -m onarow.checks.guard_ring GDS` checks that every bitcell of a core lies inside a closed p-tap ring contacted to a VSS met1 ring. You can choose another interpreter with `make PYTHON=python3.11`, and `make clean` removes `build/`.
+The signed-off core is onarow_core8t_9x15. You can build a core of any other size from 8 to 16 words and 8 to 16 bits with `python3 -m onarow.tiler WORDS BITS`, which writes `build/cores/onarow_core8t_WORDSxBITS.gds` (apart from `build/gds/`, so that the merge never meets a core built from older cells), and type out its netlist with `python3 xschem/core.py WORDS BITS`. A count outside that range, or one that is not an integer, stops both with a message and writes no file. `python3 xschem/column.py` types out the column's netlist and the symbol that its testbench places. `python3 -m onarow.checks.guard_ring GDS` checks that every bitcell of a core lies inside a closed p-tap ring contacted to a VSS met1 ring. You can choose another interpreter with `make PYTHON=python3.11`, and `make clean` removes `build/`.
 
 `make characterise` reruns the device characterisation study, which sweeps the channel length of nfet_01v8 and nfet_01v8_lvt at every corner and chooses the read-stack length (`doc/characterisation.md`). It is not part of `make test`, which runs a short form of it (two corners, three lengths) among the pytest tests. Its pictures need Matplotlib.
 
@@ -41,11 +41,11 @@ The signed-off core is onarow_core8t_9x15. You can build a core of any other siz
 | Folder | Contents |
 |---|---|
 | `onarow/` | the Python package, which generates the devices with Magic, places the cells with klayout.db, tiles the cores (`tiler.py`) and merges the GDS, whose `measure/` folder turns the bench data into figures, whose `checks/` folder holds the guard-ring layout check, and whose `characterise/` folder holds the device study |
-| `xschem/` | schematics, symbols, the testbenches (`*_bench.sch`), the scripts that type out the tile and core netlists with their outputs, and the xschem set-up |
+| `xschem/` | schematics, symbols, the testbenches (`*_bench.sch`), the scripts that type out the tile, core and column netlists with their outputs, and the xschem set-up |
 | `signoff/` | the sign-off configuration, the specification and the pending list |
 | `benches/` | studies that are not sign-off rows, such as the review cases in `benches/review/` and the bitcell sizing study in `benches/sizing/` |
 | `tests/` | pytest tests, with the inputs that the project writes in `tests/cases/` and the planted-fault patches in `tests/faults/` |
-| `doc/` | the bitcell's description, the device characterisation, the design review and the array's port and timing rules |
+| `doc/` | the bitcell's description, the device characterisation, the design review, and the array's read column, ports and timing rules |
 | `.ci/` | the CI script, which installs the tools, builds, runs the tests and prints the pending list |
 | `build/` | everything that the build writes, which is not kept in git |
 

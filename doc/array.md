@@ -1,6 +1,8 @@
 # Onarow 8T SRAM array
 
-The array (onarow_array8t_RxC) holds R words of C bits, with R and C from 8 to 16, and runs from a 1.2 V rail. It is planned and not built yet, so no figure on this page comes from a run of the array. The figures quoted below come from schematic studies of the bitcell in `benches/review/`. Each word has its own write port and read port, so you can write one word while you read another. Your chip keeps the decoder and the clocking in its own logic and drives one-hot word enables into the array.
+The array (onarow_array8t_RxC) holds R words of C bits, with R and C from 8 to 16, and runs from a 1.2 V rail. Each word has its own write port and read port, so you can write one word while you read another. Your chip keeps the decoder and the clocking in its own logic and drives one-hot word enables into the array.
+
+The array itself is not built yet. Its read column is: onarow_column8t_16 stacks 16 bitcells on the precharge, keeper and read inverter that every bit of the array will carry, and the column bench measures it on the extracted layout at every corner. The other figures quoted below come from schematic studies in `benches/review/`.
 
 ## Ports
 
@@ -18,21 +20,85 @@ The array (onarow_array8t_RxC) holds R words of C bits, with R and C from 8 to 1
 
 Every cell powers up in an unknown state, so you must write a word before you read it.
 
-A read starts with PRE_N low and every RE low. The read phase begins when PRE_N rises and RE of one word is asserted. Each bit of that word whose stored value is 1 discharges its RBL, and Q follows through the column's read inverter. The read phase ends when RE falls and PRE_N goes low again.
+A read starts with PRE_N low and every RE low. The read phase begins when PRE_N rises and RE of one word is asserted. Each bit of that word whose stored value is 1 discharges its RBL, and Q follows through the column's read inverter. The read phase ends when RE falls and PRE_N goes low again. A keeper holds every RBL that reads 0 at VDD, so the read phase may last as long as your clock needs, including a stopped clock.
 
 A write asserts WE of one word for one pulse while D is stable. Every bit of the word is written together. The write drivers hold WBL and WBLB at all times, because a cell is written only while its WWL is high.
 
+## Read column
+
+Each bit ends in a foot of two cells, both 3.76 um wide like the bitcell, placed under word 0:
+
+| Cell | Device | Model | W/L (um) | Drain, gate, source |
+|---|---|---|---|---|
+| onarow_read_inverter | MP | sky130_fd_pr__pfet_01v8 | 1.26/0.15 | Q, RBL, VDD |
+| | MN | sky130_fd_pr__nfet_01v8 | 0.42/0.15 | Q, RBL, VSS |
+| onarow_precharge | PRE | sky130_fd_pr__pfet_01v8 | 0.84/0.15 | RBL, PRE_N, VDD |
+| | KEEP | sky130_fd_pr__pfet_01v8 | 0.42/1.0 | RBL, Q, VDD |
+
+The read inverter is skewed towards a high trip point, so Q rises early in the fall of RBL. The keeper is a long-channel pfet whose gate is Q. While the selected cell reads 0, Q stays low and the keeper supplies the leak of the 15 unselected cells. When a cell reads 1, Q rises and turns the keeper off, so the keeper only slows the first part of the swing.
+
+The read inverter sits directly under word 0, with its VSS rail against the bitcell's, and the precharge cell sits under it, with the two VDD rails abutted and one n-well across both. RBL comes down on met2 to the inverter's gate and on to the two drains of the precharge cell. Q leaves the inverter on met2, turns the keeper's gate on its way down, and reaches the bottom edge beside WBL and WBLB, which pass through both cells. PRE_N runs along the bottom of the foot on met1, so that neighbouring bits share it. Every cell of the foot carries its own taps, and each is clean in DRC alone.
+
+![The foot of onarow_column8t_16 with word 0 above it](column_foot.png)
+
+The picture is drawn from `build/gds/onarow_column8t_16.gds` by `doc/render.py`.
+
+onarow_column8t_16 adds two met2 straps, one on VDD at x = 1.0 um and one on VSS over the bitcell's VSS contacts, which join the rails of all 16 words, so that the column is one block with single VDD and VSS pins. Its schematic is typed out by `xschem/column.py`, which also writes the symbol that the column bench places. It is 3.76 um by 52.62 um (197.85 um2).
+
+## Column bench
+
+The column bench (`xschem/column_bench.sch`) runs on the extracted column in two parts. The cells are written through WWL, WBL and WBLB at the start of each part, and the post script (`onarow/measure/column.py`) checks the stored node of all 16 words before the read starts. If one of them is more than 10% of VDD away from its rail, the bench prints no figure.
+
+- The keep part writes 0 into word 15 and 1 into the 15 others, releases the precharge and holds RWL15 high for 20 us with a 5 ns maximum step. keep_ok is 1 when Q stays below VDD/2 for the whole window. RBL is then tied through a 1 S conductance to a source at VDD and then 150 mV lower. The first current is the column's leak, and the difference is the keeper's current.
+- The swing part writes 1 into word 15 and 0 into the others, and raises RWL15 from a source at the column's edge with a 50 ps edge and a 25 ps step. swing_ns runs from RWL15 at VDD/2 to RBL 150 mV below VDD, and access_ns to Q at VDD/2. RBL is then tied to VDD for the read current.
+
+keeper_ratio is the keeper's current over the leak, and keeper_share the keeper's current over the read current. They hold the two bounds that the keeper was sized to: at least ten times the worst leak at ff_125, and at most a fifth of the read current at ss_n40. The leak is below 10 pA at the cold and typical corners, where the transient can't resolve it, so keeper_ratio is printed only at ff_125.
+
+These rows of `signoff/onarow.toml` gate the column:
+
+| Row | Figure | Limit | Corner | Measured |
+|---|---|---|---|---|
+| column_keep | keep_ok | at least 1 | ff_125 | 1 |
+| column_swing | swing_ns | at most 2.25 ns | ss_n40 | 0.114 ns |
+| column_keeper | keeper_ratio | at least 10 | ff_125 | 347.8 |
+| column_keeper_share | keeper_share | at most 0.2 | ss_n40 | 0.0152 |
+
+The swing row is held 25% inside the 3 ns of the specification's rbl_swing row, which is measured on the 16x16 array with its wordline driver. The column's swing starts at an ideal source, so the driver's delay is not in it. The other column rows are stretch rows and only print their figures at every corner and at 1.0 V:
+
+| Corner | keep_ok | swing_ns | access_ns | keeper_share | keep_ok, 1.0 V | swing_ns, 1.0 V | access_ns, 1.0 V |
+|---|---|---|---|---|---|---|---|
+| tt_27 | 1 | 0.086 | 0.539 | 0.02214 | 1 | 0.166 | 1.004 |
+| ss_27 | 1 | 0.125 | 0.829 | 0.02715 | 1 | 0.277 | 1.787 |
+| ff_27 | 1 | 0.065 | 0.376 | 0.01926 | 1 | 0.114 | 0.631 |
+| sf_27 | 1 | 0.065 | 0.474 | 0.01184 | 1 | 0.107 | 0.834 |
+| fs_27 | 1 | 0.123 | 0.68 | 0.04112 | 1 | 0.317 | 1.6 |
+| ss_n40 | 1 | 0.114 | 0.872 | 0.0152 | 1 | 0.266 | 2.286 |
+| ss_125 | 1 | 0.14 | 0.759 | 0.04052 | 1 | 0.295 | 1.431 |
+| ff_n40 | 1 | 0.06 | 0.388 | 0.01107 | 1 | 0.104 | 0.712 |
+| ff_125 | 1 | 0.074 | 0.354 | 0.02966 | 1 | 0.128 | 0.547 |
+
+keeper_ratio is 194.8 at ff_125 and 1.0 V. At ff_125 and 1.2 V the column leaks 4.54 nA with RBL at VDD, the keeper carries 1.58 uA with 150 mV across it, and the read current is 53.2 uA. At ss_n40 the keeper carries 0.50 uA against a read current of 32.9 uA. Q peaks at 1.3 mV over the 20 us window at ff_125. All figures of this section come from `signoff run signoff/onarow.toml` on 2026-12-25, at the commit that added the column.
+
+`tests/test_column_hand.py` checks swing_ns at ss_n40 against a hand calculation on the same extracted netlist. RBL's capacitance is 19.12 fF by a 50 uA current step (11.56 fF of it in the netlist's wiring capacitors), and with RBL 75 mV below VDD the read current is 32.61 uA and the keeper's 0.342 uA. C times 150 mV over their difference gives 88.8 ps against the bench's 113.8 ps. The test takes the ratio between 0.7 and 1.4, which a factor of 2 in C or in the current, or a swing timed from the foot of the RWL edge, would leave. The bench runs about 25 ps behind the hand figure, because RWL15 reaches VDD only half an edge after it crosses VDD/2.
+
+## The keeper and the precharge device
+
+A schematic study with an ideal precharge switch (`benches/review/rbl_droop.sp`) brought RBL to VDD/2 4.7 us after the precharge was released at ff_125, which is why the keeper was added. With the drawn precharge pfet the column holds a read of 0 even without the keeper, because the pfet's off-current balances the column's leak. The planted fault `tests/faults/keeper_removed.patch` takes the keeper out, and a `signoff sim` of the patched column at every corner and both supplies kept Q below 1 mV in every 20 us window. RBL settled 64 mV below VDD at ff_125 and fell furthest at sf_27, to 1.067 V at 1.2 V and 0.889 V at 1.0 V. keep_ok therefore can't show the keeper, and the fault is caught by the column_keeper row instead, which falls from 347.8 to 2.05 at ff_125.
+
+The keeper is kept, because it is the only device that holds RBL by design. Its current is more than 300 times the leak at ff_125, while the precharge device's off-current is about twice the leak, and that margin would be lost to a narrower or higher-threshold precharge device.
+
+The leak is read after the hold window, so a column whose RBL has drooped in the window (which only happens without the keeper) is read while the selected cell's internal node between its two read devices still settles after RBL is tied back to VDD. In the probe above this moved the reading by up to 5 nA, enough that at sf_27 the patched column seemed to push current into the source at VDD, and the post script printed no figure there. With the keeper, RBL stays within 1 mV of VDD in every window, and at ff_125 the leak moves by 0.7% at 1.2 V and 1.2% at 1.0 V over the 100 ns before it is read.
+
 ## Timing rules
 
-You must keep the rules below. The limits will be measured on the extracted array and given in the Liberty files and the datasheet.
+You must keep the rules below. t_hold(D) and t_pulse(WE) will be measured on the extracted array and given in the Liberty files and the datasheet.
 
 | Parameter | Rule | Measured |
 |---|---|---|
-| t_hold(D) | D must not change for at least t_hold(D) after WE falls. | At every corner on the extracted 16x16 array. |
-| t_read_max | The time from PRE_N rising to the capture of Q must not exceed t_read_max. | At ff_125 on the extracted 16x16 array, with the selected cell at 0 and the 15 others of the column at 1. |
+| t_hold(D) | D must not change for at least t_hold(D) after WE falls. | At every corner and supply that a pattern row runs at, on the extracted 16x16 array. Not built yet. |
+| t_pulse(WE) | WE must stay high for at least t_pulse(WE). | As t_hold(D). Not built yet. |
+| Read phase | Any length, because the keeper holds a read of 0. | keep_ok and keeper_ratio of the column bench, above. |
 
-The D hold time is needed because, when D changes as WE falls, the write driver moves WBLB through a single inverter stage while WWL falls later through the wordline buffer. The cell that was just written can then take the new value of D. This is worst at ss_n40, where a schematic study with estimated loads (`benches/review/d_hold.sp`) needed 850 ps.
-
-The read phase has a maximum because RBL has no keeper. When the selected cell stores 0, the leakage of the unselected cells that store 1 slowly discharges RBL, and Q will eventually read 1. A schematic study at ff_125 (`benches/review/rbl_droop.sp`, 25 fF on RBL) reached VDD/2 in 4.7 us, and in 10.4 us even with every cell of the column at 0. A slow clock (32 kHz, for example) holds a read phase of 15.6 us, far longer than that. Note that the read inverter trips above VDD/2, so Q can change before RBL reaches VDD/2.
+t_hold(D) is the shortest hold after which the stored node moves by less than 10% of VDD. The D hold time is needed because, when D changes as WE falls, the write driver moves WBLB through a single inverter stage while WWL falls later through the wordline buffer, and the cell that was just written can take the new value of D. This is worst at ss_n40, where a schematic study with estimated loads (`benches/review/d_hold.sp`) needed 850 ps at 1.2 V. A hold 25 ps shorter than t_hold(D) can leave the cell metastable, so the pattern bench changes D at t_hold(D) plus 20%. At 1.0 V and ss_n40 the hvt pull-ups of the hd buffers are so slow that WWL fell 21.5 ns after WE, D had to be held 18 ns, and a WE pulse of 3.5 ns wrote nothing, so both limits are given per supply.
 
 WE and RE of one word must never be asserted in the same read phase. Depending on the skew between the wordlines, a word that is read while it is written can return neither the old nor the new word, so the behavioural Verilog returns X on Q in that case. Writing one word while reading another is allowed.
