@@ -59,7 +59,10 @@ Review of the architecture
        signoff's decks with ngspice alone on 2026-12-25 (K4). With the
        column added, ``signoff run signoff/onarow.toml`` took 60 s on 8
        cores: drc 6 s, lvs 3 s, pex 3 s, spec 48 s and the four faults
-       11 s.
+       11 s. The whole ``.ci/run`` of a clean clone at commit 0921aa7, held
+       to two cores with ``taskset -c 0,1``, took 393 s, of which pytest
+       took 144 s and signoff drc 10 s, lvs 11 s, pex 12 s, spec 199 s and
+       faults 31 s.
    * - DR2
      - high
      - Drivers at ss_n40. Every sky130_fd_sc_hd pull-up is hvt, and with a
@@ -67,8 +70,12 @@ Review of the architecture
        row before extraction.
      - Wordline drivers of at least buf_4, sized at ss_n40, and an own read
        inverter skewed to a high trip point.
-     - Not built yet: swing_ns and access_ns of the read bench at ss_n40 on
-       the extracted 16x16 array.
+     - The read inverter's half: the column bench on the extracted
+       onarow_column8t_16 gives swing_ns 0.114 ns (row column_swing, at
+       most 2.25 ns) and access_ns 0.872 ns at ss_n40 and 1.2 V from an
+       ideal RWL source, with the inverter at pfet 1.26/0.15 and nfet
+       0.42/0.15. Not built yet: the wordline drivers, and swing_ns and
+       access_ns of the read bench at ss_n40 on the extracted 16x16 array.
    * - DR3
      - high
      - The pattern row could not reach 24, because alternating write and
@@ -205,7 +212,7 @@ are stated for the array's user in ``doc/array.md``.
        run signoff/onarow.toml``: keep_ok is 1 over a 20 us read of 0 at
        ff_125 (row column_keep) and at every corner at both supplies, and
        the keeper carries 347.8 times the column's leak at ff_125 (row
-       column_keeper). The ``keeper_removed`` ``[[fault]]`` fails
+       column_keeper, run at commit 0921aa7). The ``keeper_removed`` ``[[fault]]`` fails
        column_keeper. Without the keeper the drawn precharge device's
        off-current still holds RBL 64 mV below VDD, so keep_ok alone does
        not show the keeper (L4). Not built yet: the datasheet's

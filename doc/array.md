@@ -77,7 +77,7 @@ The swing row is held 25% inside the 3 ns of the specification's rbl_swing row, 
 | ff_n40 | 1 | 0.06 | 0.388 | 0.01107 | 1 | 0.104 | 0.712 |
 | ff_125 | 1 | 0.074 | 0.354 | 0.02966 | 1 | 0.128 | 0.547 |
 
-keeper_ratio is 194.8 at ff_125 and 1.0 V. At ff_125 and 1.2 V the column leaks 4.54 nA with RBL at VDD, the keeper carries 1.58 uA with 150 mV across it, and the read current is 53.2 uA. At ss_n40 the keeper carries 0.50 uA against a read current of 32.9 uA. Q peaks at 1.3 mV over the 20 us window at ff_125. All figures of this section come from `signoff run signoff/onarow.toml` on 2026-12-25, at the commit that added the column.
+The keeper keeps its first size, pfet_01v8 0.42/1.0, because both bounds hold with a wide margin at every corner where they can be measured. keeper_ratio is 194.8 at ff_125 and 1.0 V. At ff_125 and 1.2 V the column leaks 4.54 nA with RBL at VDD, the keeper carries 1.58 uA with 150 mV across it, and the read current is 53.2 uA. At ss_n40 the keeper carries 0.50 uA against a read current of 32.9 uA. Q peaks at 1.3 mV over the 20 us window at ff_125. All figures of this section come from `signoff run signoff/onarow.toml` on 2026-12-25 at commit 0921aa7, and the `.ci/run` of a clean clone of that commit gave the same values.
 
 `tests/test_column_hand.py` checks swing_ns at ss_n40 against a hand calculation on the same extracted netlist. RBL's capacitance is 19.12 fF by a 50 uA current step (11.56 fF of it in the netlist's wiring capacitors), and with RBL 75 mV below VDD the read current is 32.61 uA and the keeper's 0.342 uA. C times 150 mV over their difference gives 88.8 ps against the bench's 113.8 ps. The test takes the ratio between 0.7 and 1.4, which a factor of 2 in C or in the current, or a swing timed from the foot of the RWL edge, would leave. The bench runs about 25 ps behind the hand figure, because RWL15 reaches VDD only half an edge after it crosses VDD/2.
 
