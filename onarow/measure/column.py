@@ -30,7 +30,7 @@ KEEPER_S = 20.35e-6
 READ_S = 45e-9
 # RBL must sit this close to the level that vforce holds it at
 FORCE_TOLERANCE_V = 2e-3
-# A leak below this is not resolved by the transient's current, so no keeper ratio is printed
+# A leak below ten times ngspice's default abstol (1 pA) is not resolved by the transient, so no keeper ratio is printed
 LEAK_FLOOR_A = 10e-12
 
 

@@ -63,7 +63,7 @@ def build(library, bitcell, inverter, foot, words=WORDS):
     y_pin = y_precharge + 0.2
     sheet.label(MET2, "WBL", plan.X_WBL, y_pin)
     sheet.label(MET2, "WBLB", plan.X_WBLB, y_pin)
-    sheet.label(MET2, "Q", 2.60, y_pin)
+    sheet.label(MET2, "Q", read_inverter.X_Q, y_pin)
     sheet.label(MET2, "RBL", plan.X_RBL, height / 2)
     sheet.label(MET1, "PRE_N", 1.5, y_precharge + sum(precharge.PRE_N_TRACK) / 2)
     sheet.label(MET2, "VDD", X_VDD_STRAP, height)

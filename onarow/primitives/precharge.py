@@ -1,6 +1,6 @@
 """RBL precharge and keeper"""
 
-from onarow.primitives import plan
+from onarow.primitives import plan, read_inverter
 from onarow.layout import LI, LICON, LICON_SIZE, MET1, MET2, NPC, NSDM, NWELL, POLY, PSDM, TAP
 
 NAME = "onarow_precharge"
@@ -37,7 +37,7 @@ def build(library):
     x_vdd_pre, x_rbl_pre = contacts(PRECHARGE, X_PRECHARGE)
     x_rbl_keep, x_vdd_keep = contacts(KEEPER, X_KEEPER)
     y_gate = Y_GATE
-    x_q = 2.60
+    x_q = read_inverter.X_Q
 
     # Place the devices in one n-well
     sheet.place(library.device(*PRECHARGE), X_PRECHARGE, Y_ROW)
