@@ -52,7 +52,7 @@ The column bench (`xschem/column_bench.sch`) runs on the extracted column in two
 - The keep part writes 0 into word 15 and 1 into the 15 others, releases the precharge and holds RWL15 high for 20 us with a 5 ns maximum step. keep_ok is 1 when Q stays below VDD/2 for the whole window. RBL is then tied through a 1 S conductance to a source at VDD and then 150 mV lower. The first current is the column's leak, and the difference is the keeper's current.
 - The swing part writes 1 into word 15 and 0 into the others, and raises RWL15 from a source at the column's edge with a 50 ps edge and a 25 ps step. swing_ns runs from RWL15 at VDD/2 to RBL 150 mV below VDD, and access_ns to Q at VDD/2. RBL is then tied to VDD for the read current.
 
-keeper_ratio is the keeper's current over the leak, and keeper_share the keeper's current over the read current. They hold the two bounds that the keeper was sized to: at least ten times the worst leak at ff_125, and at most a fifth of the read current at ss_n40. The leak is below 10 pA at the cold and typical corners, where the transient can't resolve it, so keeper_ratio is printed only at ff_125.
+keeper_ratio is the keeper's current over the leak, and keeper_share the keeper's current over the read current. They hold the two bounds that the keeper was sized to: at least ten times the worst leak at ff_125, and at most a fifth of the read current at ss_n40. The leak is below 10 pA at the cold corners and at tt_27, ss_27 and fs_27, too close to ngspice's current tolerance of 1 pA to resolve, so the post script prints keeper_ratio only where the leak is larger, and the row judges it at ff_125.
 
 These rows of `signoff/onarow.toml` gate the column:
 
