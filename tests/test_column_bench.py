@@ -446,3 +446,12 @@ def test_deck_ties_rbl_between_the_samples():
     print("checking the swing part's sample", flush=True)
     tied, fully = (evaluate(control.group(index), 0) for index in (1, 2))
     assert RISE_S + 10e-9 <= tied < fully < column.READ_S < swing_stop < evaluate(force.group(1), 0)
+
+
+def test_deck_defines_no_column():
+    print("looking for a column subcircuit in", DECK, flush=True)
+    if not DECK.is_file():
+        pytest.fail(f"{DECK} is missing; run make netlists first")
+    text = DECK.read_text()
+    assert re.search(r"^xdut\s.*\sonarow_column8t_16\s*$", text, re.MULTILINE)
+    assert not re.search(r"^\.subckt\s+onarow_column8t_16\b", text, re.MULTILINE | re.IGNORECASE)

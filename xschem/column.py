@@ -41,7 +41,10 @@ def column_netlist(words=WORDS):
 
 def column_symbol(words=WORDS):
     """An xschem symbol: the word ports and PRE_N on the left, the bit ports on the right, the supplies top and
-    bottom. Its pins follow the netlist's port order, which @pinlist keeps."""
+    bottom. Its pins follow the netlist's port order, which @pinlist keeps.
+
+    The symbol is a primitive, because the column has no xschem schematic: as a subcircuit, xschem would write
+    an empty one into every testbench that places it."""
     ports = port_list(words)
     left = [port for port in ports if port.startswith(("WWL", "RWL"))] + ["PRE_N"]
     right = ["WBL", "WBLB", "RBL", "Q"]
@@ -50,7 +53,7 @@ def column_symbol(words=WORDS):
     lines = [
         "v {xschem version=3.4.7 file_version=1.2}",
         "G {}",
-        "K {type=subcircuit",
+        "K {type=primitive",
         'format="@name @pinlist @symname"',
         'template="name=x1"',
         "}",
