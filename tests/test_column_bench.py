@@ -452,6 +452,6 @@ def test_deck_defines_no_column():
     print("looking for a column subcircuit in", DECK, flush=True)
     if not DECK.is_file():
         pytest.fail(f"{DECK} is missing; run make netlists first")
-    text = DECK.read_text()
+    text = re.sub(r"\n\+", " ", DECK.read_text())
     assert re.search(r"^xdut\s.*\sonarow_column8t_16\s*$", text, re.MULTILINE)
     assert not re.search(r"^\.subckt\s+onarow_column8t_16\b", text, re.MULTILINE | re.IGNORECASE)
