@@ -17,17 +17,21 @@ MCON = (67, 44)
 MET1 = (68, 20)
 VIA1 = (68, 44)
 MET2 = (69, 20)
+VIA2 = (69, 44)
+MET3 = (70, 20)
 NSDM = (93, 44)
 PSDM = (94, 20)
 NPC = (95, 20)
 LVTN = (125, 44)
-LABEL = {MET1: (68, 5), MET2: (69, 5)}
-PIN = {MET1: (68, 16), MET2: (69, 16)}
+HVTP = (78, 44)
+LABEL = {MET1: (68, 5), MET2: (69, 5), MET3: (70, 5)}
+PIN = {MET1: (68, 16), MET2: (69, 16), MET3: (70, 16)}
 
 # Cut sizes and enclosures (um)
 LICON_SIZE = 0.17
 MCON_SIZE = 0.17
 VIA1_SIZE = 0.15
+VIA2_SIZE = 0.20
 
 
 def nm(value):
