@@ -34,12 +34,14 @@ cells: netlists
 build/gds/onarow.gds: cells
 	$(PYTHON) -m onarow.merge $@ $$(find build/gds -maxdepth 1 -name '*.gds' ! -name onarow.gds | sort)
 
-# Cores that make builds, as tiler.CORES lists them
+# Cores and arrays that make builds, as tiler.CORES and tiler.ARRAYS list them
 CORES = 9x15
+ARRAYS = 8x8 9x15 16x16
 
-# The project's own layout check of every built core's guard ring
+# The project's own layout check of the guard ring in every built core and array
 rings: cells
 	for core in $(CORES); do $(PYTHON) -m onarow.checks.guard_ring build/gds/onarow_core8t_$$core.gds || exit 1; done
+	for array in $(ARRAYS); do $(PYTHON) -m onarow.checks.guard_ring build/gds/onarow_array8t_$$array.gds || exit 1; done
 
 test: all
 	$(PYTHON) -m pytest -v tests

@@ -17,12 +17,14 @@ def build_all(out_dir):
     bitcell = bitcell8t.build(library, pair, gate, stack)
     tiles = [tile8t.build(library, bitcell, words, bits) for words, bits in tile8t.SIZES]
     dummy = dummy_edge.build(library, gate, stack)
-    cores = [tiler.build_core(library, words, bits, bitcell, dummy) for words, bits in tiler.CORES]
+    cores = {size: tiler.build_core(library, *size, bitcell, dummy) for size in dict.fromkeys((*tiler.CORES, *tiler.ARRAYS))}
     tap = welltap.build(library)
     inverter = read_inverter.build(library)
     foot = precharge.build(library)
     column = column8t.build(library, bitcell, inverter, foot)
-    cells = (pair, gate, stack, bitcell, *tiles, dummy, *cores, tap, inverter, foot, column)
+    arrays = tiler.build_arrays(library, tiler.ARRAYS, bitcell, dummy, inverter, foot, cores)
+    signed = [cores[size] for size in tiler.CORES]
+    cells = (pair, gate, stack, bitcell, *tiles, dummy, *signed, tap, inverter, foot, column, *arrays)
     written = [library.write(sheet) for sheet in cells]
     for path in written:
         print(f"build: wrote {path}")

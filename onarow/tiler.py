@@ -4,13 +4,15 @@ import argparse
 import sys
 
 from onarow import magic
-from onarow.layout import MET1, MET2, Library
-from onarow.primitives import access, bitcell8t, cross_pair, dummy_edge, guard_ring, plan, read_stack
+from onarow.layout import MET1, MET2, MET3, PSDM, VIA1, VIA1_SIZE, VIA2, VIA2_SIZE, Library
+from onarow.primitives import (access, bitcell8t, cross_pair, dummy_edge, guard_ring, plan, precharge, read_inverter,
+                               read_stack)
 
 COUNTS = range(8, 17)
 
-# Word and bit counts of the cores that are built and signed off
+# Word and bit counts of the cores and the arrays that are built and signed off
 CORES = ((9, 15),)
+ARRAYS = ((8, 8), (9, 15), (16, 16))
 
 # Clearance from the dummy ring's outline to the guard ring's box (um)
 CLEARANCE = 0.5
@@ -132,26 +134,164 @@ def merge(spans):
     return joined
 
 
+def array_name(words, bits):
+    return f"onarow_array8t_{words}x{bits}"
+
+
+# The foot hangs under the core's bit pins, the precharge under the read inverter
+FOOT_TOP = -plan.HEIGHT - CLEARANCE - guard_ring.IMPLANT - PIN_REACH
+INVERTER_Y = FOOT_TOP - read_inverter.HEIGHT
+PRECHARGE_Y = INVERTER_Y - precharge.HEIGHT
+FOOT_VDD = (INVERTER_Y + read_inverter.VDD_RAIL[0] - (precharge.HEIGHT - precharge.VDD_RAIL[0]),
+            INVERTER_Y + read_inverter.VDD_RAIL[1])
+
+# Write-driver rows under the foot: buffers under a VDD rail, and inverters mirrored under them
+HD_ROW = 2.72
+WRITE_TOP = -9.85
+WRITE_RAILS = (("VDD", WRITE_TOP), ("VSS", WRITE_TOP - HD_ROW), ("VDD", WRITE_TOP - 2 * HD_ROW))
+
+# met3 straps (left, right) of the supplies; the left pair lies over the wordline drivers
+STRAP_HALF = 0.4
+LEFT_VDD = (-12.0, -11.2)
+LEFT_VSS = (-9.6, -8.8)
+
+# Wordline drivers end here, and met2 carries each wordline on to the core's pin
+DRIVER_RIGHT = -6.20
+
+
+def power_via(sheet, x, y):
+    """A via1 on a met1 rail and a via2 beside it on one met2 pad, under a met3 strap."""
+    sheet.square(VIA1, x, y, VIA1_SIZE)
+    sheet.around(MET1, x, y, 0.13, 0.16)
+    x2 = x + 0.40
+    sheet.square(VIA2, x2, y, VIA2_SIZE)
+    sheet.box(MET2, x - 0.13, y - 0.16, x2 + 0.185, y + 0.16)
+    sheet.around(MET3, x2, y, 0.165, 0.165)
+
+
+def spine_via(sheet, x, y):
+    """A via2 on a met2 spine, with a landing wide enough for its enclosure."""
+    sheet.square(VIA2, x, y, VIA2_SIZE)
+    sheet.around(MET2, x, y, 0.185, 0.14)
+    sheet.around(MET3, x, y, 0.165, 0.165)
+
+
+def build_array(library, words, bits, core, inverter, foot, drivers, writers):
+    words, bits = count(words, "the word count"), count(bits, "the bit count")
+    sheet = library.cell(array_name(words, bits))
+    width, height = plan.WIDTH, plan.HEIGHT
+    sheet.place(core, 0, 0)
+    sheet.place(drivers, 0, 0)
+    sheet.place(writers, 0, 0)
+
+    # Hang the foot of every bit under the core's bit pins
+    for bit in range(bits):
+        x, mirror_x = origin(bit, width)
+        sheet.place(inverter, x, INVERTER_Y, mirror_x=mirror_x)
+        sheet.place(foot, x, PRECHARGE_Y, mirror_x=mirror_x)
+
+    # Join the foot's VSS rail to the ring, implant and metal, across the gap under the ring
+    ring_bottom = -height - CLEARANCE
+    sheet.box(MET1, 0, FOOT_TOP - 0.30, bits * width, ring_bottom - guard_ring.CENTRE)
+    sheet.box(PSDM, 0, FOOT_TOP - 0.30, bits * width, ring_bottom - guard_ring.IMPLANT + 0.01)
+
+    # Carry each wordline from its driver to the core's pin
+    x_pin = -width - CLEARANCE - guard_ring.IMPLANT - PIN_REACH
+    for word in range(words):
+        for track in (plan.WWL_TRACK, plan.RWL_TRACK):
+            low, high = row_span(word, track)
+            middle = (low + high) / 2
+            sheet.box(MET2, DRIVER_RIGHT, middle - PIN_HALF, x_pin + 0.26, middle + PIN_HALF)
+
+    # Run the straps from the write drivers' bottom rail to the top of the ring
+    bottom = WRITE_RAILS[-1][1] - 0.30
+    top = (words + 1) * height + CLEARANCE + guard_ring.IMPLANT
+    x_spine = bits * width + width / 2
+    x_ring = (bits + 1) * width + CLEARANCE + guard_ring.CENTRE
+    right_vdd = (x_spine - STRAP_HALF, x_spine + STRAP_HALF)
+    right_vss = (x_ring - STRAP_HALF, x_ring + STRAP_HALF)
+    for left, right in (LEFT_VDD, LEFT_VSS, right_vdd, right_vss):
+        sheet.box(MET3, left, bottom, right, top)
+
+    # Feed the core's VDD spine and the ring from the right straps
+    vdd_rails = merge(sorted({row_span(word, plan.VDD_RAIL) for word in range(-1, words + 1)}))
+    for low, high in vdd_rails:
+        spine_via(sheet, x_spine, (low + high) / 2)
+    for y in [ring_bottom - guard_ring.CENTRE] + [(low + high) / 2 for low, high in vdd_rails]:
+        power_via(sheet, x_ring - 0.2, y)
+
+    # Feed the foot's VDD rail from both VDD straps
+    y_foot = sum(FOOT_VDD) / 2
+    sheet.box(MET1, LEFT_VDD[0], FOOT_VDD[0], right_vdd[1], FOOT_VDD[1])
+    power_via(sheet, LEFT_VDD[0] + 0.2, y_foot)
+    power_via(sheet, right_vdd[0] + 0.2, y_foot)
+
+    # Feed the write drivers' rails from both pairs of straps
+    for net, y in WRITE_RAILS:
+        strips = (LEFT_VDD, right_vdd) if net == "VDD" else (LEFT_VSS, right_vss)
+        for left, _ in strips:
+            power_via(sheet, left + 0.2, y)
+
+    # Label the word pins on the left edge
+    from onarow.primitives import wordline
+    for word in range(words):
+        row = wordline.Row(sheet, word)
+        for port, local in (("WE", wordline.A_PIN[1]), ("RE", wordline.Y_RE)):
+            sheet.label(MET2, f"{port}{word}", wordline.X_LEFT + 0.1, row.y(local))
+
+    # Label the bit pins and PRE_N on the bottom edge
+    from onarow.primitives import write_drivers
+    y_pin = write_drivers.BOTTOM + write_drivers.LABEL_INSET
+    for bit in range(bits):
+        sheet.label(MET2, f"D{bit}", bit_x(bit, write_drivers.X_D), y_pin)
+        sheet.label(MET2, f"Q{bit}", bit_x(bit, read_inverter.X_Q), y_pin)
+    sheet.label(MET2, "PRE_N", write_drivers.X_PRE_N_IN, y_pin)
+
+    # Label the supplies on the left straps
+    sheet.label(MET3, "VDD", sum(LEFT_VDD) / 2, bottom + 1.0, half=0.2)
+    sheet.label(MET3, "VSS", sum(LEFT_VSS) / 2, bottom + 1.0, half=0.2)
+    return sheet
+
+
+def build_arrays(library, sizes, bitcell, dummy, inverter, foot, cores=None):
+    """Arrays of the given sizes, with their cores, drivers and write drivers made on first use."""
+    from onarow.primitives import wordline, write_drivers
+    cores = {} if cores is None else cores
+    arrays = []
+    for words, bits in sizes:
+        words, bits = count(words, "the word count"), count(bits, "the bit count")
+        if (words, bits) not in cores:
+            cores[words, bits] = build_core(library, words, bits, bitcell, dummy)
+        drivers = library.layout.cell(wordline.name(words)) or wordline.build(library, words)
+        writers = library.layout.cell(write_drivers.name(bits)) or write_drivers.build(library, bits)
+        arrays.append(build_array(library, words, bits, cores[words, bits], inverter, foot, drivers, writers))
+    return arrays
+
+
 def build(library, sizes=CORES):
+    """Cores and arrays of the given sizes, with every cell that they hold."""
     pair = cross_pair.build(library)
     gate = access.build(library)
     stack = read_stack.build(library)
     bitcell = bitcell8t.build(library, pair, gate, stack)
     dummy = dummy_edge.build(library, gate, stack)
-    return [build_core(library, words, bits, bitcell, dummy) for words, bits in sizes]
+    cores = {size: build_core(library, *size, bitcell, dummy) for size in sizes}
+    arrays = build_arrays(library, sizes, bitcell, dummy, read_inverter.build(library), precharge.build(library), cores)
+    return list(cores.values()), arrays
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Build an Onarow core of bitcells, dummies and guard ring.")
+    parser = argparse.ArgumentParser(description="Build an Onarow array and its core.")
     parser.add_argument("words", help="word count, 8 to 16")
     parser.add_argument("bits", help="bit count, 8 to 16")
-    parser.add_argument("--out", default="build/cores", help="folder for the GDS file, apart from the cells that make merges")
+    parser.add_argument("--out", default="build/arrays", help="folder for the GDS files, apart from the cells that make merges")
     args = parser.parse_args(argv)
     try:
         words, bits = count(args.words, "the word count"), count(args.bits, "the bit count")
         library = Library(args.out)
-        for core in build(library, [(words, bits)]):
-            print(f"tiler: wrote {library.write(core)}")
+        cores, arrays = build(library, [(words, bits)])
+        for sheet in (*cores, *arrays):
+            print(f"tiler: wrote {library.write(sheet)}")
     except (SizeError, magic.DeviceError) as error:
         print(f"tiler: {error}", file=sys.stderr)
         return 1

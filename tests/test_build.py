@@ -6,7 +6,8 @@ from onarow import build
 
 CELLS = ("onarow_cross_pair", "onarow_access", "onarow_read_stack", "onarow_bitcell8t",
          "onarow_tile8t_2x2", "onarow_tile8t_3x3", "onarow_dummy_edge", "onarow_core8t_9x15", "onarow_welltap",
-         "onarow_read_inverter", "onarow_precharge", "onarow_column8t_16")
+         "onarow_read_inverter", "onarow_precharge", "onarow_column8t_16",
+         "onarow_array8t_8x8", "onarow_array8t_9x15", "onarow_array8t_16x16")
 
 
 def test_build_writes_every_cell(tmp_path):

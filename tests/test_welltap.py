@@ -35,10 +35,21 @@ def test_wider_cell_is_named_by_width(tmp_path):
     assert widths == {1.38}
 
 
-@pytest.mark.parametrize("width", [0.5, 0.46])
+def test_width_between_sites_fits_a_gap(tmp_path):
+    print("building a welltap 1.46 um wide, off the site grid", flush=True)
+    library = Library(tmp_path)
+    path = library.write(welltap.build(library, width=1.46))
+    name, centres, widths = read_rails(path)
+    assert name == "onarow_welltap_1460"
+    assert centres == [0.0, 2.72]
+    assert widths == {1.46}
+    assert welltap.rail_contacts(1.46) == [0.23, 0.69, 1.23]
+
+
+@pytest.mark.parametrize("width", [0.915, 0.46, 1.002, 1.0025, "1.0", None, True])
 def test_width_not_allowed(tmp_path, width):
-    print(f"building a welltap {width} um wide", flush=True)
-    with pytest.raises(ValueError, match=r"multiples of 0\.46 um from 0\.92 um"):
+    print(f"building a welltap {width!r} um wide", flush=True)
+    with pytest.raises(ValueError, match=r"multiples of 0\.005 um from 0\.92 um"):
         welltap.build(Library(tmp_path), width=width)
 
 

@@ -1,6 +1,6 @@
 """Well tap strip"""
 
-from onarow.layout import LI, LICON, LICON_SIZE, MET1, NSDM, NWELL, PSDM, TAP, nm
+from onarow.layout import LI, LICON, LICON_SIZE, MCON_SIZE, MET1, NSDM, NWELL, PSDM, TAP, nm
 
 NAME = "onarow_welltap"
 PORTS = ("VDD", "VSS")
@@ -30,6 +30,7 @@ GRID = 0.005
 # Taps, from the drawing rules (um)
 TAP_WIDTH = 0.29
 LICON_PITCH = 0.34
+MCON_SPACE = 0.19
 TAP_LICON_END = 0.12
 LI_LICON_END = 0.08
 NWELL_TAP_ENCLOSURE = 0.18
@@ -39,12 +40,25 @@ IMPLANT_ENCLOSURE = 0.125
 
 def name(width=WIDTH):
     """Return the cell name for a width in um, or raise ValueError for a width that is not allowed."""
-    site_nm, least_nm = nm(SITE), nm(WIDTH)
+    least_nm, grid_nm = nm(WIDTH), nm(GRID)
     exact = isinstance(width, (int, float)) and not isinstance(width, bool) and abs(width * 1000 - nm(width)) < 1e-6
-    if not exact or nm(width) < least_nm or nm(width) % site_nm:
+    if not exact or nm(width) < least_nm or nm(width) % grid_nm:
         raise ValueError(f"welltap width {width!r} um is not allowed; allowed widths are multiples of "
-                         f"{SITE} um from {WIDTH} um (0.92, 1.38, 1.84, ...)")
+                         f"{GRID} um from {WIDTH} um (0.92, 0.925, 0.93, ...)")
     return NAME if nm(width) == least_nm else f"{NAME}_{nm(width)}"
+
+
+def rail_contacts(width):
+    """x of the mcons on each rail, on the site grid of the left neighbour up to the middle and of the right
+    neighbour past it, so that they meet those of any cell that shares the rail beside or across the strip."""
+    left = [SITE / 2 + index * SITE for index in range(nm(width) // nm(SITE) + 1)]
+    left = [x for x in left if nm(x) <= nm(width / 2)]
+    right = sorted(width - x for x in left if nm(width - x) > nm(width / 2))
+
+    # The innermost pair can fall closer than the mcon spacing, and then the right one goes
+    if right and nm(right[0] - left[-1]) < nm(MCON_SIZE + MCON_SPACE):
+        right = right[1:]
+    return [round(x, 3) for x in left + right]
 
 
 def licon_column(sheet, x, bottom, top):
@@ -59,7 +73,7 @@ def licon_column(sheet, x, bottom, top):
 
 def build(library, width=WIDTH):
     sheet = library.cell(name(width))
-    x_tap = round(width / 2, 3)
+    x_tap = round(round(width / 2 / GRID) * GRID, 3)
     half_tap = TAP_WIDTH / 2
     half_cut = LICON_SIZE / 2
 
@@ -67,8 +81,8 @@ def build(library, width=WIDTH):
     for y in (0, HEIGHT):
         sheet.box(MET1, 0, y - RAIL_HALF, width, y + RAIL_HALF)
         sheet.box(LI, 0, y - LI_RAIL_HALF, width, y + LI_RAIL_HALF)
-        for site in range(nm(width) // nm(SITE)):
-            sheet.mcon(SITE / 2 + site * SITE, y)
+        for x in rail_contacts(width):
+            sheet.mcon(x, y)
 
     # The n-well reaches 0.19 past both sides, as the hd cells' wells do, so that it overlaps a
     # neighbour's well across an abutment or a gap of up to 0.19 um instead of leaving a sliver
