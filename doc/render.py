@@ -15,6 +15,7 @@ PICTURES = {
     "onarow_welltap": "doc/welltap.png",
     "onarow_core8t_9x15": "doc/core8t_9x15.png",
     "onarow_column8t_16": "doc/column_foot.png",
+    "onarow_array8t_16x16": "doc/array8t_16x16.png",
 }
 
 # Part of a cell to draw, in um, where the whole cell is too tall to read

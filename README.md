@@ -1,6 +1,6 @@
 # Onarow
 
-Onarow is a library of layout primitives for the SKY130 process and of the low-voltage 8T SRAM arrays that are built from them. An array holds from 8 to 16 words of 8 to 16 bits (8x8 up to 16x16) and runs from a 1.2 V rail. Every word has a write wordline and a read wordline, so one word can be written while another is read. The bitcell (onarow_bitcell8t), its mirrored tiles (onarow_tile8t_2x2 and onarow_tile8t_3x3), the dummy edge cell, the guard ring, the well-tap strip for the periphery rows (onarow_welltap), the core of R words by C bits (onarow_core8t_RxC, the bitcells inside a ring of dummies and a p-tap guard ring) and the read column (onarow_column8t_16, 16 bitcells over the RBL precharge and keeper, onarow_precharge, and the read inverter, onarow_read_inverter) are built now, and the arrays with their periphery are built from them later. The bitcell's hold, write and retention testbenches run on its extracted layout at every corner, and `doc/bitcell.md` gives their figures and describes the edge cells, the guard ring and the core. The column bench runs on the extracted column at every corner, and `doc/array.md` gives its figures with the array's ports and timing rules.
+Onarow is a library of layout primitives for the SKY130 process and of the low-voltage 8T SRAM arrays that are built from them. An array holds from 8 to 16 words of 8 to 16 bits (8x8 up to 16x16) and runs from a 1.2 V rail. Every word has a write wordline and a read wordline, so one word can be written while another is read. The bitcell (onarow_bitcell8t), its mirrored tiles (onarow_tile8t_2x2 and onarow_tile8t_3x3), the dummy edge cell, the guard ring, the well-tap strip for the periphery rows (onarow_welltap), the core of R words by C bits (onarow_core8t_RxC, the bitcells inside a ring of dummies and a p-tap guard ring), the read column (onarow_column8t_16, 16 bitcells over the RBL precharge and keeper, onarow_precharge, and the read inverter, onarow_read_inverter) and the arrays onarow_array8t_RxC are built. An array is its core with the wordline drivers, the column foot of every bit and the write drivers around it, and onarow_array8t_8x8, onarow_array8t_9x15 and onarow_array8t_16x16 are signed off in DRC, LVS and extraction. The bitcell's hold, write and retention testbenches run on its extracted layout at every corner, and `doc/bitcell.md` gives their figures and describes the edge cells, the guard ring and the core. The column bench runs on the extracted column at every corner, a smoke transient writes and reads back the extracted 16x16 array through its own drivers, and `doc/array.md` gives the array's floor plan, pins, areas, figures and timing rules. `doc/ci_budget.md` gives the time that the sign-off's simulations take.
 
 ## What you need
 
@@ -15,7 +15,7 @@ The build and the tests run these tools from your PATH:
 | xschem 3.4 | schematics and netlists |
 | `signoff` | sign-off checks |
 
-Magic has no package in Debian 13, so it must come with the machine, as it does on the chip machine image. `.ci/run` installs the other tools from Debian (netgen-lvs, klayout, ngspice, xschem, make) when they are missing. The SKY130 process kit (sky130A) must be installed under `$PDK_ROOT`. You also need Python 3.11 with NumPy and pytest, which you can install with `python3 -m pip install ".[test]"`. The pictures in `doc/` are drawn with Matplotlib (`python3 -m pip install ".[doc]"`), which the build and the tests do not need.
+Magic has no package in Debian 13, so it must come with the machine, as it does on the chip machine image. `.ci/run` installs the other tools from Debian (netgen-lvs, klayout, ngspice, xschem, make) when they are missing. The SKY130 process kit (sky130A) must be installed under `$PDK_ROOT`, with its device models and the sky130_fd_sc_hd standard cells, whose layouts the arrays place as they are. You also need Python 3.11 with NumPy and pytest, which you can install with `python3 -m pip install ".[test]"`. The pictures in `doc/` are drawn with Matplotlib (`python3 -m pip install ".[doc]"`), which the build and the tests do not need.
 
 The project needs the `signoff` command and does not ship it. A design is signed off only when the last line of `signoff run signoff/onarow.toml` is SIGNOFF PASS. A last line of SIGNOFF OPEN means that every check that failed is listed in `signoff/pending`.
 
@@ -28,9 +28,9 @@ make
 make test
 ```
 
-`make` netlists the schematics into `build/spice/` and the testbenches into `build/benches/`, writes every cell to `build/gds/` with `python3 -m onarow.build`, and merges the cells into `build/gds/onarow.gds`. The merge stops with an error when two files hold different cells of the same name. `make test` runs the pytest tests, the project's guard-ring check on every core that `make` built, and then the sign-off.
+`make` netlists the schematics into `build/spice/` and the testbenches into `build/benches/`, writes every cell to `build/gds/` with `python3 -m onarow.build`, and merges the cells into `build/gds/onarow.gds`. The merge stops with an error when two files hold different cells of the same name. `make test` runs the pytest tests, the project's guard-ring check on every core and array that `make` built, and then the sign-off.
 
-The signed-off core is onarow_core8t_9x15. You can build a core of any other size from 8 to 16 words and 8 to 16 bits with `python3 -m onarow.tiler WORDS BITS`, which writes `build/cores/onarow_core8t_WORDSxBITS.gds` (apart from `build/gds/`, so that the merge never meets a core built from older cells), and type out its netlist with `python3 xschem/core.py WORDS BITS`. A count outside that range, or one that is not an integer, stops both with a message and writes no file. `python3 xschem/column.py` types out the column's netlist and the symbol that its testbench places. `python3 -m onarow.checks.guard_ring GDS` checks that every bitcell of a core lies inside a closed p-tap ring contacted to a VSS met1 ring. You can choose another interpreter with `make PYTHON=python3.11`, and `make clean` removes `build/`.
+The signed-off arrays are onarow_array8t_8x8, onarow_array8t_9x15 and onarow_array8t_16x16, and the signed-off core is onarow_core8t_9x15. You can build an array of any other size from 8 to 16 words and 8 to 16 bits with `python3 -m onarow.tiler WORDS BITS`, which writes `build/arrays/onarow_array8t_WORDSxBITS.gds` and its core `build/arrays/onarow_core8t_WORDSxBITS.gds` (apart from `build/gds/`, so that the merge never meets a cell built from older cells). `python3 xschem/array.py WORDS BITS` types out the array's netlist and `python3 xschem/core.py WORDS BITS` the core's. A count outside that range, or one that is not an integer, stops each of them with a message and writes no file. `python3 xschem/smoke.py` types out the smoke testbench of the 16x16 array. `python3 xschem/column.py` types out the column's netlist and the symbol that its testbench places. `python3 -m onarow.checks.guard_ring GDS` checks that every bitcell of a core or an array lies inside a closed p-tap ring contacted to a VSS met1 ring. You can choose another interpreter with `make PYTHON=python3.11`, and `make clean` removes `build/`.
 
 `make characterise` reruns the device characterisation study, which sweeps the channel length of nfet_01v8 and nfet_01v8_lvt at every corner and chooses the read-stack length (`doc/characterisation.md`). It is not part of `make test`, which runs a short form of it (two corners, three lengths) among the pytest tests. Its pictures need Matplotlib.
 
@@ -40,8 +40,8 @@ The signed-off core is onarow_core8t_9x15. You can build a core of any other siz
 
 | Folder | Contents |
 |---|---|
-| `onarow/` | the Python package, which generates the devices with Magic, places the cells with klayout.db, tiles the cores (`tiler.py`) and merges the GDS, whose `measure/` folder turns the bench data into figures, whose `checks/` folder holds the guard-ring layout check, and whose `characterise/` folder holds the device study |
-| `xschem/` | schematics, symbols, the testbenches (`*_bench.sch`), the scripts that type out the tile, core and column netlists with their outputs, and the xschem set-up |
+| `onarow/` | the Python package, which generates the devices with Magic, places the cells with klayout.db, tiles the cores and the arrays (`tiler.py`) and merges the GDS, whose `measure/` folder turns the bench data into figures, whose `checks/` folder holds the guard-ring layout check, and whose `characterise/` folder holds the device study |
+| `xschem/` | schematics, symbols, the testbenches (`*_bench.sch`), the scripts that type out the tile, core, column and array netlists and the smoke testbench with their outputs, and the xschem set-up |
 | `signoff/` | the sign-off configuration, the specification and the pending list |
 | `benches/` | studies that are not sign-off rows, such as the review cases in `benches/review/` and the bitcell sizing study in `benches/sizing/` |
 | `tests/` | pytest tests, with the inputs that the project writes in `tests/cases/` and the planted-fault patches in `tests/faults/` |

@@ -2,7 +2,7 @@
 
 The array (onarow_array8t_RxC) holds R words of C bits, with R and C from 8 to 16, and runs from a 1.2 V rail. Each word has its own write port and read port, so you can write one word while you read another. Your chip keeps the decoder and the clocking in its own logic and drives one-hot word enables into the array.
 
-The array itself is not built yet. Its read column is: onarow_column8t_16 stacks 16 bitcells on the precharge, keeper and read inverter that every bit of the array will carry, and the column bench measures it on the extracted layout at every corner. The other figures quoted below come from schematic studies in `benches/review/`.
+The arrays onarow_array8t_8x8, onarow_array8t_9x15 and onarow_array8t_16x16 are built and signed off in DRC, LVS and extraction, and `python3 -m onarow.tiler WORDS BITS` builds any other size. A smoke transient writes and reads the extracted 16x16 array through its own drivers. The read column (onarow_column8t_16, 16 bitcells on the precharge, keeper and read inverter of one bit) has its own bench on the extracted layout at every corner. Figures that no bench of the project makes come from schematic studies in `benches/review/`.
 
 ## Ports
 
@@ -24,9 +24,48 @@ A read starts with PRE_N low and every RE low. The read phase begins when PRE_N 
 
 A write asserts WE of one word for one pulse while D is stable. Every bit of the word is written together. The write drivers hold WBL and WBLB at all times, because a cell is written only while its WWL is high.
 
+## Floor plan
+
+![onarow_array8t_16x16](array8t_16x16.png)
+
+The picture shows onarow_array8t_16x16, drawn from `build/gds/onarow_array8t_16x16.gds` by `doc/render.py`. The core sits in the middle: the bitcells inside a ring of dummy edge cells and a p-tap guard ring on VSS (see `doc/bitcell.md`). The periphery is placed around it in three blocks.
+
+- The wordline drivers sit left of the core in one sky130_fd_sc_hd row per word. Each row holds an `onarow_welltap` strip, the WWL buffer and, next to the core, the RWL buffer, both sky130_fd_sc_hd__buf_4 (cell `onarow_wordline_drivers_R`).
+- The column foot of every bit (`onarow_read_inverter` over `onarow_precharge`) hangs under the guard ring at the bit pitch, mirrored with the bits as the core is. A met1 and p-implant bridge joins the read inverter's VSS rail to the ring.
+- The write drivers sit in two hd rows under the foot (cell `onarow_write_drivers_C`). Row A holds a sky130_fd_sc_hd__buf_4 from D to WBL, and row B, mirrored under it, a sky130_fd_sc_hd__inv_4 from D to WBLB. One more buf_4, left of bit 0 in row A, buffers PRE_N, so that the PRE_N pin sees one gate.
+
+The kit's cells are read from `$PDK_ROOT` at build time and placed by instance under their own names.
+
+The wordline rows stand on the word pitch of 2.97 um, so each buffer's output meets its wordline with a jog of less than 1 um inside its row and crosses the guard ring on met2. Rows abutted at the hd height of 2.72 um would need a met2 jog of up to 4 um per wordline in a channel beside the core. The rows are mirrored with the words. Two rows of a pair abut on their shared VPWR rail, and the VGND rails of neighbouring pairs stand 0.5 um apart, with met1 and n-implant bridges across the gap. Rows spread evenly, 0.25 um apart, would put the kit's rail contacts of two rows 0.08 um apart, under the 0.19 um contact spacing.
+
+The write drivers are mirrored with the bits, 0.5 um inside each bit. The 3.76 um bit pitch is no multiple of the 0.46 um hd site and leaves the drivers' own n-wells closer than their spacing, so each row carries continuous n-well, implant and rail strips across the array, and the gaps between drivers (1.0 um in row A, 1.0 um and 1.92 um in row B) hold `onarow_welltap` strips drawn to the width of the gap. The strip now takes any width on the 5 nm grid from 0.92 um.
+
+VDD and VSS run on four met3 straps. Two lie over the wordline drivers, and two on the right, one over the core's met2 VDD spine and one over the guard ring's right side. The rails of the write drivers and the foot's VDD rail join both pairs at the bottom. met4 and met5 are free for your power grid.
+
+## Pins
+
+Every pin is labelled on metal in the top cell.
+
+| Pin | Layer | Place |
+|---|---|---|
+| WE0 to WE(R-1), RE0 to RE(R-1) | met2 | left edge, in the row of their word |
+| D0 to D(C-1), Q0 to Q(C-1) | met2 | bottom edge, in the column of their bit |
+| PRE_N | met2 | bottom edge, left of bit 0 |
+| VDD, VSS | met3 | the left straps, which run the height of the array |
+
+## Area
+
+| Array | Width x height (um) | Area (um2) | Area per bit (um2) |
+|---|---|---|---|
+| onarow_array8t_8x8 | 48.84 x 43.79 | 2138.7 | 33.4 |
+| onarow_array8t_9x15 | 75.16 x 46.76 | 3514.5 | 26.0 |
+| onarow_array8t_16x16 | 78.92 x 67.55 | 5331.0 | 20.8 |
+
+The areas are the lvs figures of `signoff run signoff/onarow.toml` on 2026-12-25, and the outlines are the bounding boxes of the built GDS files. The bitcell alone is 11.45 um2, so the periphery and the ring take 45% of the 16x16 array and 66% of the 8x8 array.
+
 ## Read column
 
-Each bit ends in a foot of two cells, both 3.76 um wide like the bitcell, placed under word 0:
+Each bit ends in a foot of two cells, both 3.76 um wide like the bitcell. In the read column they sit directly under word 0, and in the arrays under the guard ring:
 
 | Cell | Device | Model | W/L (um) | Drain, gate, source |
 |---|---|---|---|---|
