@@ -10,7 +10,8 @@ that covers it. Today the bitcell (onarow_bitcell8t), its mirrored tiles,
 the well-tap strip (onarow_welltap), the core onarow_core8t_9x15 (the
 bitcells inside a ring of dummy edge cells and a p-tap guard ring) and the
 read column onarow_column8t_16 (16 bitcells on the precharge, keeper and
-read inverter) exist as layout, with DRC, LVS and extraction in
+read inverter) and the arrays onarow_array8t_8x8, onarow_array8t_9x15 and
+onarow_array8t_16x16 exist as layout, with DRC, LVS and extraction in
 ``signoff run signoff/onarow.toml``. The bitcell's hold, write and
 retention benches run on the extracted cell, and the column bench on the
 extracted column. The sizing
@@ -62,7 +63,11 @@ Review of the architecture
        11 s. The whole ``.ci/run`` of a clean clone at commit 0921aa7, held
        to two cores with ``taskset -c 0,1``, took 393 s, of which pytest
        took 144 s and signoff drc 10 s, lvs 11 s, pex 12 s, spec 199 s and
-       faults 31 s.
+       faults 31 s. With the three arrays and the smoke transient added,
+       ``signoff run signoff/onarow.toml`` took 262 s on 8 cores at commit
+       2d27275: drc 20 s, lvs 14 s, pex 14 s, spec 226 s and the six faults
+       36 s. ``doc/ci_budget.md`` gives the budget measured on the extracted
+       16x16 array.
    * - DR2
      - high
      - Drivers at ss_n40. Every sky130_fd_sc_hd pull-up is hvt, and with a
@@ -74,8 +79,15 @@ Review of the architecture
        onarow_column8t_16 gives swing_ns 0.114 ns (row column_swing, at
        most 2.25 ns) and access_ns 0.872 ns at ss_n40 and 1.2 V from an
        ideal RWL source, with the inverter at pfet 1.26/0.15 and nfet
-       0.42/0.15. Not built yet: the wordline drivers, and swing_ns and
-       access_ns of the read bench at ss_n40 on the extracted 16x16 array.
+       0.42/0.15. The array half: the wordline drivers are
+       sky130_fd_sc_hd__buf_4 (``onarow/primitives/wordline.py``), and the
+       smoke transient on the extracted onarow_array8t_16x16 reads word 0
+       and word 15 with access0_ns 2.344 ns and access15_ns 2.345 ns from
+       RE at VDD/2 to the last Q at VDD/2 at ss_n40 and 1.2 V, and
+       1.075 ns at tt_27 (``signoff run signoff/onarow.toml`` at commit
+       2d27275, stretch rows smoke_access0 and smoke_access15 at most
+       3 ns). Not built yet: swing_ns of the read bench at ss_n40 on the
+       extracted array (row rbl_swing).
    * - DR3
      - high
      - The pattern row could not reach 24, because alternating write and
@@ -97,7 +109,11 @@ Review of the architecture
        cells and checks each stored node before RWL rises, and
        ``tests/test_column_bench.py::test_state_check_either_side_of_its_bound``
        shows that a node 1 mV past the bound in either part prints no
-       figure.
+       figure. The smoke transient of the 16x16 array sets all 256 cells
+       with ``.ic`` and checks every stored node before the first WE rises
+       (``tests/test_smoke_bench.py::test_deck_sets_every_stored_node_once``
+       and ``test_state_check_either_side_of_ten_percent``, in which a node
+       11% of VDD off its rail prints no figure and one 9% off passes).
    * - DR5
      - medium
      - The bitcell's write bench holds the bitlines with ideal sources, and
@@ -111,7 +127,11 @@ Review of the architecture
        ``tests/test_benches.py::test_write_ramp_trip_matches_a_dc_sweep``,
        which holds the ramp's trip to a DC sweep at fs_27. Not built yet:
        the wtrip bench on the extracted 16x16 array and its 200 mV
-       ``[[goal]]`` at fs_27.
+       ``[[goal]]`` at fs_27. The array places buf_4 on WBL and inv_4 on
+       WBLB (``onarow/primitives/write_drivers.py``), and the smoke
+       transient writes both corner words through them at tt_27 and ss_n40
+       on the extracted 16x16 array, so the write path works end to end,
+       but its margin is not measured yet.
    * - DR6
      - medium
      - ngspice's gmin current flows through the source as well as the drain,
@@ -152,7 +172,10 @@ Review of the architecture
        against an RBL edge on the left and a WBLB edge on the right. The
        dummies share no diffusion with the core (L3), and a probe on the
        same day passed drc, lvs and pex of the 8x8 and 16x16 cores too.
-       Not built yet: signoff drc and lvs of onarow_array8t_9x15.
+       The array half: signoff drc and lvs of onarow_array8t_9x15, with
+       its wordline drivers on nine mirrored rows and its write drivers on
+       15 mirrored bits, pass at commit 2d27275, as do those of the 8x8
+       and 16x16 arrays.
    * - DR9
      - low
      - The bitcell area budget of 10 um2 was optimistic. The n-row needs
@@ -351,7 +374,11 @@ Review of the first changes
        "pfet_01v8: 271 in the layout, 270 in the schematic", because the
        dummies' pull-ups, whose gates sit on VSS, were kept as one merged
        device while their fully shorted nfets were dropped. The choice is
-       described in ``doc/bitcell.md``. Not built yet: lvs of every array.
+       described in ``doc/bitcell.md``. ``xschem/array.py`` writes the
+       dummies of the ring into every array schematic
+       (``tests/test_array_schematic.py::test_instance_counts_per_kind``),
+       and signoff lvs of onarow_array8t_8x8, onarow_array8t_9x15 and
+       onarow_array8t_16x16 matches at commit 2d27275.
    * - K3
      - medium
      - At ss_n40 and 1.0 V, D had to be held 18 ns, and a pattern bench
@@ -403,15 +430,18 @@ Review of the periphery plan
        limit for one run.
      - The arrays are signed off on signoff's default "c", and the
        crossings study compares "rc" outside CI.
-     - Not built yet: the arrays in ``signoff/onarow.toml`` and the
-       crossings study. The 9x15 core is listed with no parasitics key.
+     - ``signoff/onarow.toml`` lists the three arrays with no parasitics
+       key, so drc, lvs, pex and the smoke transient run on "c" (run at
+       commit 2d27275). Not built yet: the crossings study on "rc".
    * - P2
      - high
      - The budget priced the 1.0 V pattern runs at the 1.2 V cycle, and a
        1 us wtrip ramp at 25 ps costs about 29 min.
      - Every array run is counted at its own length, with a 100 ps step
        for slow pattern cycles and a 1 ns step for the wtrip ramp.
-     - Not built yet: ``doc/ci_budget.md``.
+     - ``doc/ci_budget.md``, from the smoke transient and an operating
+       point of the extracted 16x16 array, counts every array run at its
+       own length and step.
    * - P3
      - medium
      - Pending reasons asked for D to change exactly at t_hold(D) and for
@@ -421,6 +451,9 @@ Review of the periphery plan
        D at t_hold(D) plus 20%, view:datasheet gives the keeper's hold of a
        read of 0 over 20 us at ff_125 in place of a longest read phase, and
        cell:periphery and cell:onarow_array8t_16x16 no longer ask for one.
+       With the arrays built, cell:periphery is dropped, and
+       cell:onarow_array8t_16x16 keeps the measurement of t_hold(D) and
+       t_pulse(WE) on the extracted array.
    * - P4
      - low
      - Write drivers at the 3.76 um bit pitch leave neighbouring n-wells
@@ -436,8 +469,12 @@ Review of the periphery plan
        ``tests/test_welltap.py`` stands in for the lvs that signoff
        refuses on a cell with no device and checks the implant spacing
        against buf_4 and inv_4. A probe row of buf_4, the strip and inv_4,
-       abutted and flipped, passed signoff's drc on 2026-12-25. Not built
-       yet: the write-driver rows and drc of every array.
+       abutted and flipped, passed signoff's drc on 2026-12-25. The
+       write-driver rows of every array carry continuous n-well, nsdm,
+       psdm, li and met1 strips, and the strip is now drawn to any width on
+       the 5 nm grid from 0.92 um, so that it fills the 1.0 um and 1.92 um
+       gaps between drivers. signoff drc of the 8x8, 9x15 and 16x16 arrays
+       passes at commit 2d27275.
 
 The 1.0 V write row
 -------------------

@@ -116,7 +116,7 @@ def test_a_correct_read_back(tmp_path, capsys):
     write_run(tmp_path)
     status, printed, _ = figures(tmp_path, capsys)
     assert status == 0
-    assert printed == {"smoke_ok": "1", "word0_q": "21845", "word15_q": "43690", "write_ok": "1",
+    assert printed == {"smoke_ok": "1", "word0_q": "21845", "word15_q": "43690", "write_ok": "1", "kept_ok": "1",
                        "access0_ns": "0.500", "access15_ns": "0.500"}
 
 
@@ -231,6 +231,30 @@ def test_state_check_sees_a_node_that_moves_before_the_write(tmp_path, capsys):
             lines[index] = " ".join(values)
     table.write_text("\n".join(lines) + "\n")
     assert_no_figure(*figures(tmp_path, capsys))
+
+
+@pytest.mark.parametrize("word, bit", [(1, 0), (14, 15)])
+@pytest.mark.parametrize("share, kept", [(0.11, False), (0.09, True)])
+def test_unselected_words_are_kept_through_the_run(tmp_path, capsys, word, bit, share, kept):
+    data = smoke.initial_word(word)
+    level = SUPPLY * (1 - share) if smoke.bit_of(data, bit) else SUPPLY * share
+    print(f"X{word}_{bit} moves {share:.0%} off its rail after the writes", flush=True)
+    write_run(tmp_path)
+    table = tmp_path / smoke.STATE_TABLE
+    lines = table.read_text().splitlines()
+    column = smoke.STATE_COLUMNS.index(f"v(xdut.x{word}_{bit}.s)")
+    for index, line in enumerate(lines[1:], start=1):
+        values = line.split()
+        if float(values[0]) >= 20e-9:
+            values[column] = f"{level:.10e}"
+            lines[index] = " ".join(values)
+    table.write_text("\n".join(lines) + "\n")
+    status, printed, error = figures(tmp_path, capsys)
+    assert status == 0
+    assert printed["kept_ok"] == str(int(kept))
+    assert printed["smoke_ok"] == str(int(kept))
+    if not kept:
+        assert f"X{word}_{bit} at S" in error
 
 
 def test_extracted_node_names_are_read(tmp_path, capsys):

@@ -178,8 +178,12 @@ def measure(folder):
     # check the written words as the first read starts
     written = cells_off(state_time, stored, supply, WRITTEN, windows["RE0"][0], strict=False)
 
+    # check that the writes and reads left every other word as it was, over the whole run
+    others = {word: initial_word(word) for word in range(WORDS) if word not in WRITTEN}
+    disturbed = cells_off(state_time, stored, supply, others, state_time[-1], strict=True)
+
     # read both words back
-    figures = {"supply": supply, "check_ns": check * 1e9, "written": written, "reads": {}}
+    figures = {"supply": supply, "check_ns": check * 1e9, "written": written, "disturbed": disturbed, "reads": {}}
     for word, name in ((FIRST, "RE0"), (LAST, "RE15")):
         start, end = windows[name]
         figures["reads"][word] = read_word(time, outputs, supply, start, end)
@@ -206,6 +210,10 @@ def main(argv=None):
             good = False
             print(f"smoke: word {word}: Q{', Q'.join(map(str, unprecharged))} already high as the read starts",
                   file=sys.stderr)
+    if figures["disturbed"]:
+        good = False
+        print(f"smoke: {len(figures['disturbed'])} cells of unselected words left their rail: "
+              + listing(figures["disturbed"]), file=sys.stderr)
     if figures["written"]:
         print(f"smoke: {len(figures['written'])} written cells off their rail as word {FIRST} is read: "
               + listing(figures["written"]), file=sys.stderr)
@@ -214,6 +222,7 @@ def main(argv=None):
     for word, (value, _, _) in figures["reads"].items():
         print(f"word{word}_q = {value}")
     print(f"write_ok = {int(not figures['written'])}")
+    print(f"kept_ok = {int(not figures['disturbed'])}")
     for word, (value, _, access) in figures["reads"].items():
         if value == WRITTEN[word] and access is not None:
             print(f"access{word}_ns = {access:.3f}")
