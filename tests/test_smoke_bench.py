@@ -387,7 +387,7 @@ def parameters(text, vdd):
 
 
 @pytest.mark.parametrize("vdd, pulse_s, hold_s, read_s, step_s", [
-    (1.2, 4e-9, 2e-9, 6e-9, 25e-12), (1.0, 30e-9, 20e-9, 60e-9, 100e-12),
+    (1.2, 4e-9, 2e-9, 6e-9, 25e-12), (1.0, 60e-9, 50e-9, 60e-9, 100e-12),
 ])
 def test_timing_follows_the_supply(vdd, pulse_s, hold_s, read_s, step_s):
     print(f"evaluating the deck's timing at {vdd} V", flush=True)
