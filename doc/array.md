@@ -128,6 +128,38 @@ The keeper is kept, because it is the only device that holds RBL by design. Its 
 
 The leak is read after the hold window, so a column whose RBL has drooped in the window (which only happens without the keeper) is read while the selected cell's internal node between its two read devices still settles after RBL is tied back to VDD. In the probe above this moved the reading by up to 5 nA, enough that at sf_27 the patched column seemed to push current into the source at VDD, and the post script printed no figure there. With the keeper, RBL stays within 1 mV of VDD in every window, and at ff_125 the leak moves by 0.7% at 1.2 V and 1.2% at 1.0 V over the 100 ns before it is read.
 
+## Smoke transient
+
+The smoke testbench (`xschem/smoke_bench.spice`, typed out by `xschem/smoke.py`) runs the extracted onarow_array8t_16x16 through its own pins. It writes a checkerboard (bit b is 1 for even b, 0x5555) into word 0 through D and WE0, then its complement (0xAAAA) into word 15 through WE15, and then reads word 0 and word 15 through RE and Q, with a precharge between the reads. `.ic` sets every cell before the run: words 0 and 15 at the complement of their data, so that every write must flip its cell, and the 14 other words at all ones, so that every bit that reads 0 carries the column's worst leak. The post script (`onarow/measure/smoke.py`) checks all 256 stored nodes against their rails (within 10% of VDD) up to the moment the first WE rises, and prints no figure when one is off. smoke_ok is 1 when both words read back exactly, every Q is low as its read starts, and no cell of the 14 other words leaves its rail at any time of the run. access_ns runs from RE at VDD/2 to the last Q of the word at VDD/2.
+
+| Step | 1.2 V | 1.0 V |
+|---|---|---|
+| WE pulse | 4 ns | 60 ns |
+| D held after WE falls | 2 ns | 50 ns |
+| D to the next WE | 1 ns | 10 ns |
+| Read window, RE and PRE_N high | 6 ns | 60 ns |
+| Precharge between the reads | 4 ns | 60 ns |
+| Pin edges | 100 ps | 100 ps |
+| Maximum step | 25 ps | 100 ps |
+
+The deck takes the 1.0 V column below 1.1 V. The smoke_readback row (smoke_ok at least 1 at tt_27 and ss_n40) gates CI, and smoke_access0 and smoke_access15 print the access times as stretch rows against the 3 ns of the swing row.
+
+| Corner, supply | smoke_ok | word 0 read | word 15 read | access0_ns | access15_ns | Run |
+|---|---|---|---|---|---|---|
+| tt_27, 1.2 V | 1 | 0x5555 | 0xAAAA | 1.075 | 1.075 | `signoff run signoff/onarow.toml`, commit 2d27275 |
+| ss_n40, 1.2 V | 1 | 0x5555 | 0xAAAA | 2.344 | 2.345 | the same run |
+| ss_n40, 1.0 V | 1 | 0x5555 | 0xAAAA | 28.416 | 28.399 | `signoff sim signoff/onarow.toml smoke --corner ss_n40 --at vdd=1.0`, outside CI, commit 9de3eae |
+
+The 1.0 V timing above is the third that was tried on the extracted array at ss_n40, each in a `signoff sim` run of 2026-12-25 outside CI:
+
+- A 30 ns WE pulse with D held 20 ns read word 0 as 0xFFFF. WWL0 fell after D had changed, so the next data wrote its ones into word 0.
+- A 30 ns pulse with D held 40 ns read both words back, but the cells of word 0 that had to fall to 0 were still at 0.30 V when the read began (write_ok 0). A rerun that saved WWL0 showed it reaching only 0.75 V in the 30 ns pulse and falling to 0 about 33 ns after WE fell.
+- A 60 ns pulse with D held 50 ns wrote both words fully, and they read back with every cell on its rail.
+
+The design review's schematic study needed about 25 ns and 16 ns. The extracted array needs more, because its wordlines carry the wiring's capacitance. At 1.0 V the access time is 28.4 ns against the 3 ns of the swing row, which is a stretch row at 1.0 V.
+
+These figures are not the pattern row, which comes with the array's benches. The timings are generous at 1.2 V and are not t_hold(D) or t_pulse(WE), which are still to be measured.
+
 ## Timing rules
 
 You must keep the rules below. t_hold(D) and t_pulse(WE) will be measured on the extracted array and given in the Liberty files and the datasheet.
