@@ -145,18 +145,8 @@ PRECHARGE_Y = INVERTER_Y - precharge.HEIGHT
 FOOT_VDD = (INVERTER_Y + read_inverter.VDD_RAIL[0] - (precharge.HEIGHT - precharge.VDD_RAIL[0]),
             INVERTER_Y + read_inverter.VDD_RAIL[1])
 
-# Write-driver rows under the foot: buffers under a VDD rail, and inverters mirrored under them
-HD_ROW = 2.72
-WRITE_TOP = -9.85
-WRITE_RAILS = (("VDD", WRITE_TOP), ("VSS", WRITE_TOP - HD_ROW), ("VDD", WRITE_TOP - 2 * HD_ROW))
-
-# met3 straps (left, right) of the supplies; the left pair lies over the wordline drivers
+# met3 straps of the supplies, each this far either side of its centre
 STRAP_HALF = 0.4
-LEFT_VDD = (-12.0, -11.2)
-LEFT_VSS = (-9.6, -8.8)
-
-# Wordline drivers end here, and met2 carries each wordline on to the core's pin
-DRIVER_RIGHT = -6.20
 
 
 def power_via(sheet, x, y):
@@ -177,7 +167,10 @@ def spine_via(sheet, x, y):
 
 
 def build_array(library, words, bits, core, inverter, foot, drivers, writers):
+    from onarow.primitives import wordline, write_drivers
     words, bits = count(words, "the word count"), count(bits, "the bit count")
+    left_vdd, left_vss = wordline.VDD_STRAP, wordline.VSS_STRAP
+    write_rails = (("VDD", write_drivers.Y_VPWR_A), ("VSS", write_drivers.Y_VGND), ("VDD", write_drivers.Y_VPWR_B))
     sheet = library.cell(array_name(words, bits))
     width, height = plan.WIDTH, plan.HEIGHT
     sheet.place(core, 0, 0)
@@ -201,16 +194,16 @@ def build_array(library, words, bits, core, inverter, foot, drivers, writers):
         for track in (plan.WWL_TRACK, plan.RWL_TRACK):
             low, high = row_span(word, track)
             middle = (low + high) / 2
-            sheet.box(MET2, DRIVER_RIGHT, middle - PIN_HALF, x_pin + 0.26, middle + PIN_HALF)
+            sheet.box(MET2, wordline.X_RIGHT, middle - PIN_HALF, x_pin + 0.26, middle + PIN_HALF)
 
     # Run the straps from the write drivers' bottom rail to the top of the ring
-    bottom = WRITE_RAILS[-1][1] - 0.30
+    bottom = write_rails[-1][1] - 0.30
     top = (words + 1) * height + CLEARANCE + guard_ring.IMPLANT
     x_spine = bits * width + width / 2
     x_ring = (bits + 1) * width + CLEARANCE + guard_ring.CENTRE
     right_vdd = (x_spine - STRAP_HALF, x_spine + STRAP_HALF)
     right_vss = (x_ring - STRAP_HALF, x_ring + STRAP_HALF)
-    for left, right in (LEFT_VDD, LEFT_VSS, right_vdd, right_vss):
+    for left, right in (left_vdd, left_vss, right_vdd, right_vss):
         sheet.box(MET3, left, bottom, right, top)
 
     # Feed the core's VDD spine and the ring from the right straps
@@ -222,25 +215,23 @@ def build_array(library, words, bits, core, inverter, foot, drivers, writers):
 
     # Feed the foot's VDD rail from both VDD straps
     y_foot = sum(FOOT_VDD) / 2
-    sheet.box(MET1, LEFT_VDD[0], FOOT_VDD[0], right_vdd[1], FOOT_VDD[1])
-    power_via(sheet, LEFT_VDD[0] + 0.2, y_foot)
+    sheet.box(MET1, left_vdd[0], FOOT_VDD[0], right_vdd[1], FOOT_VDD[1])
+    power_via(sheet, left_vdd[0] + 0.2, y_foot)
     power_via(sheet, right_vdd[0] + 0.2, y_foot)
 
     # Feed the write drivers' rails from both pairs of straps
-    for net, y in WRITE_RAILS:
-        strips = (LEFT_VDD, right_vdd) if net == "VDD" else (LEFT_VSS, right_vss)
+    for net, y in write_rails:
+        strips = (left_vdd, right_vdd) if net == "VDD" else (left_vss, right_vss)
         for left, _ in strips:
             power_via(sheet, left + 0.2, y)
 
     # Label the word pins on the left edge
-    from onarow.primitives import wordline
     for word in range(words):
         row = wordline.Row(sheet, word)
         for port, local in (("WE", wordline.A_PIN[1]), ("RE", wordline.Y_RE)):
             sheet.label(MET2, f"{port}{word}", wordline.X_LEFT + 0.1, row.y(local))
 
     # Label the bit pins and PRE_N on the bottom edge
-    from onarow.primitives import write_drivers
     y_pin = write_drivers.BOTTOM + write_drivers.LABEL_INSET
     for bit in range(bits):
         sheet.label(MET2, f"D{bit}", bit_x(bit, write_drivers.X_D), y_pin)
@@ -248,8 +239,8 @@ def build_array(library, words, bits, core, inverter, foot, drivers, writers):
     sheet.label(MET2, "PRE_N", write_drivers.X_PRE_N_IN, y_pin)
 
     # Label the supplies on the left straps
-    sheet.label(MET3, "VDD", sum(LEFT_VDD) / 2, bottom + 1.0, half=0.2)
-    sheet.label(MET3, "VSS", sum(LEFT_VSS) / 2, bottom + 1.0, half=0.2)
+    sheet.label(MET3, "VDD", sum(left_vdd) / 2, bottom + 1.0, half=0.2)
+    sheet.label(MET3, "VSS", sum(left_vss) / 2, bottom + 1.0, half=0.2)
     return sheet
 
 
