@@ -43,8 +43,13 @@ Review of the architecture
      - ngspice runs with the kit's spinit settings and KLU, transients use
        an explicit 25 ps step, and only measured nets are saved.
        pattern_1v0 runs at tt_27 and ss_n40 only. No row is dropped.
-     - Not built yet: ``doc/ci_budget.md``, written by the part that first
-       builds the extracted 16x16 array. The bitcell decks load the kit's
+     - ``doc/ci_budget.md``, measured on the extracted 16x16 array on
+       2026-12-25: 69 s to start a run with ``.ic``, 2.8 s per simulated ns
+       at 25 ps and 0.81 s at 100 ps, 15.7 s for an operating point. With
+       the decks as they stand the locked rows need 137 min on 2 cores, and
+       four deck settings that it names bring them to 40.8 min; the pattern
+       and leak benches that take those settings are not built yet. The
+       bitcell decks load the kit's
        combined library and use KLU, and the spec check with the hold,
        write and retention benches took 37 s on 8 cores in the run of
        2026-12-25 (125 ngspice runs), and the two bitcell faults 6 s. The
@@ -399,8 +404,9 @@ Review of the first changes
        25 ps, and ``tests/test_column_bench.py::test_deck_shape`` holds
        both steps and the window's length. One run of both parts took 4.5
        to 7.2 s per corner and supply on one thread, 100 s for the 18 runs
-       (ngspice alone on signoff's decks, 2026-12-25). Not built yet:
-       ``doc/ci_budget.md``.
+       (ngspice alone on signoff's decks, 2026-12-25). ``doc/ci_budget.md``
+       counts the column's 18 runs at 7.0 s each from the whole signoff run
+       of 2026-12-25.
    * - K5
      - low
      - The area budget was stale for PG and PD at 0.65 um.
@@ -441,7 +447,9 @@ Review of the periphery plan
        for slow pattern cycles and a 1 ns step for the wtrip ramp.
      - ``doc/ci_budget.md``, from the smoke transient and an operating
        point of the extracted 16x16 array, counts every array run at its
-       own length and step.
+       own length and step. A pattern_1v0 run at 100 ps is reckoned at
+       2,811 s, over signoff's 30 min for one run, and the document gives
+       the 500 ps step that brings it to 540 s.
    * - P3
      - medium
      - Pending reasons asked for D to change exactly at t_hold(D) and for

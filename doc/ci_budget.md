@@ -1,0 +1,117 @@
+# CI budget
+
+CI runs `signoff run signoff/onarow.toml` on 2 cores and must finish within 60 minutes. The budget aims at 45 minutes for sign-off. Nearly all of the time goes to ngspice on the extracted 16x16 array (3,274 devices, Magic's "c" extraction), one thread per run.
+
+An array run costs a fixed start and then a rate for each simulated nanosecond. The start is about 69 s. Reading the kit's models and the netlist takes about 11 to 18 s of it, and the initial point with every stored node set by `.ic` takes 52 to 70 s. The transient then costs about 2.8 s per simulated ns at a 25 ps maximum step. With the decks as they stand, the locked rows need 16,463 s on one thread, or 137 minutes on 2 cores. Four deck settings bring this to 41 minutes without dropping a row (see "Bringing the budget back").
+
+## Measured runs
+
+Every run was made on 2026-12-25 on the 8-core machine that builds the project, with ngspice-45 and KLU. M1 to M10 are copies of the deck that `signoff sim signoff/onarow.toml smoke --corner tt_27 -j 1` ran, with its `cells.spice` and `.spiceinit` beside it, changed only as the table says. M11 copies the deck of `--corner ss_n40 --at vdd=1.0` (WE pulse 60 ns, D hold 50 ns, read and precharge 60 ns). Each copy ran alone as `/usr/bin/time ngspice -b run.sp`, with `rusage all` added after `run`, and the decks set `num_threads=1`. Load is the one-minute load average that `uptime` gave just before the run. Other project work shared the machine during some runs, so M1 to M4 ran twice. The figures in the last column come from `python3 -m onarow.measure.smoke` on the run's folder.
+
+| Id | Deck | Load | Wall (s) | CPU (s) | Transient (s) | Result |
+|---|---|---|---|---|---|---|
+| M1 | `.op` in place of `.tran` | 3.45, 1.07 | 17.8, 13.7 | 17.8, 13.7 | none (op 3.1, 2.6) | every stored node at 0.55 V, because an op does not apply `.ic` |
+| M2 | as signoff ran it, 33 ns at 25 ps | 3.33, 1.28 | 161.1, 155.6 | 161.0, 155.6 | 94.5, 81.9 | smoke_ok = 1, access0_ns = 1.075 |
+| M3 | M2 at a 100 ps maximum step | 2.22, 1.95 | 110.8, 87.9 | 110.6, 87.8 | 27.8, 25.6 | smoke_ok = 1, access0_ns = 1.077 |
+| M4 | M2 stopped at 2 ns, before the first edge | 1.32, 1.25 | 74.0, 71.2 | 74.0, 71.2 | 3.5, 4.6 | every stored node on its rail |
+| M5 | every edge moved past 1 us, 1 us at a 1 ns maximum step | 1.60 | 106.4 | 106.3 | 38.9 | every stored node on its rail |
+| M6 | M2 saving only the 21 nets of `smoke_read.txt` | 0.83 | 163.2 | 163.2 | 100.5 | no faster than M2 |
+| M7 | M4 with `.nodeset` in place of `.ic` | 1.08 | 49.0 | 49.0 | 4.5 | stored nodes up to 0.65 V off their rails |
+| M8 | M4 and M2 with `uic` | 1.39, 1.53 | 15.3, 98.8 | 15.3, 98.8 | 5.8, 87.0 | stored nodes up to 0.47 V off their rails in the first 2 ns |
+| M9 | M4 with ngspice's Sparse solver in place of KLU | 1.56 | 104.5 | 104.5 | 12.5 | the initial point took 82 s |
+| M10 | M4 and M2 with hold switches in place of `.ic` | 1.44, 1.22 | 19.4, 112.9 | 19.4, 112.9 | 5.7, 98.2 | smoke_ok = 1, access0_ns = 1.075 |
+| M11 | ss_n40 at 1.0 V, 414 ns at 100, 250 and 500 ps | 1.54, 2.98, 3.03 | 324.3, 162.3, 107.0 | 324.2, 162.3, 107.0 | 255.7, 95.9, 49.3 | smoke_ok = 1 at every step, access0_ns = 28.416, 28.391 and 28.399 |
+| M12 | `signoff sim` of the smoke at tt_27 and at ss_n40, side by side | not noted | 188.0, 186.0 | 178.4, 180.1 | ngspice 179.6, 177.7 | smoke_ok = 1 at both |
+| M13 | `signoff run signoff/onarow.toml`, 11:15 to 11:20, all 8 cores | 2.87 during the run | 262.4 | 829.2 | | SIGNOFF OPEN, the array benches pending |
+
+In M10, each of the 512 `.ic` lines becomes a switch (`sw`, 10 Ohm on, 1e15 Ohm off) from the stored node to VDD or ground, and every switch opens between 0.5 and 0.6 ns. The initial point is then an ordinary operating point, and the cells run free from 0.6 ns on.
+
+The run logs of signoff's own runs hold no timing. For M12 and M13, the seconds of ngspice are taken from the time signoff wrote `run.sp` to the time `run.log` (or `post.log`) was last written, in each run's folder. M13 ran up to eight runs at a time.
+
+## How a run is reckoned
+
+The seconds of an array run are its start plus its simulated length times the rate at its step.
+
+| Part | Seconds | From |
+|---|---|---|
+| start with `.ic` (models, netlist, initial point) | 69 | wall less transient of M2 to M6, eight runs from 62 to 83 s |
+| start with hold switches | 14.2 | M10, 13.7 and 14.7 s |
+| one operating point, whole run | 15.7 | M1 |
+| transient at 25 ps | 2.8 per ns | M2 and M6, 2.48 to 3.04 |
+| transient at 100 ps, 1.2 V | 0.81 per ns | M3 |
+| transient at 100 ps, 1.0 V | 0.62 per ns | M11 |
+| transient at 500 ps, 1.0 V | 0.119 per ns | M11 |
+| transient at 1 ns, cells at rest | 0.039 per ns | M5 |
+
+As a check of this reckoning at one point, the start and the rate at 25 ps give 69 + 2.8 x 33 = 161 s for the smoke's 33 ns, against the 179.6 s and 177.7 s that ngspice took for it under `signoff sim` at tt_27 and ss_n40 (M12), 10% more.
+
+Taken over whole runs, the smoke deck costs 4.7 s per simulated ns at 25 ps (M2) and 2.7 s at 100 ps (M3). These figures fold the start into the rate, so they overstate long runs and understate short ones.
+
+The transient of M2 took 94.5 s in one run and 81.9 s in the other, and M6 took 100.5 s for the same 1,382 time points, so read every figure as good to about 20%. The ss_n40 smoke took 1% less than tt_27 side by side in M12 and 7% more in M13, so the table uses the rates of tt_27 at every corner.
+
+## Run lengths
+
+| Bench | Length and step | Basis |
+|---|---|---|
+| leak | start, then 2 ns at 25 ps | An operating point alone leaves every cell at 0.55 V (M1). The bench sets the cells, runs 2 ns with no edge, in which the smoke checks every stored node, and reads its currents. |
+| read | 2 ns, one read and 2 ns, at 25 ps | the smoke's read of one word, 6 ns at 1.2 V (10 ns in all) and 60 ns at 1.0 V (64 ns) |
+| pattern | 26 cycles of 12 ns and 2 ns, 314 ns at 25 ps | WE pulse 4 ns, D hold 2 ns and a read of 6 ns. The precharge of 4 ns falls within the write. |
+| pattern_1v0 | 26 cycles of 170 ns and 2 ns, 4,422 ns at 100 ps | WE pulse 60 ns, D hold 50 ns and a read of 60 ns |
+| wtrip | 1 us ramp at 1 ns | M5, with every cell at rest. The flip of the swept cell adds time points that M5 does not have. |
+
+## Budget
+
+The bitcell, column and smoke rows give the seconds of M13's runs from their folders under `build/signoff/onarow/spec/`, including the post script. The drc, lvs and pex rows give the seconds of the check in M13's `report.json`. These checks ran their cells side by side, and on one thread their logs add up to 35 s for drc and 27 s for extraction and netgen. A fault row gives the seconds from the patch to its last log, including the make of the patched copy. The fault with the read stack bypassed reruns the leak bench at nine corners, and the build of its copy is not counted. The read stack shortened until the ratio fails stays pending as out of reach, so it runs nothing.
+
+| Item | Runs | Simulated length | Step | Seconds per run | Seconds | Basis |
+|---|---|---|---|---|---|---|
+| leak (rbl_ratio) | 9 | 2 ns | 25 ps | 74.6 | 671 | M4 |
+| leak (rbl_ratio_1v0) | 9 | 2 ns | 25 ps | 74.6 | 671 | M4 |
+| read (rbl_swing) | 9 | 10 ns | 25 ps | 97.0 | 873 | M2 |
+| read (rbl_swing_1v0) | 9 | 64 ns | 25 ps | 248.2 | 2234 | M2 |
+| pattern | 4 | 314 ns | 25 ps | 948.2 | 3793 | M2 |
+| pattern_1v0 | 2 | 4422 ns | 100 ps | 2810.6 | 5621 | M11 |
+| wtrip | 9 | 1000 ns | 1 ns | 108.0 | 972 | M5 |
+| smoke | 2 | 33 ns | 25 ps | 156.2 | 312 | M13 |
+| hold | 58 | its own | its own | 1.8 | 104 | M13 |
+| write | 58 | its own | its own | 1.2 | 70 | M13 |
+| retention | 9 | its own | its own | 22.6 | 203 | M13 |
+| column | 18 | its own | its own | 7.0 | 126 | M13 |
+| drc | 1 | none | none | 20.5 | 21 | M13 |
+| lvs | 1 | none | none | 14.1 | 14 | M13 |
+| pex | 1 | none | none | 14.3 | 14 | M13 |
+| fault poly_diff_spacing | 1 | none | none | 34.2 | 34 | M13 |
+| fault pullup_widened | 1 | its own | its own | 14.1 | 14 | M13 |
+| fault guard_ring_deleted | 1 | none | none | 5.7 | 6 | M13 |
+| fault guard_ring_deleted_array | 1 | none | none | 5.7 | 6 | M13 |
+| fault keeper_removed | 1 | its own | its own | 13.2 | 13 | M13 |
+| fault rbl_via_removed | 1 | none | none | 20.4 | 20 | M13 |
+| fault read stack bypassed | 9 | 2 ns | 25 ps | 74.6 | 671 | M4 |
+| fault read stack shortened | 0 | none | none | 0 | 0 | out of reach |
+| Total on one thread | | | | | 16463 | |
+| On 2 cores | | | | | 8231.5 | |
+
+The `.ci/run` of a clean clone at commit 22a4331, with an empty HOME and held to two cores by `taskset -c 0,1` on 2026-12-25, took 579 s in all. pytest took 191 s, and signoff reported drc 17 s, lvs 32 s, pex 32 s, spec 329 s and faults 37 s, with the array benches other than the smoke still pending. Some of signoff's checks run side by side, so their seconds add up to more than their share of the 579 s.
+
+The sum on 2 cores is the sum on one thread divided by 2. Signoff keeps both cores busy with runs of one thread, and the longest run (pattern_1v0, 2,811 s) is shorter than half the sum. The build and pytest come on top of the table (pytest took 191 s in the CI run above). `tests/test_ci_budget.py` checks that the rows add up.
+
+Note that a pattern_1v0 run of 2,811 s is over signoff's limit of 30 minutes for one run, so as the deck stands that row times out.
+
+## Bringing the budget back
+
+The settings below are listed in order, and each saving is counted after the ones above it.
+
+| Setting | Rows | Saved (s) | 2 cores after it (min) | Cost in accuracy |
+|---|---|---|---|---|
+| hold switches in place of `.ic` | every array bench (62 runs) | 3385 | 109.0 | None seen at tt_27 and 1.2 V, where M10 gave the figures of M2. An open switch leaks 1.2 fA at 1.2 V, as a gmin of 1e-15 does. |
+| 500 ps step | pattern_1v0 | 4431 | 72.1 | M11 read back the same words, and its access times moved by 25 ps or less over 28.4 ns. A run then takes 540 s, inside the 30-minute limit. |
+| 100 ps step | pattern | 2500 | 51.2 | M3 read back the same words at 1.077 ns against 1.075 ns. The sources' edges are faster than 10 ns, but ngspice still places a point at every corner of a PWL source, and D changes 2 ns after WE falls, twenty steps. |
+| 100 ps step | read (rbl_swing_1v0) | 1256 | 40.8 | Not measured for the read itself. The access time moved by 2 ps from 25 to 100 ps at 1.2 V (M3), and by 25 ps or less from 100 to 500 ps at 1.0 V (M11). |
+| write one word and read the other in the same cycle | pattern, pattern_1v0 | 478 | 36.8 | None, because the write and read ports are independent. The cycle becomes a read and its precharge, 10 ns at 1.2 V and 120 ns at 1.0 V. |
+| ramp over 250 ns | wtrip | 264 | 34.6 | The slope is four times steeper, so the trip is read later by the cell's flip time times the slope. This was not measured. |
+
+The first four settings bring the sum to 40.8 minutes on 2 cores. These settings were tried and do not help:
+
+- Saving fewer nodes: M6, with only the read nets saved, ran no faster than M2.
+- `.nodeset` or `uic` in place of `.ic`: both left stored nodes far off their rails (M7 and M8), so the state check fails.
+- The Sparse solver: its initial point took longer than KLU's (M9).
