@@ -47,7 +47,7 @@ Review of the architecture
        2026-12-25: 69 s to start a run with ``.ic``, 2.8 s per simulated ns
        at 25 ps and 0.81 s at 100 ps, 15.7 s for an operating point. With
        the decks as they stand the locked rows need 137 min on 2 cores, and
-       four deck settings that it names bring them to 40.8 min; the pattern
+       four deck settings that it names bring them to 40.8 min. The pattern
        and leak benches that take those settings are not built yet. The
        bitcell decks load the kit's
        combined library and use KLU, and the spec check with the hold,
