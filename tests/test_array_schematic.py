@@ -33,7 +33,7 @@ def array_block(text, cell):
 
 def test_signed_off_sizes():
     print("comparing the script's sizes with the signed-off arrays", flush=True)
-    assert [tuple(size) for size in load_array_script().ARRAYS] == SIZES
+    assert list(tiler.ARRAYS) == SIZES
 
 
 @pytest.mark.parametrize("words, bits", SIZES)

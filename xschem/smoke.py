@@ -8,6 +8,7 @@ from pathlib import Path
 FOLDER = Path(__file__).resolve().parent
 sys.path[:0] = [str(FOLDER.parent)]
 
+from onarow import tiler  # noqa: E402
 from onarow.measure import smoke  # noqa: E402
 
 # Load the array script by its path, because its name is also that of Python's own array module.
@@ -16,7 +17,7 @@ array_netlist = importlib.util.module_from_spec(_spec)
 _spec.loader.exec_module(array_netlist)
 
 DECK = FOLDER / "smoke_bench.spice"
-CELL = array_netlist.array_name(smoke.WORDS, smoke.BITS)
+CELL = tiler.array_name(smoke.WORDS, smoke.BITS)
 
 # Edges, phases and step: the figure for 1.2 V, then the one for 1.0 V, which ss_n40 sets
 TIMING = (
