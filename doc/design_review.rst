@@ -470,7 +470,8 @@ Review of the periphery plan
      - Continuous n-well, implant and rail strips in each write-driver
        row, and ``onarow_welltap`` drawn to the gap.
      - onarow_welltap is drawn 0.92 um wide for the 1.0 um gap beside a
-       buf_4, and ``welltap.build`` draws any multiple of the 0.46 um site.
+       buf_4, and ``welltap.build`` first drew any multiple of the 0.46 um
+       site.
        Its n-well reaches 0.19 um past both sides, so it overlaps a
        neighbour's well across that gap, and its implants continue the
        hd row's nsdm and psdm bands. It passes signoff drc and pex, and

@@ -143,7 +143,7 @@ A gap is measured as twice the smallest growth of the layer's shapes outside the
 
 ## Well-tap strip
 
-onarow_welltap is a strip of one n-tap and one p-tap for the sky130_fd_sc_hd rows of the periphery. It is 0.92 um wide (two 0.46 um sites), so that it fits the 1.0 um gap between two buf_4 write drivers at the 3.76 um bit pitch, and `welltap.build` draws it to any other multiple of the site from 0.92 um, named onarow_welltap_WIDTH in nm. It follows the hd row: the VSS and VDD rails are centred on the bottom and top edges (met1 0.48 um wide, li 0.17 um), the n-well runs from 1.305 um to 0.19 um above the top edge and 0.19 um past both sides, as the hd cells' wells do, and the mcons sit on the site centres. The n-tap is tied to VDD and the p-tap to VSS, each through a column of licons. The implants continue the row's bands, nsdm along the bottom edge and psdm along the top edge, and each tap sits in an implant island that fills the width between them. The hd cells end their nsdm at 1.015 um and start their psdm at 1.355 um, so the islands stop 0.38 um short of those edges, and the strip abuts an hd cell on either side without an implant notch. A probe row of buf_4, the strip, inv_4, two strips and buf_4, abutted and with a flipped row above, passed the kit's KLayout deck and Magic's full rules in signoff's drc on 2026-12-25. The strip's first drawing, whose implants filled the row's halves, failed that probe on nsdm.1 and psdm.1, and `tests/test_welltap.py` now merges the strip's implants with those of buf_4 and inv_4 from the kit and requires the 0.38 um spacing and width.
+onarow_welltap is a strip of one n-tap and one p-tap for the sky130_fd_sc_hd rows of the periphery. It is 0.92 um wide (two 0.46 um sites), so that it fits the 1.0 um gap between two buf_4 write drivers at the 3.76 um bit pitch, and `welltap.build` draws it to any other width on the 5 nm grid from 0.92 um, named onarow_welltap_WIDTH in nm, so that it fills any gap between the write drivers of the arrays (1.0 um and 1.92 um there). It follows the hd row: the VSS and VDD rails are centred on the bottom and top edges (met1 0.48 um wide, li 0.17 um), the n-well runs from 1.305 um to 0.19 um above the top edge and 0.19 um past both sides, as the hd cells' wells do, and the mcons of each half sit on the site grid of the neighbour on that side, so that they meet the kit cells' rail mcons on either side. The n-tap is tied to VDD and the p-tap to VSS, each through a column of licons. The implants continue the row's bands, nsdm along the bottom edge and psdm along the top edge, and each tap sits in an implant island that fills the width between them. The hd cells end their nsdm at 1.015 um and start their psdm at 1.355 um, so the islands stop 0.38 um short of those edges, and the strip abuts an hd cell on either side without an implant notch. A probe row of buf_4, the strip, inv_4, two strips and buf_4, abutted and with a flipped row above, passed the kit's KLayout deck and Magic's full rules in signoff's drc on 2026-12-25. The strip's first drawing, whose implants filled the row's halves, failed that probe on nsdm.1 and psdm.1, and `tests/test_welltap.py` now merges the strip's implants with those of buf_4 and inv_4 from the kit and requires the 0.38 um spacing and width.
 
 ![Well-tap strip](welltap.png)
 
