@@ -6,9 +6,8 @@ import sys
 from onarow import magic
 from onarow.layout import MET1, MET2, MET3, PSDM, VIA1, VIA1_SIZE, VIA2, VIA2_SIZE, Library
 from onarow.primitives import (access, bitcell8t, cross_pair, dummy_edge, guard_ring, plan, precharge, read_inverter,
-                               read_stack)
-
-COUNTS = range(8, 17)
+                               read_stack, wordline, write_drivers)
+from onarow.primitives.plan import COUNTS, SizeError, bit_x, count, merge, origin, row_span  # noqa: F401
 
 # Word and bit counts of the cores and the arrays that are built and signed off
 CORES = ((9, 15),)
@@ -25,47 +24,8 @@ PIN_REACH = 0.3
 PIN_HALF = 0.13
 
 
-class SizeError(ValueError):
-    pass
-
-
-def count(value, what):
-    """Return a word or bit count as an int, or stop with the allowed range."""
-    allowed = f"{what} must be an integer from {COUNTS.start} to {COUNTS.stop - 1}"
-    if isinstance(value, bool):
-        raise SizeError(f"{allowed}, not {value!r}")
-    if isinstance(value, str):
-        text = value.strip()
-        if not (text.isascii() and text.isdigit()):
-            raise SizeError(f"{allowed}, not {value!r}")
-        value = int(text)
-    if not isinstance(value, int):
-        raise SizeError(f"{allowed}, not {value!r}")
-    if value not in COUNTS:
-        raise SizeError(f"{allowed}, not {value}")
-    return value
-
-
 def core_name(words, bits):
     return f"onarow_core8t_{words}x{bits}"
-
-
-def origin(index, pitch):
-    """Offset and mirroring of row or column index; odd ones are mirrored about their far edge."""
-    return (index + index % 2) * pitch, bool(index % 2)
-
-
-def row_span(word, span):
-    """A (bottom, top) span of the bitcell, moved to word's row."""
-    base, mirrored = origin(word, plan.HEIGHT)
-    if mirrored:
-        return base - span[1], base - span[0]
-    return base + span[0], base + span[1]
-
-
-def bit_x(bit, x):
-    base, mirrored = origin(bit, plan.WIDTH)
-    return base - x if mirrored else base + x
 
 
 def build_core(library, words, bits, bitcell, dummy):
@@ -123,17 +83,6 @@ def build_core(library, words, bits, bitcell, dummy):
     return sheet
 
 
-def merge(spans):
-    """Join spans that touch, such as the rails of two mirrored rows."""
-    joined = []
-    for low, high in spans:
-        if joined and low <= joined[-1][1] + 1e-9:
-            joined[-1] = (joined[-1][0], max(joined[-1][1], high))
-        else:
-            joined.append((low, high))
-    return joined
-
-
 def array_name(words, bits):
     return f"onarow_array8t_{words}x{bits}"
 
@@ -167,7 +116,6 @@ def spine_via(sheet, x, y):
 
 
 def build_array(library, words, bits, core, inverter, foot, drivers, writers):
-    from onarow.primitives import wordline, write_drivers
     words, bits = count(words, "the word count"), count(bits, "the bit count")
     left_vdd, left_vss = wordline.VDD_STRAP, wordline.VSS_STRAP
     write_rails = (("VDD", write_drivers.Y_VPWR_A), ("VSS", write_drivers.Y_VGND), ("VDD", write_drivers.Y_VPWR_B))
@@ -246,7 +194,6 @@ def build_array(library, words, bits, core, inverter, foot, drivers, writers):
 
 def build_arrays(library, sizes, bitcell, dummy, inverter, foot, cores=None):
     """Arrays of the given sizes, with their cores, drivers and write drivers made on first use."""
-    from onarow.primitives import wordline, write_drivers
     cores = {} if cores is None else cores
     arrays = []
     for words, bits in sizes:

@@ -178,3 +178,18 @@ def test_core_ring_missing_one_contact_fails(tmp_path, layer, what):
     # two pitches less one contact: about 0.33 + 0.17 + 0.33 um
     with pytest.raises(ring_check.GuardRingError, match=f"the {what} on the .* leave a gap of 0.8"):
         ring_check.check(path)
+
+
+def test_no_primitive_imports_the_tiler():
+    import ast
+    for path in sorted((ROOT / "onarow" / "primitives").glob("*.py")):
+        print("reading the imports of", path.name, flush=True)
+        tree = ast.parse(path.read_text())
+        for node in ast.walk(tree):
+            if isinstance(node, ast.Import):
+                names = [alias.name for alias in node.names]
+            elif isinstance(node, ast.ImportFrom):
+                names = [f"{node.module}.{alias.name}" for alias in node.names]
+            else:
+                continue
+            assert not any(name.split(".")[:2] == ["onarow", "tiler"] for name in names), (path.name, names)

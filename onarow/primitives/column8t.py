@@ -1,6 +1,5 @@
 """Column of bitcells with its read foot"""
 
-from onarow import tiler
 from onarow.primitives import plan, precharge, read_inverter
 from onarow.layout import MET1, MET2, VIA1, VIA1_SIZE
 
@@ -30,7 +29,7 @@ def build(library, bitcell, inverter, foot, words=WORDS):
 
     # Stack the bitcells as the core does, word 0 next to the foot
     for word in range(words):
-        y, mirror_y = tiler.origin(word, height)
+        y, mirror_y = plan.origin(word, height)
         sheet.place(bitcell, 0, y, mirror_y=mirror_y)
 
     # Put the read inverter under word 0 and the precharge under it
@@ -40,7 +39,7 @@ def build(library, bitcell, inverter, foot, words=WORDS):
     sheet.place(foot, 0, y_precharge)
 
     # Join every VDD rail, and the foot's, on one strap
-    vdd = tiler.merge(sorted({tiler.row_span(word, plan.VDD_RAIL) for word in range(words)}))
+    vdd = plan.merge(sorted({plan.row_span(word, plan.VDD_RAIL) for word in range(words)}))
     y_foot_vdd = y_inverter + read_inverter.Y_VDD_MCON
     for low, high in vdd:
         sheet.via1(X_VDD_STRAP, (low + high) / 2)
@@ -48,7 +47,7 @@ def build(library, bitcell, inverter, foot, words=WORDS):
     sheet.box(MET2, X_VDD_STRAP - STRAP_HALF, y_foot_vdd - 0.16, X_VDD_STRAP + STRAP_HALF, top)
 
     # Join every VSS rail on a second strap; the foot's VSS rail abuts word 0's
-    vss = tiler.merge(sorted({tiler.row_span(word, plan.VSS_RAIL) for word in range(words)}))
+    vss = plan.merge(sorted({plan.row_span(word, plan.VSS_RAIL) for word in range(words)}))
     for low, high in vss:
         flat_via(sheet, X_VSS_STRAP, (low + high) / 2)
     sheet.box(MET2, X_VSS_STRAP - STRAP_HALF, 0, X_VSS_STRAP + STRAP_HALF, top)
@@ -56,7 +55,7 @@ def build(library, bitcell, inverter, foot, words=WORDS):
     # Label the wordlines of each word
     for word in range(words):
         for port, track, x in (("WWL", plan.WWL_TRACK, 0.6), ("RWL", plan.RWL_TRACK, 1.5)):
-            low, high = tiler.row_span(word, track)
+            low, high = plan.row_span(word, track)
             sheet.label(MET1, f"{port}{word}", x, (low + high) / 2)
 
     # Label the bit ports at the foot, and the supplies on their straps

@@ -59,3 +59,57 @@ VDD_RAIL = (2.67, 2.97)
 # Supply contacts stay 0.095 inside the outline, so that mirrored neighbours keep the mcon spacing
 Y_VSS_MCON = 0.185
 Y_VDD_MCON = 2.79
+
+
+# Word and bit counts of a core or an array
+COUNTS = range(8, 17)
+
+
+class SizeError(ValueError):
+    pass
+
+
+def count(value, what):
+    """Return a word or bit count as an int, or stop with the allowed range."""
+    allowed = f"{what} must be an integer from {COUNTS.start} to {COUNTS.stop - 1}"
+    if isinstance(value, bool):
+        raise SizeError(f"{allowed}, not {value!r}")
+    if isinstance(value, str):
+        text = value.strip()
+        if not (text.isascii() and text.isdigit()):
+            raise SizeError(f"{allowed}, not {value!r}")
+        value = int(text)
+    if not isinstance(value, int):
+        raise SizeError(f"{allowed}, not {value!r}")
+    if value not in COUNTS:
+        raise SizeError(f"{allowed}, not {value}")
+    return value
+
+
+def origin(index, pitch):
+    """Offset and mirroring of row or column index; odd ones are mirrored about their far edge."""
+    return (index + index % 2) * pitch, bool(index % 2)
+
+
+def row_span(word, span):
+    """A (bottom, top) span of the bitcell, moved to word's row."""
+    base, mirrored = origin(word, HEIGHT)
+    if mirrored:
+        return base - span[1], base - span[0]
+    return base + span[0], base + span[1]
+
+
+def bit_x(bit, x):
+    base, mirrored = origin(bit, WIDTH)
+    return base - x if mirrored else base + x
+
+
+def merge(spans):
+    """Join spans that touch, such as the rails of two mirrored rows."""
+    joined = []
+    for low, high in spans:
+        if joined and low <= joined[-1][1] + 1e-9:
+            joined[-1] = (joined[-1][0], max(joined[-1][1], high))
+        else:
+            joined.append((low, high))
+    return joined

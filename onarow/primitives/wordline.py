@@ -1,6 +1,5 @@
 """Wordline driver column"""
 
-from onarow import tiler
 from onarow.layout import MET1, MET2, MET3, NSDM, VIA2, VIA2_SIZE
 from onarow.primitives import kit, plan, welltap
 
@@ -51,7 +50,7 @@ def rails(words):
 
 
 def track_centre(word, track):
-    low, high = tiler.row_span(word, track)
+    low, high = plan.row_span(word, track)
     return (low + high) / 2
 
 
@@ -63,7 +62,7 @@ class Row:
         self.word = word
 
     def y(self, local):
-        return tiler.row_span(self.word, (INSET + local, INSET + local))[0]
+        return plan.row_span(self.word, (INSET + local, INSET + local))[0]
 
     def place(self, cell, x):
         self.sheet.place(cell, x, self.y(0), mirror_y=self.word % 2 == 1)
@@ -84,7 +83,7 @@ def via_stack(sheet, x, y):
 
 
 def build(library, words):
-    words = tiler.count(words, "the word count")
+    words = plan.count(words, "the word count")
     sheet = library.cell(name(words))
     tap = tap_cell(library)
     buffer = kit.kit_cell(library, BUFFER)

@@ -1,6 +1,5 @@
 """Write drivers and PRE_N buffer"""
 
-from onarow import tiler
 from onarow.layout import LI, MCON_SIZE, MET1, MET2, NSDM, NWELL, PSDM, VIA1, VIA1_SIZE
 from onarow.primitives import plan, read_inverter, welltap
 from onarow.primitives.kit import kit_cell
@@ -111,7 +110,7 @@ def _strips(sheet, left, right_end):
 
 
 def build(library, bits):
-    bits = tiler.count(bits, "the bit count")
+    bits = plan.count(bits, "the bit count")
     sheet = library.cell(name(bits))
     kit = {cell: kit_cell(library, cell) for cell in (BUFFER, INVERTER)}
     y_row_a = Y_VGND + Y_PIN
@@ -135,10 +134,10 @@ def build(library, bits):
     sheet.box(MET1, X_PRE_N_OUT, PRE_N_TRACK[0], 0, PRE_N_TRACK[1])
 
     for bit in range(bits):
-        _, mirrored = tiler.origin(bit, plan.WIDTH)
+        _, mirrored = plan.origin(bit, plan.WIDTH)
 
         def at(x):
-            return tiler.bit_x(bit, x)
+            return plan.bit_x(bit, x)
 
         def span(x, cell_width):
             return tuple(sorted((at(x), at(x + cell_width))))
