@@ -1,5 +1,6 @@
 """Guard ring check"""
 
+import functools
 import re
 import subprocess
 import sys
@@ -9,7 +10,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from onarow.checks.guard_ring import MAX_CONTACT_GAP_UM, GuardRingError, check
+from onarow.checks.guard_ring import MAX_CONTACT_GAP_UM, Check, GuardRingError, check, read
 
 ROOT = Path(__file__).resolve().parents[1]
 BITCELL = "onarow_bitcell8t"
@@ -345,6 +346,107 @@ def test_no_bitcell_fails(tmp_path):
     assert message == f"no {BITCELL} instance lies below TOP"
 
 
+# Cuts beside other shapes
+
+MET1_CUT_Y = 500
+TAP_CUT_X = 3000
+SPACING = {"met1": 180, "tap": 100}
+
+
+def pad_beside(drawing, layer, outside=False):
+    """A pad that runs close to the ring, inside or outside it, across the middle of its cut."""
+    spacing = SPACING[layer]
+    if layer == "met1":
+        x = -1500 - spacing - 260 if outside else -1000 + spacing
+        drawing.box(MET1, x, MET1_CUT_Y - 160, x + 260, MET1_CUT_Y + 160)
+    else:
+        y = -1500 - spacing - 260 if outside else -1000 + spacing
+        drawing.box(TAP, TAP_CUT_X - 400, y, TAP_CUT_X + 400, y + 260)
+        drawing.box(PSDM, TAP_CUT_X - 525, y - 125, TAP_CUT_X + 525, y + 385)
+
+
+def rail_into(drawing, low, high):
+    """A rail from the core's left edge into the ring's met1, up to its centre line."""
+    drawing.box(MET1, -1250, low, 0, high)
+
+
+def cut(drawing, layer, hole):
+    """Cut a box out of each shape of a layer in the top cell, keeping the shapes apart."""
+    shapes = drawing.top.shapes(drawing.layout.layer(*layer))
+    polygons = [shape.polygon for shape in shapes.each()]
+    shapes.clear()
+    for polygon in polygons:
+        shapes.insert(db.Region(polygon) - db.Region(hole))
+
+
+def cut_beside(tmp_path, layer, gap, stray, stray_first=False):
+    drawing = Drawing()
+    drawing.place(CORE)
+    if stray_first:
+        stray(drawing)
+    draw_ring(drawing, **{f"{layer}_gap": nm(gap)})
+    if not stray_first:
+        stray(drawing)
+    return drawing.write(tmp_path / f"{layer}_{'first' if stray_first else 'last'}.gds")
+
+
+@pytest.mark.parametrize("outside", [False, True], ids=["inside", "outside"])
+@pytest.mark.parametrize("layer, gap, text", [("met1", 0.3, "no closed met1 ring encloses the bitcells"),
+                                              ("tap", 0.5, NO_RING)], ids=["met1", "tap"])
+def test_cut_beside_a_pad_reports_the_cut(tmp_path, layer, gap, text, outside):
+    print(f"checking a {gap} um cut in the {layer} ring beside a pad {SPACING[layer]} nm "
+          f"{'outside' if outside else 'inside'} it, drawn before and after the ring", flush=True)
+    stray = functools.partial(pad_beside, layer=layer, outside=outside)
+    first = failure(cut_beside(tmp_path, layer, gap, stray, stray_first=True))
+    last = failure(cut_beside(tmp_path, layer, gap, stray))
+    assert first == last
+    assert first.startswith(text)
+    assert reported_gap(first) == pytest.approx(gap)
+
+
+@pytest.mark.parametrize("gap", [0, 0.002])
+@pytest.mark.parametrize("layer, stray", [
+    ("met1", lambda drawing: pad_beside(drawing, "met1")),
+    ("tap", lambda drawing: pad_beside(drawing, "tap")),
+    ("met1", lambda drawing: rail_into(drawing, MET1_CUT_Y - 200, MET1_CUT_Y + 200)),
+], ids=["met1_pad", "tap_pad", "met1_rail"])
+def test_cut_beside_a_shape_at_the_limit(tmp_path, layer, stray, gap):
+    print(f"checking a {gap} um cut in the {layer} ring beside another shape", flush=True)
+    path = cut_beside(tmp_path, layer, gap, stray)
+    if gap == 0:
+        ring = check(path)
+        assert (ring.licons, ring.mcons) == (2 * (17 + 13), 2 * (17 + 13))
+    else:
+        assert reported_gap(failure(path)) == pytest.approx(gap)
+
+
+@pytest.mark.parametrize("low, high", [(MET1_CUT_Y - 200, MET1_CUT_Y + 200), (MET1_CUT_Y - 300, MET1_CUT_Y)],
+                         ids=["across", "half"])
+def test_rail_into_a_met1_cut_does_not_close_it(tmp_path, low, high):
+    print(f"checking a 0.3 um met1 cut with a rail from {low} to {high} nm running into it", flush=True)
+    message = failure(cut_beside(tmp_path, "met1", 0.3, lambda drawing: rail_into(drawing, low, high)))
+    assert message.startswith("no closed met1 ring encloses the bitcells")
+    assert reported_gap(message) == pytest.approx(0.3)
+
+
+@pytest.mark.parametrize("holes, pads", [
+    ([(-1500, 350, -1000, 650), (7000, 3400, 7500, 3600)], [(-820, 340, -560, 660), (6560, 3340, 6820, 3660)]),
+    ([(2850, -1500, 3150, -1000), (4900, 5000, 5100, 5500)], [(2840, -820, 3160, -560), (4840, 4560, 5160, 4820)]),
+], ids=["sides", "top_and_bottom"])
+def test_met1_ring_in_two_pieces_reports_the_wider_cut(tmp_path, holes, pads):
+    print(f"checking a met1 ring cut at {holes}, 0.3 and 0.2 um, each cut beside a pad", flush=True)
+    drawing = Drawing()
+    drawing.place(CORE)
+    draw_ring(drawing)
+    for hole in holes:
+        cut(drawing, MET1, db.Box(*hole))
+    for pad in pads:
+        drawing.box(MET1, *pad)
+    message = failure(drawing.write(tmp_path / "two_pieces.gds"))
+    assert message.startswith("no closed met1 ring encloses the bitcells")
+    assert reported_gap(message) == pytest.approx(0.3)
+
+
 # Files
 
 def test_unusable_files_fail(tmp_path):
@@ -454,6 +556,85 @@ def test_large_core_gaps(tmp_path, fault, gap, text):
     print(f"failed in {time.monotonic() - start:.2f} s: {message}", flush=True)
     assert message.startswith(text)
     assert reported_gap(message) == pytest.approx(gap, abs=0.003)
+
+
+# Built cores
+
+def built(name):
+    source = ROOT / "build" / "gds" / f"{name}.gds"
+    assert source.is_file(), f"{source} is missing, so run make first"
+    layout = db.Layout()
+    layout.read(str(source))
+    return layout
+
+
+def ring_cell(layout):
+    """The guard ring's cell and its placement in the top cell."""
+    ring = next(cell for cell in layout.each_cell() if cell.name.startswith("onarow_guard_ring_"))
+    found = layout.top_cell().begin_instances_rec()
+    found.targets = [ring.cell_index()]
+    return ring, found.trans() * found.inst_trans()
+
+
+def ring_met1(layout):
+    ring, placement = ring_cell(layout)
+    return db.Region(ring.shapes(layout.layer(*MET1))).transformed(placement)
+
+
+def cut_ring(layout, centre, gap, path):
+    """Cut the ring's met1 bar through centre across its width, and write the layout."""
+    ring, placement = ring_cell(layout)
+    shapes = ring.shapes(layout.layer(*MET1))
+    bar = next(box for box in (shape.bbox().transformed(placement) for shape in shapes.each()) if box.contains(centre))
+    if bar.width() > bar.height():
+        hole = db.Box(centre.x - gap // 2, bar.bottom, centre.x + gap - gap // 2, bar.top)
+    else:
+        hole = db.Box(bar.left, centre.y - gap // 2, bar.right, centre.y + gap - gap // 2)
+    hole = hole.transformed(placement.inverted())
+
+    # Cut each of the ring's shapes on its own, so that they stay apart from the rails
+    polygons = [shape.polygon for shape in shapes.each()]
+    shapes.clear()
+    for polygon in polygons:
+        shapes.insert(db.Region(polygon) - db.Region(hole))
+    layout.write(str(path))
+    return path
+
+
+def test_built_core_cut_beside_a_pad(tmp_path):
+    print("cutting 0.3 um out of the met1 ring of onarow_core8t_9x15 beside a shape 0.18 um from it", flush=True)
+    layout = built("onarow_core8t_9x15")
+    ring = ring_met1(layout)
+    others = db.Region(layout.top_cell().begin_shapes_rec(layout.layer(*MET1))).not_interacting(ring)
+    near = [pair for pair in ring.separation_check(others, 181).each() if pair.distance() == 180]
+    assert near, "no met1 shape runs 0.18 um from the ring"
+    edge = min((pair.first for pair in near), key=lambda edge: (edge.bbox().bottom, edge.bbox().left))
+
+    path = cut_ring(layout, edge.bbox().center(), 300, tmp_path / "core_cut.gds")
+
+    # Show that the met1 as a whole would close the cut at 0.18 um
+    whole = Check(*read(path))
+    assert 2 * whole.core.growth(whole.met1 - whole.core.area) == 180
+
+    message = failure(path)
+    print(message, flush=True)
+    assert message.startswith("no closed met1 ring encloses the bitcells")
+    assert reported_gap(message) == pytest.approx(0.3, abs=0.003)
+
+
+@pytest.mark.parametrize("name", ["onarow_core8t_9x15", "onarow_array8t_16x16"])
+def test_built_cut_under_a_rail(tmp_path, name):
+    print(f"cutting 0.3 um out of the met1 ring of {name} where a rail of the top cell runs into it", flush=True)
+    layout = built(name)
+    ring = ring_met1(layout)
+    rails = db.Region(layout.top_cell().shapes(layout.layer(*MET1)))
+    rails.merged_semantics = False
+    rail = max(rails.interacting(ring).each(), key=lambda polygon: (polygon.area(), -polygon.bbox().bottom))
+    path = cut_ring(layout, (db.Region(rail) & ring).bbox().center(), 300, tmp_path / f"{name}_cut.gds")
+    message = failure(path)
+    print(message, flush=True)
+    assert message.startswith("no closed met1 ring encloses the bitcells")
+    assert reported_gap(message) == pytest.approx(0.3, abs=0.003)
 
 
 # Command line

@@ -145,6 +145,33 @@ def shapes(layout, top, layer):
     return merge(db.Region(top.begin_shapes_rec(index)))
 
 
+def drawn(layout, top, layer):
+    """Shapes of a layer as drawn, each on its own and not merged with its neighbours."""
+    index = layout.find_layer(*layer)
+    region = db.Region() if index is None else db.Region(top.begin_shapes_rec(index))
+    region.merged_semantics = False
+    return region
+
+
+def outline(shapes):
+    """The shapes that reach an outer edge of the longest one, or of the ones that have joined it."""
+    rest = sorted(shapes, key=lambda polygon: (-max(polygon.bbox().width(), polygon.bbox().height()), place(polygon)))
+    frame = rest[0].bbox()
+    ring = []
+    while True:
+        joined = [polygon for polygon in rest if reaches(polygon.bbox(), frame)]
+        if not joined:
+            return ring
+        ring += joined
+        rest = [polygon for polygon in rest if polygon not in joined]
+        for polygon in joined:
+            frame += polygon.bbox()
+
+
+def reaches(box, frame):
+    return box.left == frame.left or box.bottom == frame.bottom or box.right == frame.right or box.top == frame.top
+
+
 def texts(layout, top, layer):
     index = layout.find_layer(*layer)
     if index is None:
@@ -189,6 +216,26 @@ class Core:
         """Polygons of a merged region that go around every bitcell, in a fixed order."""
         return sorted((polygon for polygon in region.each() if self.encloses(polygon)), key=place)
 
+    def ring(self, region, shapes):
+        """The ring's own part of a merged region, from the drawn shapes of the nearest loop around the bitcells.
+
+        Every drawn piece of a ring reaches the ring's outer edge, even when the ring is cut. A rail that runs into
+        the ring, or a pad beside it, stops short of that edge, so it is left out and can neither close nor shorten
+        a cut.
+        """
+        outside = merge(region - self.area)
+        growth = self.growth(outside)
+        if growth is None:
+            return db.Region()
+
+        # Pick the ring's shapes out of every loop that closes first
+        grown = merge(outside.sized(growth)) if growth else outside
+        own = db.Region()
+        for loop in grown.each():
+            if self.encloses(loop):
+                own.insert(outline(shapes.interacting(db.Region(loop)).each()))
+        return merge(own & region)
+
     def closes(self, region, growth):
         grown = merge(region.sized(growth)) if growth else region
         return any(self.encloses(polygon) for polygon in grown.each())
@@ -227,6 +274,8 @@ class Check:
         self.li1 = shapes(layout, top, LI)
         self.mcon = shapes(layout, top, MCON)
         self.met1 = shapes(layout, top, MET1)
+        self.tap_shapes = drawn(layout, top, TAP)
+        self.met1_shapes = drawn(layout, top, MET1)
         self.labels = texts(layout, top, LABEL[MET1]).with_text("VSS", False)
         self.met1_rings = None
         self.met1_failure = None
@@ -239,12 +288,19 @@ class Check:
         return (f"from ({self.um(box.left)}, {self.um(box.bottom)}) "
                 f"to ({self.um(box.right)}, {self.um(box.top)}) um")
 
-    def grown(self, region, gap_um):
-        growth = round(gap_um / 2 / self.dbu)
-        return merge(region.sized(growth)) if growth else region
+    def rings(self, region, shapes, gap_um):
+        """Loops of the region that hold a ring whose own gap is within the limit."""
+        own = self.core.ring(region, shapes)
+        growth = self.core.growth(own)
+        if growth is None or 2 * growth > round(gap_um / self.dbu):
+            return []
+
+        # Bridge the allowed gaps with the ring's own shapes only, and keep the loops that hold them
+        bridged = merge(region + own.sized(growth)) if growth else region
+        return [loop for loop in self.core.loops(bridged) if own.interacting(db.Region(loop)).count()]
 
     def run(self):
-        rings = self.core.loops(self.grown(self.ptap, MAX_TAP_GAP_UM))
+        rings = self.rings(self.ptap, self.tap_shapes, MAX_TAP_GAP_UM)
         if not rings:
             raise GuardRingError(self.open_tap())
 
@@ -278,7 +334,7 @@ class Check:
                             f"over the {number(MAX_CONTACT_GAP_UM)} um allowed")]
 
         if self.met1_rings is None:
-            self.met1_rings = self.core.loops(self.grown(self.met1, MAX_MET1_GAP_UM))
+            self.met1_rings = self.rings(self.met1, self.met1_shapes, MAX_MET1_GAP_UM)
         if not self.met1_rings:
             if self.met1_failure is None:
                 self.met1_failure = self.open_met1()
@@ -333,7 +389,7 @@ class Check:
                 continue
             missed = self.core.missed(polygon)
             rank = (len(missed), place(polygon))
-            if len(missed) < self.core.count and (best is None or rank < best[0]):
+            if 0 < len(missed) < self.core.count and (best is None or rank < best[0]):
                 best = (rank, polygon, missed)
         if best is None:
             return ""
@@ -342,27 +398,26 @@ class Check:
         return (f"the closed {name} ring {self.span(polygon)} encloses only {self.core.count - len(missed)} "
                 f"of the {self.core.count} bitcells, missing one at ({self.um(first.left)}, {self.um(first.bottom)}) um")
 
-    def nearest(self, region):
-        # Leave out the shapes inside the bitcells, which would otherwise grow over the core
-        growth = self.core.growth(region - self.core.area)
+    def nearest(self, region, shapes):
+        growth = self.core.growth(self.core.ring(region, shapes))
         return "" if growth is None else f"the nearest ring has a gap of {self.um(2 * growth)} um"
 
     def open_tap(self):
-        tap_rings = self.core.loops(self.tap)
+        tap_rings = self.rings(self.tap, self.tap_shapes, MAX_TAP_GAP_UM)
         if tap_rings and (db.Region(tap_rings[0]) & self.psdm).is_empty():
             if (db.Region(tap_rings[0]) - self.nsdm).is_empty():
                 details = ["the closed tap ring around them is under nsdm, so it is an n-tap ring"]
             else:
                 details = ["the closed tap ring around them has no psdm over it"]
         else:
-            details = [self.nearest(self.ptap)]
+            details = [self.nearest(self.ptap, self.tap_shapes)]
             if tap_rings:
                 details.append("the closed tap ring around them is not all under psdm")
             details.append(self.partial(self.ptap, "p-tap"))
         return explain("no closed p-tap ring encloses the bitcells", details)
 
     def open_met1(self):
-        details = [self.nearest(self.met1), self.partial(self.met1, "met1")]
+        details = [self.nearest(self.met1, self.met1_shapes), self.partial(self.met1, "met1")]
         return explain("no closed met1 ring encloses the bitcells", details)
 
 

@@ -139,7 +139,7 @@ The dummies are also written into the core's schematic. netgen with the kit's se
 | VSS label | a VSS text on met1 that lies on the met1 ring or a rail joined to it |
 | Gap between neighbouring mcons that join the met1 ring to the li over the ring's licons | at most 0.6 um |
 
-A gap is measured as twice the smallest growth of the layer's shapes outside the bitcells that closes a loop around every bitcell, so on a straight side it is the edge-to-edge spacing and at a corner the larger of the two offsets. A shape of the same layer near the ring can bridge a cut, so a measured gap can be smaller than the cut itself. When no ring passes, the message names the rule that the nearest ring broke, and a core with no closed p-tap ring gives "no closed p-tap ring encloses the bitcells". `make test` runs the check on every core that `make` builds, and on onarow_core8t_9x15 it gives contact gaps of 0.33 um, 402 licons and 402 mcons, and an enclosed area of 2210.57 um2 (65.17 um by 33.92 um, the ring's box plus the implant band on each side).
+A gap is measured along the ring's own shapes. These are the drawn shapes of the nearest loop around the bitcells that reach the ring's outer edge, so every piece of a cut ring counts, while a VSS rail that runs into the ring or a pad beside it does not. The gap is twice the smallest growth of those shapes that closes a loop around every bitcell, so on a straight side it is the edge-to-edge spacing and at a corner the larger of the two offsets. A rail or pad therefore can neither close nor shorten a cut, and a ring that is closed only through such a shape fails. Note that this needs the ring and the rails drawn as separate shapes, because in a layout whose shapes were merged before it was written a rail is part of the ring's shape and can again close a cut. When no ring passes, the message names the rule that the nearest ring broke, and a core with no closed p-tap ring gives "no closed p-tap ring encloses the bitcells". `make test` runs the check on every core that `make` builds, and on onarow_core8t_9x15 it gives contact gaps of 0.33 um, 402 licons and 402 mcons, and an enclosed area of 2210.57 um2 (65.17 um by 33.92 um, the ring's box plus the implant band on each side).
 
 ## Well-tap strip
 
