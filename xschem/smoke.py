@@ -1,23 +1,16 @@
 #!/usr/bin/env python3
 # Smoke bench deck
 
-import importlib.util
 import sys
 from pathlib import Path
 
 FOLDER = Path(__file__).resolve().parent
-sys.path[:0] = [str(FOLDER.parent)]
+sys.path[:0] = [str(FOLDER.parent), str(FOLDER)]
 
-from onarow import tiler  # noqa: E402
+from array_bench import CELL, instance as array_instance, pulse, write_deck as write_text  # noqa: E402
 from onarow.measure import smoke  # noqa: E402
 
-# Load the array script by its path, because its name is also that of Python's own array module.
-_spec = importlib.util.spec_from_file_location("array_netlist", FOLDER / "array.py")
-array_netlist = importlib.util.module_from_spec(_spec)
-_spec.loader.exec_module(array_netlist)
-
 DECK = FOLDER / "smoke_bench.spice"
-CELL = tiler.array_name(smoke.WORDS, smoke.BITS)
 
 # Edges, phases and step: the figure for 1.2 V, then the one for 1.0 V, which ss_n40 sets
 TIMING = (
@@ -32,12 +25,6 @@ TIMING = (
 )
 
 
-def pulse(start, width):
-    """PWL corners of a pulse to {vdd} that starts rising at start and starts falling width later."""
-    return (f"pwl 0 0 {{{start}}} 0 {{{start}+tedge}} {{vdd}} {{{start}+{width}}} {{vdd}} "
-            f"{{{start}+{width}+tedge}} 0")
-
-
 def data_source(bit):
     """D of one bit: the first word's data, then the last word's from tdata."""
     before = smoke.bit_of(smoke.WRITTEN[smoke.FIRST], bit)
@@ -47,17 +34,10 @@ def data_source(bit):
 
 
 def instance():
-    """xdut with the two driven words' enables, every other enable tied low."""
-    driven = {f"WE{smoke.FIRST}", f"WE{smoke.LAST}", f"RE{smoke.FIRST}", f"RE{smoke.LAST}"}
-    nets = []
-    for port in array_netlist.port_list(smoke.WORDS, smoke.BITS):
-        if port.startswith(("WE", "RE")) and port not in driven:
-            nets.append("0")
-        elif port == "VSS":
-            nets.append("0")
-        else:
-            nets.append(port.lower())
-    return f"xdut {' '.join(nets)} {CELL}"
+    """xdut with the two driven words' enables and every D, every other enable tied low."""
+    driven = {f"WE{smoke.FIRST}", f"WE{smoke.LAST}", f"RE{smoke.FIRST}", f"RE{smoke.LAST}",
+              *(f"D{bit}" for bit in range(smoke.BITS))}
+    return array_instance(driven)
 
 
 def initial_conditions():
@@ -139,11 +119,7 @@ def deck_text():
 
 
 def write_deck(path=DECK):
-    path = Path(path)
-    partial = path.with_suffix(".spice.part")
-    partial.write_text(deck_text())
-    partial.replace(path)
-    return path
+    return write_text(deck_text(), path)
 
 
 if __name__ == "__main__":

@@ -1,0 +1,52 @@
+#!/usr/bin/env python3
+# Array testbench helpers
+
+import importlib.util
+import sys
+from pathlib import Path
+
+FOLDER = Path(__file__).resolve().parent
+sys.path[:0] = [str(FOLDER.parent)]
+
+from onarow import tiler  # noqa: E402
+
+# Load the array script by its path, because its name is also that of Python's own array module.
+_spec = importlib.util.spec_from_file_location("array_netlist", FOLDER / "array.py")
+array_netlist = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(array_netlist)
+
+WORDS = BITS = 16
+CELL = tiler.array_name(WORDS, BITS)
+KIT_LIBRARY = ".lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt"
+
+
+def instance(driven):
+    """xdut with the named pins on their own nets, every other enable and data pin tied low."""
+    nets = []
+    for port in array_netlist.port_list(WORDS, BITS):
+        if port in driven or port.startswith(("Q", "VDD", "PRE_N")):
+            nets.append(port.lower())
+        elif port.startswith(("WE", "RE", "D", "VSS")):
+            nets.append("0")
+        else:
+            raise ValueError(f"no net for the array pin {port}")
+    return f"xdut {' '.join(nets)} {CELL}"
+
+
+def pulse(start, width, edge="tedge"):
+    """PWL corners of a pulse to {vdd} that starts rising at start and starts falling width later."""
+    return (f"pwl 0 0 {{{start}}} 0 {{{start}+{edge}}} {{vdd}} {{{start}+{width}}} {{vdd}} "
+            f"{{{start}+{width}+{edge}}} 0")
+
+
+def stored_node(word, bit, node="s"):
+    return f"xdut.x{word}_{bit}.{node}"
+
+
+def write_deck(text, path):
+    """Write beside the target and rename, so that a failed write leaves no partial deck."""
+    path = Path(path)
+    partial = path.with_suffix(".spice.part")
+    partial.write_text(text)
+    partial.replace(path)
+    return path
