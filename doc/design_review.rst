@@ -4,7 +4,8 @@ Design review
 This table tracks the findings of the design review of the architecture
 (DR1 to DR9), the three cases of the second review (R2-1 to R2-3) and
 the findings of the bitcell layout (L1 to L3), the review of the first
-changes (K1 to K5) and the review of the periphery plan (P1 to P4). For
+changes (K1 to K5), the review of the periphery plan (P1 to P4) and the
+review of the array benches and views (V1 to V8). For
 each finding it gives the fix, or the reason for none, and the test or run
 that covers it. Today the bitcell (onarow_bitcell8t), its mirrored tiles,
 the well-tap strip (onarow_welltap), the core onarow_core8t_9x15 (the
@@ -13,8 +14,9 @@ read column onarow_column8t_16 (16 bitcells on the precharge, keeper and
 read inverter) and the arrays onarow_array8t_8x8, onarow_array8t_9x15 and
 onarow_array8t_16x16 exist as layout, with DRC, LVS and extraction in
 ``signoff run signoff/onarow.toml``. The bitcell's hold, write and
-retention benches run on the extracted cell, and the column bench on the
-extracted column. The sizing
+retention benches run on the extracted cell, the column bench on the
+extracted column, and the smoke, leak and read benches on the extracted
+16x16 array. The sizing
 study (``benches/sizing/``) covers K1 and the attempts at the 1.0 V write
 row. The device
 characterisation study (``doc/characterisation.md``) covers DR6 and the
@@ -91,8 +93,14 @@ Review of the architecture
        RE at VDD/2 to the last Q at VDD/2 at ss_n40 and 1.2 V, and
        1.075 ns at tt_27 (``signoff run signoff/onarow.toml`` at commit
        2d27275, stretch rows smoke_access0 and smoke_access15 at most
-       3 ns). Not built yet: swing_ns of the read bench at ss_n40 on the
-       extracted array (row rbl_swing).
+       3 ns). The read bench on the extracted onarow_array8t_16x16 gives
+       swing_ns 0.541 ns from RWL15 at VDD/2 at the driver's output and
+       access_ns 2.349 ns from RE15 at the pin at ss_n40 and 1.2 V (row
+       rbl_swing, at most 3 ns, met at all nine corners, and stretch row
+       read_access), in ``signoff run signoff/onarow.toml`` at commit
+       COMMIT. At 1.0 V and ss_n40 the buf_4 takes 26.3 ns to raise RWL15
+       from 10% to 90% of VDD, and swing_ns is 9.135 ns, so the stretch row
+       rbl_swing_1v0 misses there.
    * - DR3
      - high
      - The pattern row could not reach 24, because alternating write and
@@ -107,7 +115,16 @@ Review of the architecture
        enough to spoil the read and leak figures.
      - The leak, read and wtrip benches set every cell, check the stored
        node, and print no figure when the check fails.
-     - Not built yet for the leak, read and wtrip benches. The bitcell's
+     - The leak bench holds S of every cell with a source, and
+       ``onarow/measure/leak.py`` checks S and SB of all 256 cells and every
+       RWL in both states, so SB shows that each source reaches its cell.
+       ``tests/test_leak_bench.py::test_state_check_either_side_of_its_bound``
+       shows that a node 1 mV past 10% of VDD off its rail, in either table,
+       prints no figure. The read bench sets every cell through a hold
+       switch that opens at 0.5 ns and checks S and SB of all 256 cells at
+       every sample of the run
+       (``tests/test_read_bench.py::test_state_check_either_side_of_its_bound``).
+       Not built yet for the wtrip bench. The bitcell's
        write bench checks that S holds 1 before WWL rises, and
        ``tests/test_measure.py::test_write_trip_fails_on_bad_input[state]``
        shows that it then prints no figure. The column bench writes all 16
@@ -151,6 +168,14 @@ Review of the architecture
        was unchanged in the run of 2026-12-25, and the same test shows that
        the benches' gmin of 1e-15 moves each of them by more than 1%. The
        hold, write and retention decks of the bitcell set gmin to 1e-15.
+       The leak bench sets gmin to 1e-19 and abstol to 1e-18, repeats its
+       sweep at gmin 1e-20, and prints no figure when the leak moves by 1%
+       or more (``tests/test_leak_bench.py::test_leak_either_side_of_the_gmin_share``).
+       At ss_n40 its leak is 1.56 fA, and a probe of the same deck with gmin
+       1e-15 read 22.6 fA. ngspice-45 gives the same current for every gmin
+       from 1e-18 down (a probe of one nfet_01v8_lvt at ss_n40), so the
+       repeat confirms the absence of gmin rather than measuring a change.
+       The read bench sets gmin to 1e-15.
    * - DR7
      - medium
      - The fault "read stack shortened until the leak ratio fails" cannot be
@@ -161,9 +186,13 @@ Review of the architecture
        which brings the ratio to about 1/15.
      - The three attempts in the section below, from the characterisation
        study (``make characterise``, run of 2026-12-25), which confirm it:
-       the least ratio of any legal length is 1.25e4 at 1.2 V. Not built
-       yet: the ``[[fault]]`` for the bypassed stack (must fail
-       ``spec:rbl_ratio``), which needs the leak bench of the array.
+       the least ratio of any legal length is 1.25e4 at 1.2 V. The
+       ``[[fault]]`` read_stack_bypassed (``tests/faults/read_stack_bypassed.patch``)
+       joins RBL to X over RA in the bitcell's layout and schematic. The
+       patched 16x16 array passes drc and lvs, and its leak ratio falls to
+       1/15 at ff_125 and ss_n40 (probe of the leak deck on the patched
+       copy), so ``spec:rbl_ratio`` fails and the faults check catches it
+       (``signoff run signoff/onarow.toml`` at commit COMMIT).
    * - DR8
      - medium
      - A dummy device on a shared bitline contact either shorts the bitline
@@ -484,6 +513,95 @@ Review of the periphery plan
        the 5 nm grid from 0.92 um, so that it fills the 1.0 um and 1.92 um
        gaps between drivers. signoff drc of the 8x8, 9x15 and 16x16 arrays
        passes at commit 2d27275.
+
+Review of the array benches and views
+-------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 32 30 24
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - V1
+     - high
+     - A pattern cycle that asked every Q to sit on its value for the whole
+       read window would count no cycle as good, because a 1 appears only
+       after the access time.
+     - A bit written 0 keeps Q below VDD/2 for the whole window, and a bit
+       written 1 rises inside it and stays high until RE falls.
+     - Not built yet (the pattern bench). The read bench judges read_ok by
+       the same rule (``tests/test_read_bench.py::test_read_back_either_side_of_half_the_supply``).
+   * - V2
+     - high
+     - Verilog ports as buses cannot link against a LEF and a ``.subckt``
+       whose ports are scalars.
+     - Ports named exactly as the ``.subckt`` ports, held equal by a test.
+     - Not built yet (the views).
+   * - V3
+     - medium
+     - The wtrip comparison expected the cost of the rejected buf_1 and
+       inv_1 drivers.
+     - The test takes a cost between 0 and 30 mV at fs_27.
+     - Not built yet (the wtrip bench).
+   * - V4
+     - medium
+     - The array's slower swing was credited to RWL delay along the word,
+       but on "c" extraction RWL is one node.
+     - The array's swing is compared with a column run whose RWL ramps at
+       the array driver's rise time, within 30%.
+     - ``tests/test_array_read.py::test_array_swing_matches_a_column_with_the_driver_edge``:
+       at ss_n40 and 1.2 V the read bench gives swing_ns 0.541 ns with
+       RWL15 rising in 1.142 ns from 10% to 90% of VDD, and the column
+       bench's swing part with a linear 1.427 ns ramp gives 0.518 ns
+       (ratio 1.045). With its own 50 ps edge the column gives 0.114 ns.
+   * - V5
+     - low
+     - signoff counts li1 as a metal, so a LEF with OBS only on met1 to
+       met3 fails its cover check.
+     - OBS on li1, met1, met2 and met3.
+     - Not built yet (the LEF).
+   * - V6
+     - medium
+     - A read-0 RBL beside a falling neighbour droops by up to 269 mV, and
+       no bench measured the margin left to the read inverter.
+     - The read bench holds read-1 beside read-0 bits in both orders and
+       prints read0_margin_mv, gated at 100 mV at every corner at 1.2 V.
+     - The read bench on the extracted 16x16 array, row read0_margin: the
+       least margin is 255 mV at fs_27 and 1.2 V, where the inverter
+       switches at 726 mV, and 152 mV at fs_27 and 1.0 V (stretch row
+       read0_margin_1v0), in ``signoff run signoff/onarow.toml`` at commit
+       COMMIT. The row is met at all nine corners, so no layout change was
+       needed. ``tests/test_read_bench.py::test_margin_is_the_least_read_0_rbl_in_both_orders``
+       holds the least of two read-0 bits in either order.
+   * - V7
+     - medium
+     - With PRE_N and RE rising together, the buffered PRE_N crossed VDD/2
+       after RWL, so the precharge fought the start of every read.
+     - PRE_N rises a stated lead before RE, and t_setup(PRE_N) is measured
+       with t_hold(D).
+     - The read bench leads RE15 by 2 ns at 1.2 V and 40 ns at 1.0 V, and
+       prints no figure unless the buffered PRE_N is at 90% of VDD or more
+       from RWL15 at 10% of VDD to the end of the window
+       (``tests/test_read_bench.py::test_buffered_pre_n_either_side_of_ninety_percent``
+       and ``test_buffered_pre_n_dipping_inside_the_window``). The least
+       spare time is 0.578 ns at ss_n40 and 1.2 V and 11.47 ns at ss_n40 and
+       1.0 V (pre_margin_ns). Not built yet: the t_setup(PRE_N) search and
+       the pattern bench.
+   * - V8
+     - low
+     - Nine wtrip runs at 1.0 V and a 1.0 V read at 25 ps would bring CI
+       near 59 min on 2 cores.
+     - The 1.0 V read uses a 100 ps step, the leak is read from operating
+       points with held stored nodes, and wtrip runs at 1.0 V only at
+       fs_27 and ss_n40.
+     - The read deck steps at 100 ps below 1.1 V, and the leak deck runs two
+       DC sweeps of two points. The seconds of each run are in
+       ``doc/ci_budget.md``, from ``python3 doc/run_seconds.py leak read``
+       on the run at commit COMMIT. Not built yet: the wtrip bench.
 
 The 1.0 V write row
 -------------------

@@ -1,29 +1,48 @@
 """Figure tables for the documents"""
 
 import csv
+import re
 import sys
 from pathlib import Path
 
-VALUES = Path("build/signoff/onarow/spec/values.csv")
+RUNS = Path("build/signoff/onarow/spec")
+VALUES = RUNS / "values.csv"
 CORNERS = ("tt_27", "ss_27", "ff_27", "sf_27", "fs_27", "ss_n40", "ss_125", "ff_n40", "ff_125")
-# Row, the run's supply suffix, the column title and the number format of each table
+FIGURE = re.compile(r"^(\w+) = (\S+)$")
+
+# Each column: where the figure comes from (a row of values.csv, or a bench whose post script printed it), the
+# row or figure, the supply of the run (None for 1.2 V), the title and the number format
 TABLES = {
     "bitcell": (
-        ("hold_snm", "", "Hold SNM, 1.2 V (mV)", ".0f"),
-        ("hold_snm_1v0", " vdd=1.0", "Hold SNM, 1.0 V (mV)", ".0f"),
-        ("write_margin", "", "Write margin, 1.2 V (mV)", ".0f"),
-        ("write_margin_1v0", " vdd=1.0", "Write margin, 1.0 V (mV)", ".0f"),
-        ("retention", "", "Retention (mV)", ".0f"),
+        ("row", "hold_snm", None, "Hold SNM, 1.2 V (mV)", ".0f"),
+        ("row", "hold_snm_1v0", 1.0, "Hold SNM, 1.0 V (mV)", ".0f"),
+        ("row", "write_margin", None, "Write margin, 1.2 V (mV)", ".0f"),
+        ("row", "write_margin_1v0", 1.0, "Write margin, 1.0 V (mV)", ".0f"),
+        ("row", "retention", None, "Retention (mV)", ".0f"),
     ),
-    "array": (
-        ("rbl_ratio", "", "ratio, 1.2 V", ".4g"),
-        ("rbl_ratio_1v0", " vdd=1.0", "ratio, 1.0 V", ".4g"),
-        ("rbl_swing", "", "swing_ns, 1.2 V", ".3f"),
-        ("rbl_swing_1v0", " vdd=1.0", "swing_ns, 1.0 V", ".3f"),
-        ("read_access", "", "access_ns, 1.2 V", ".3f"),
-        ("read_access_1v0", " vdd=1.0", "access_ns, 1.0 V", ".3f"),
-        ("read0_margin", "", "read0_margin_mv, 1.2 V", ".0f"),
-        ("read0_margin_1v0", " vdd=1.0", "read0_margin_mv, 1.0 V", ".0f"),
+    "leak": (
+        ("leak", "read_ua", None, "read_ua, 1.2 V", ".2f"),
+        ("leak", "leak_pa", None, "leak_pa, 1.2 V", ".4g"),
+        ("leak", "ratio", None, "ratio, 1.2 V", ".4g"),
+        ("leak", "read_ua", 1.0, "read_ua, 1.0 V", ".2f"),
+        ("leak", "leak_pa", 1.0, "leak_pa, 1.0 V", ".4g"),
+        ("leak", "ratio", 1.0, "ratio, 1.0 V", ".4g"),
+    ),
+    "read": (
+        ("read", "swing_ns", None, "swing_ns, 1.2 V", ".3f"),
+        ("read", "access_ns", None, "access_ns, 1.2 V", ".3f"),
+        ("read", "read0_margin_mv", None, "read0_margin_mv, 1.2 V", ".0f"),
+        ("read", "swing_ns", 1.0, "swing_ns, 1.0 V", ".3f"),
+        ("read", "access_ns", 1.0, "access_ns, 1.0 V", ".3f"),
+        ("read", "read0_margin_mv", 1.0, "read0_margin_mv, 1.0 V", ".0f"),
+    ),
+    "read_timing": (
+        ("read", "switch_mv", None, "switch_mv, 1.2 V", ".0f"),
+        ("read", "rwl_rise_ns", None, "rwl_rise_ns, 1.2 V", ".3f"),
+        ("read", "pre_margin_ns", None, "pre_margin_ns, 1.2 V", ".3f"),
+        ("read", "switch_mv", 1.0, "switch_mv, 1.0 V", ".0f"),
+        ("read", "rwl_rise_ns", 1.0, "rwl_rise_ns, 1.0 V", ".3f"),
+        ("read", "pre_margin_ns", 1.0, "pre_margin_ns, 1.0 V", ".3f"),
     ),
 }
 
@@ -36,16 +55,38 @@ def read_values(path):
     return values
 
 
-def table(values, columns):
-    lines = ["| Corner | " + " | ".join(title for _, _, title, _ in columns) + " |",
+def printed(bench, corner, supply):
+    """The figures that a bench's post script printed for one run."""
+    folder = RUNS / bench / (corner if supply is None else f"{corner}_vdd_{supply:.1f}")
+    log = folder / "post.log"
+    if not log.is_file():
+        raise KeyError(f"{log} is missing")
+    found = {}
+    for line in log.read_text().splitlines():
+        match = FIGURE.match(line.strip())
+        if match:
+            found[match.group(1)] = float(match.group(2))
+    return found
+
+
+def lookup(values, source, key, corner, supply):
+    if source == "row":
+        where = corner if supply is None else f"{corner} vdd={supply:.1f}"
+        if (key, where) not in values:
+            raise KeyError(f"{VALUES} has no {key} at {where}")
+        return values[(key, where)]
+    figures = printed(source, corner, supply)
+    if key not in figures:
+        raise KeyError(f"the {source} bench printed no {key} at {corner}")
+    return figures[key]
+
+
+def table(columns, values=None):
+    lines = ["| Corner | " + " | ".join(title for *_, title, _ in columns) + " |",
              "|---" * (len(columns) + 1) + "|"]
     for corner in CORNERS:
-        cells = []
-        for row, suffix, _, form in columns:
-            key = (row, corner + suffix)
-            if key not in values:
-                raise KeyError(f"{VALUES} has no {row} at {corner + suffix}")
-            cells.append(f"{values[key]:{form}}")
+        cells = [f"{lookup(values, source, key, corner, supply):{form}}"
+                 for source, key, supply, _, form in columns]
         lines.append(f"| {corner} | " + " | ".join(cells) + " |")
     return "\n".join(lines)
 
@@ -56,11 +97,13 @@ def main(argv=None):
     if len(argv) > 1 or name not in TABLES:
         print(f"usage: python3 doc/figures.py [{' | '.join(TABLES)}]", file=sys.stderr)
         return 2
-    if not VALUES.is_file():
+    columns = TABLES[name]
+    needs_values = any(source == "row" for source, *_ in columns)
+    if needs_values and not VALUES.is_file():
         print(f"figures: {VALUES} is missing; run signoff first", file=sys.stderr)
         return 1
     try:
-        print(table(read_values(VALUES), TABLES[name]))
+        print(table(columns, read_values(VALUES) if needs_values else None))
     except (KeyError, ValueError) as error:
         print(f"figures: {error}", file=sys.stderr)
         return 1

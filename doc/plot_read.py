@@ -47,7 +47,8 @@ def plot(corner, png):
     lower.set_xlabel(f"time from RE{read.WORD} at VDD/2 (ns)")
     lower.set_ylabel("V")
     lower.legend(loc="center left", fontsize="small")
-    upper.set_title(f"onarow_array8t_16x16 read of word {read.WORD}, {corner.replace('_vdd_', ', ')} V")
+    upper.set_title(f"onarow_array8t_16x16 read of word {read.WORD}, {corner.split('_vdd_')[0]}, "
+                    f"{figures['supply']:g} V")
     figure.tight_layout()
     figure.savefig(png)
     plt.close(figure)

@@ -38,7 +38,7 @@ ONES = [bit for bit in range(read.BITS) if read.bit_of(read.READ_WORD, bit)]
 ZEROS = [bit for bit in range(read.BITS) if not read.bit_of(read.READ_WORD, bit)]
 
 CLEAN = {"read_ok": "1", "swing_ns": "0.5000", "access_ns": "1.0000", "read0_margin_mv": "495.00",
-         "switch_mv": "605.00", "rwl_rise_ns": "0.3200", "lead_ns": "2.000"}
+         "switch_mv": "605.00", "rwl_rise_ns": "0.3200", "lead_ns": "2.000", "pre_margin_ns": "1.860"}
 
 
 def ramp(time, start, end, low, high):
@@ -301,7 +301,9 @@ def test_buffered_pre_n_either_side_of_ninety_percent(tmp_path, capsys, offset, 
                                                                        level)})
     result = figures(tmp_path, capsys)
     if passes:
-        assert result[0] == 0 and result[1] == CLEAN
+        # the buffered PRE_N now reaches 90% later, so only its spare time before RWL changes
+        assert result[0] == 0 and float(result[1].pop("pre_margin_ns")) < float(CLEAN["pre_margin_ns"])
+        assert result[1] == {name: value for name, value in CLEAN.items() if name != "pre_margin_ns"}
     else:
         assert_no_figure(*result)
         assert "buffered PRE_N" in result[2].err

@@ -146,6 +146,7 @@ def measure(folder):
     if level < high:
         raise DataError(f"the buffered PRE_N falls to {level:.4f} V while RWL{WORD} is up, "
                         f"under {high:.4f} V, so the precharge fights the read")
+    spare = wordline_start - first_crossing(time, buffered, high, 0.0, True, "the buffered PRE_N")
     wordline_half = first_crossing(time, wordline, half, 0.0, True, f"RWL{WORD}")
     rise = first_crossing(time, wordline, high, wordline_start, True, f"RWL{WORD}") - wordline_start
 
@@ -175,7 +176,7 @@ def measure(folder):
     margin = min(min(float(np.interp(start, time, bitlines[:, bit])), float(np.interp(end, time, bitlines[:, bit])),
                      float(np.min(bitlines[inside, bit], initial=np.inf))) for bit in zeros) - switch
     return {
-        "supply": supply, "switch": switch, "lead": lead, "rise": rise, "faults": faults,
+        "supply": supply, "switch": switch, "lead": lead, "spare": spare, "rise": rise, "faults": faults,
         "swing": dropped - wordline_half, "access": max(rises) - start if not faults else None,
         "margin": margin, "start": start, "end": end,
     }
@@ -202,6 +203,7 @@ def main(argv=None):
     print(f"switch_mv = {figures['switch'] * 1e3:.2f}")
     print(f"rwl_rise_ns = {figures['rise'] * 1e9:.4f}")
     print(f"lead_ns = {figures['lead'] * 1e9:.3f}")
+    print(f"pre_margin_ns = {figures['spare'] * 1e9:.3f}")
     return 0
 
 

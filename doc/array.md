@@ -2,7 +2,7 @@
 
 The array (onarow_array8t_RxC) holds R words of C bits, with R and C from 8 to 16, and runs from a 1.2 V rail. Each word has its own write port and read port, so you can write one word while you read another. Your chip keeps the decoder and the clocking in its own logic and drives one-hot word enables into the array.
 
-The arrays onarow_array8t_8x8, onarow_array8t_9x15 and onarow_array8t_16x16 are built and signed off in DRC, LVS and extraction, and `python3 -m onarow.tiler WORDS BITS` builds any other size. A smoke transient writes and reads the extracted 16x16 array through its own drivers. The read column (onarow_column8t_16, 16 bitcells on the precharge, keeper and read inverter of one bit) has its own bench on the extracted layout at every corner. Figures that no bench of the project makes come from schematic studies in `benches/review/`.
+The arrays onarow_array8t_8x8, onarow_array8t_9x15 and onarow_array8t_16x16 are built and signed off in DRC, LVS and extraction, and `python3 -m onarow.tiler WORDS BITS` builds any other size. A smoke transient writes and reads the extracted 16x16 array through its own drivers, and the leak and read benches measure its read path at every corner and at both supplies. The read column (onarow_column8t_16, 16 bitcells on the precharge, keeper and read inverter of one bit) has its own bench on the extracted layout at every corner. Figures that no bench of the project makes come from schematic studies in `benches/review/`.
 
 ## Ports
 
@@ -10,7 +10,7 @@ The arrays onarow_array8t_8x8, onarow_array8t_9x15 and onarow_array8t_16x16 are 
 |---|---|---|---|
 | WE | input | R | Write enable of each word, active high. A buffer drives WWL of the word. |
 | RE | input | R | Read enable of each word, active high. A buffer drives RWL of the word. |
-| PRE_N | input | 1 | Precharges every RBL to VDD while low. It must be high while any RE is high. |
+| PRE_N | input | 1 | Precharges every RBL to VDD while low. It must rise before any RE rises, by the lead given under Timing rules, and stay high while any RE is high. |
 | D | input | C | Write data. The write drivers put D on WBL and its complement on WBLB. |
 | Q | output | C | Read data, the inverted RBL of each bit. |
 | VDD | supply | 1 | 1.2 V, or 1.0 V for the stretch rows. |
@@ -20,7 +20,7 @@ The arrays onarow_array8t_8x8, onarow_array8t_9x15 and onarow_array8t_16x16 are 
 
 Every cell powers up in an unknown state, so you must write a word before you read it.
 
-A read starts with PRE_N low and every RE low. The read phase begins when PRE_N rises and RE of one word is asserted. Each bit of that word whose stored value is 1 discharges its RBL, and Q follows through the column's read inverter. The read phase ends when RE falls and PRE_N goes low again. A keeper holds every RBL that reads 0 at VDD, so the read phase may last as long as your clock needs, including a stopped clock.
+A read starts with PRE_N low and every RE low. The read phase begins when PRE_N rises and, after the lead given under Timing rules, RE of one word is asserted. Each bit of that word whose stored value is 1 discharges its RBL, and Q follows through the column's read inverter. The read phase ends when RE falls and PRE_N goes low again. A keeper holds every RBL that reads 0 at VDD, so the read phase may last as long as your clock needs, including a stopped clock.
 
 A write asserts WE of one word for one pulse while D is stable. Every bit of the word is written together. The write drivers hold WBL and WBLB at all times, because a cell is written only while its WWL is high.
 
@@ -160,15 +160,128 @@ The design review's schematic study needed about 25 ns and 16 ns. The extracted 
 
 These figures are not the pattern row, which comes with the array's benches. The timings are generous at 1.2 V and are not t_hold(D) or t_pulse(WE), which are still to be measured.
 
+## Leak bench
+
+The leak bench (`xschem/leak_bench.spice`, typed out by `xschem/leak.py`) compares the read current of one cell of the extracted onarow_array8t_16x16 with the leak of the other 15 cells of its bit. It holds every stored node with a source, so each state costs one operating point, and the two states are the two points of one DC sweep.
+
+- RBL15 is held at exactly VDD by a source, so the precharge device and the keeper carry no current. PRE_N is low, RE15 is high, and every other RE and WE is low.
+- A source holds S of every cell, and the cell's own inverter drives SB. Every cell stores 1 except X15_15, whose S follows the swept source.
+- With X15_15 at 1 the source on RBL15 delivers the read current of X15_15 and the leak of the 15 other cells of bit 15. With X15_15 at 0 it delivers the leak alone, which is the current that the keeper must supply during a read of 0. ratio is the read current (the difference of the two) over the leak.
+
+The leak is read with RWL15 high, as in a read of 0, so it holds the off-current of X15_15 through RD as well as that of the 15 unselected cells, and the ratio is about 6% lower than that of the 15 cells alone. The post script (`onarow/measure/leak.py`) checks in both states that S and SB of all 256 cells lie within 10% of VDD of their rails, that RWL15 is high and every other RWL low, and that RBL15 sits at VDD, and prints no figure when a check fails. SB is driven only by its cell, so the check also shows that every source reaches its cell. A source on a node name that the netlist does not hold would only hold a node of its own.
+
+On "c" extraction every cell of a bit hangs on one RBL node and every cell of a word on one RWL node, and all 256 cells have the same extracted devices, so the read current and the leak are the same for every word and bit (the design review's runs found the ratio equal on all 256 pairs to four digits). The bench takes X15_15, the cell farthest from the column foot and from the RWL driver, where wire resistance would weaken a read most on an "rc" extraction. It stores 1 in the 15 other cells of bit 15, because an unselected cell that stores 1 has RD on and leaks most through RA.
+
+The leak falls to 1.6 fA at ss_n40, so the deck sets gmin to 1e-19 and abstol to 1e-18, and repeats the sweep with gmin at 1e-20. The post script prints no figure when the leak moves by 1% or more between the two. Note that ngspice-45 gives the same current for every gmin from 1e-18 down (a probe of one nfet_01v8_lvt 0.42/0.15 at ss_n40 read 10.10042744 fA at 1e-18, 1e-19, 1e-20 and 1e-21), so the repeat confirms that the first sweep is free of gmin rather than resolving a difference. With gmin at 1e-15 the leak at ss_n40 read 22.6 fA, and with abstol at 1e-20 the initial point did not converge at ss_n40 (probes outside CI on 2026-12-25).
+
+| Corner | read_ua, 1.2 V | leak_pa, 1.2 V | ratio, 1.2 V | read_ua, 1.0 V | leak_pa, 1.0 V | ratio, 1.0 V |
+|---|---|---|---|---|---|---|
+| tt_27 | 44.74 | 8.576 | 5.217e+06 | 21.15 | 7.052 | 2.999e+06 |
+| ss_27 | 30.18 | 0.8509 | 3.547e+07 | 12.30 | 0.6915 | 1.779e+07 |
+| ff_27 | 60.61 | 57.87 | 1.048e+06 | 31.60 | 49.74 | 6.352e+05 |
+| sf_27 | 58.58 | 128.8 | 4.548e+05 | 32.49 | 106 | 3.064e+05 |
+| fs_27 | 31.51 | 0.568 | 5.548e+07 | 11.21 | 0.4681 | 2.394e+07 |
+| ss_n40 | 32.92 | 0.00156 | 2.111e+10 | 12.13 | 0.001193 | 1.016e+10 |
+| ss_125 | 27.25 | 299.6 | 9.093e+04 | 12.21 | 272.6 | 4.479e+04 |
+| ff_n40 | 67.04 | 0.343 | 1.955e+08 | 33.98 | 0.2848 | 1.193e+08 |
+| ff_125 | 53.19 | 4521 | 1.177e+04 | 28.54 | 4024 | 7092 |
+
+The table is printed by `python3 doc/figures.py leak` from the run folders of `signoff run signoff/onarow.toml` on 2026-12-25 at commit COMMIT.
+
+The rows rbl_ratio and rbl_ratio_1v0 ask for at least 10, and the least ratio is 11,765 at ff_125 (7,092 at 1.0 V), where the leak is largest. `tests/test_array_read.py` compares that figure with the characterisation study's window figure for the same stack and corner (12,500, `doc/characterisation_stack.csv`) and requires the two within a factor of 2. They differ by 6%, because the bench counts the selected cell's off-current too and uses the extracted junctions.
+
+The planted fault `tests/faults/read_stack_bypassed.patch` joins RBL to X over RA in the bitcell's layout and schematic, so RD alone connects every cell to RBL. The patched array still passes DRC and LVS, and its ratio falls to about 1/15 at every corner, so the fault fails rbl_ratio.
+
+## Read bench
+
+The read bench (`xschem/read_bench.spice`, typed out by `xschem/read.py`) reads word 15 of the extracted onarow_array8t_16x16 through RE15 and Q. Word 15 is the word farthest from the column foot. It holds 0xB332:
+
+- Bit 15, the bit farthest from the RWL driver, holds 1. Its swing is timed.
+- The RBLs of bits 2k+1 and 2k+2 run side by side and couple by about 5.5 fF, so each pair holds a 1 beside a 0, in both orders. The 1 sits on the lower bit of pairs 1-2, 5-6, 9-10 and 13-14 and on the upper bit of pairs 3-4, 7-8 and 11-12. Bit 0 holds 0.
+- Every other word holds the complement, so that a bit that reads 1 has no leak to help its swing and a bit that reads 0 carries the most leak.
+
+A switch of 10 Ohm from S of every cell to its rail sets the cells, and every switch opens at 0.5 ns. The initial point is then an ordinary operating point, which takes about 15 s against about 70 s with `.ic` (`doc/ci_budget.md`). Before the transient, the deck sweeps the input of a lone extracted onarow_read_inverter, first in 50 mV steps and then in 2 mV steps within 30 mV of the first crossing. The switching point is the input at which the output equals the input.
+
+| Step | 1.2 V | 1.0 V |
+|---|---|---|
+| Hold switches open | 0.5 ns | 0.5 ns |
+| PRE_N rises | 2 ns | 2 ns |
+| Lead of PRE_N over RE15 | 2 ns | 40 ns |
+| Read window, RE15 high | 6 ns | 60 ns |
+| Pin edges | 100 ps | 100 ps |
+| Maximum step | 25 ps | 100 ps |
+
+The deck takes the 1.0 V column below 1.1 V. The post script (`onarow/measure/read.py`) prints no figure when a stored node leaves its rail by more than 10% of VDD at any time of the run, when the buffered PRE_N is below 90% of VDD at any time from RWL15 reaching 10% of VDD to the end of the read window, or when RBL15 is already 150 mV down as RWL15 crosses VDD/2. It prints these figures:
+
+| Figure | Meaning |
+|---|---|
+| swing_ns | RWL15 at VDD/2 at the edge of the core (the driver's output) to RBL15 150 mV below VDD |
+| access_ns | RE15 at VDD/2 at the pin to the last Q of a read-1 bit at VDD/2 |
+| read0_margin_mv | the least distance over the read window between the RBL of a read-0 bit and the switching point |
+| read_ok | 1 when every read-1 Q rises through VDD/2 inside the window and stays there, and every read-0 Q stays below VDD/2 |
+| switch_mv | the read inverter's switching point |
+| rwl_rise_ns | the rise of RWL15 from 10% to 90% of VDD |
+| lead_ns | PRE_N at VDD/2 to RE15 at VDD/2, at the pins |
+| pre_margin_ns | the buffered PRE_N at 90% of VDD to RWL15 at 10% of VDD, the part of the lead that is spare |
+
+The read window runs from RE15 at VDD/2 to RE15 falling through VDD/2. access_ns is printed only when read_ok is 1. These rows of `signoff/onarow.toml` judge the bench:
+
+| Row | Figure | Limit | Corners |
+|---|---|---|---|
+| rbl_swing | swing_ns | at most 3 ns | all nine at 1.2 V |
+| read0_margin | read0_margin_mv | at least 100 mV | all nine at 1.2 V |
+| read_back | read_ok | at least 1 | all nine at 1.2 V |
+| read_access (stretch) | access_ns | at most 3 ns | all nine at 1.2 V |
+| rbl_swing_1v0, read0_margin_1v0, read_back_1v0, read_access_1v0 (stretch) | as above | as above | all nine at 1.0 V |
+
+read0_margin holds 100 mV, which covers three sigma of the read inverter's mismatch with room. The specification has no access row, so read_access borrows the 3 ns of the swing row.
+
+| Corner | swing_ns, 1.2 V | access_ns, 1.2 V | read0_margin_mv, 1.2 V | swing_ns, 1.0 V | access_ns, 1.0 V | read0_margin_mv, 1.0 V |
+|---|---|---|---|---|---|---|
+| tt_27 | 0.196 | 1.072 | 323 | 0.605 | 2.520 | 214 |
+| ss_27 | 0.321 | 1.637 | 317 | 1.408 | 5.118 | 198 |
+| ff_27 | 0.132 | 0.754 | 315 | 0.310 | 1.449 | 217 |
+| sf_27 | 0.180 | 1.143 | 396 | 0.735 | 3.919 | 297 |
+| fs_27 | 0.220 | 1.174 | 255 | 0.588 | 2.784 | 152 |
+| ss_n40 | 0.541 | 2.349 | 319 | 9.135 | 28.561 | 207 |
+| ss_125 | 0.246 | 1.314 | 288 | 0.566 | 2.569 | 196 |
+| ff_n40 | 0.161 | 0.877 | 333 | 0.687 | 2.675 | 232 |
+| ff_125 | 0.122 | 0.673 | 280 | 0.225 | 1.068 | 194 |
+
+The switching point, the rise of RWL15 and the spare part of the PRE_N lead were these:
+
+| Corner | switch_mv, 1.2 V | rwl_rise_ns, 1.2 V | pre_margin_ns, 1.2 V | switch_mv, 1.0 V | rwl_rise_ns, 1.0 V | pre_margin_ns, 1.0 V |
+|---|---|---|---|---|---|---|
+| tt_27 | 626 | 0.334 | 1.564 | 547 | 1.077 | 38.638 |
+| ss_27 | 642 | 0.515 | 1.332 | 570 | 2.506 | 36.855 |
+| ff_27 | 625 | 0.241 | 1.683 | 539 | 0.555 | 39.292 |
+| sf_27 | 528 | 0.540 | 1.322 | 448 | 3.311 | 36.320 |
+| fs_27 | 726 | 0.239 | 1.684 | 647 | 0.540 | 39.302 |
+| ss_n40 | 614 | 1.142 | 0.578 | 547 | 26.331 | 11.473 |
+| ss_125 | 695 | 0.299 | 1.598 | 612 | 0.635 | 39.160 |
+| ff_n40 | 586 | 0.355 | 1.551 | 509 | 1.792 | 37.936 |
+| ff_125 | 686 | 0.188 | 1.741 | 597 | 0.319 | 39.581 |
+
+Both tables are printed by `python3 doc/figures.py read` and `read_timing` from the same run.
+
+At 1.0 V rbl_swing_1v0 misses at ss_n40 with 9.135 ns, because the buf_4 that drives RWL15 takes 26.3 ns from 10% to 90% of VDD there, and read_access_1v0 misses at ss_27 (5.118 ns), sf_27 (3.919 ns) and ss_n40 (28.561 ns). Both are stretch rows. Every other figure meets its row. The least read-0 margin is 255 mV at fs_27 (152 mV at 1.0 V), where the read inverter switches highest (726 mV), and the read-0 RBL drooped to 0.93 V or less beside its falling neighbour at ss_n40, as the design review's runs found.
+
+![RBL and Q of the read of word 15 at ss_n40 and 1.2 V](read_ss_n40.png)
+
+The picture is drawn by `doc/plot_read.py` from the read bench's run at ss_n40 and 1.2 V. RBL1 falls beside RBL2, which reads 0 and droops to the least distance from the switching point, while Q2 stays at 0.
+
+`tests/test_array_read.py` compares swing_ns at ss_n40 and 1.2 V with a second run of the column bench's swing part, in which RWL15 rises linearly with the rise time that the array's own driver gives there (1.142 ns from 10% to 90%, so a 1.427 ns ramp). The column then gives 0.518 ns against the array's 0.541 ns, and the test requires them within 30%. The column bench's own 50 ps edge gives 0.114 ns. On "c" extraction RWL15 is one node, so the difference comes from the driver's edge and not from delay along the word.
+
 ## Timing rules
 
-You must keep the rules below. t_hold(D) and t_pulse(WE) will be measured on the extracted array and given in the Liberty files and the datasheet.
+You must keep the rules below. t_hold(D), t_pulse(WE) and t_setup(PRE_N) will be measured on the extracted array and given in the Liberty files and the datasheet.
 
 | Parameter | Rule | Measured |
 |---|---|---|
 | t_hold(D) | D must not change for at least t_hold(D) after WE falls. | At every corner and supply that a pattern row runs at, on the extracted 16x16 array. Not built yet. |
 | t_pulse(WE) | WE must stay high for at least t_pulse(WE). | As t_hold(D). Not built yet. |
 | Read phase | Any length, because the keeper holds a read of 0. | keep_ok and keeper_ratio of the column bench, above. |
+| t_setup(PRE_N) | PRE_N must rise at least t_setup(PRE_N) before any RE rises, so that the buffered PRE_N has turned every precharge device off before RWL rises. | Not measured yet. Until it is, keep the read bench's lead of 2 ns at 1.2 V and 40 ns at 1.0 V. With those leads the buffered PRE_N reached 90% of VDD at least 0.578 ns (1.2 V) and 11.47 ns (1.0 V) before RWL15 reached 10% of VDD, both at ss_n40, the least spare of the nine corners. |
 
 t_hold(D) is the shortest hold after which the stored node moves by less than 10% of VDD. The D hold time is needed because, when D changes as WE falls, the write driver moves WBLB through a single inverter stage while WWL falls later through the wordline buffer, and the cell that was just written can take the new value of D. This is worst at ss_n40, where a schematic study with estimated loads (`benches/review/d_hold.sp`) needed 850 ps at 1.2 V. A hold 25 ps shorter than t_hold(D) can leave the cell metastable, so the pattern bench changes D at t_hold(D) plus 20%. At 1.0 V and ss_n40 the hvt pull-ups of the hd buffers are so slow that WWL fell 21.5 ns after WE, D had to be held 18 ns, and a WE pulse of 3.5 ns wrote nothing, so both limits are given per supply.
 

@@ -2,7 +2,7 @@
 
 CI runs `signoff run signoff/onarow.toml` on 2 cores and must finish within 60 minutes. The budget aims at 45 minutes for sign-off. Nearly all of the time goes to ngspice on the extracted 16x16 array (3,274 devices, Magic's "c" extraction), one thread per run.
 
-An array run costs a fixed start and then a rate for each simulated nanosecond. The start is about 69 s. Reading the kit's models and the netlist takes about 11 to 18 s of it, and the initial point with every stored node set by `.ic` takes 52 to 70 s. The transient then costs about 2.8 s per simulated ns at a 25 ps maximum step. With the decks as they stand, the locked rows need 16,463 s on one thread, or 137 minutes on 2 cores. Four deck settings bring this to 41 minutes without dropping a row (see "Bringing the budget back").
+An array run costs a fixed start and then a rate for each simulated nanosecond. The start is about 69 s. Reading the kit's models and the netlist takes about 11 to 18 s of it, and the initial point with every stored node set by `.ic` takes 52 to 70 s. The transient then costs about 2.8 s per simulated ns at a 25 ps maximum step. The leak and read benches are built and measured (M14). With them, and with the pattern and wtrip runs reckoned as below, the locked rows need 12,872 s on one thread, or 107 minutes on 2 cores. Four deck settings of the pattern and wtrip benches bring this to 39 minutes without dropping a row (see "Bringing the budget back").
 
 ## Measured runs
 
@@ -23,6 +23,7 @@ Every run was made on 2026-12-25 on the 8-core machine that builds the project, 
 | M11 | ss_n40 at 1.0 V, 414 ns at 100, 250 and 500 ps | 1.54, 2.98, 3.03 | 324.3, 162.3, 107.0 | 324.2, 162.3, 107.0 | 255.7, 95.9, 49.3 | smoke_ok = 1 at every step, access0_ns = 28.416, 28.391 and 28.399 |
 | M12 | `signoff sim` of the smoke at tt_27 and at ss_n40, side by side | not noted | 188.0, 186.0 | 178.4, 180.1 | ngspice 179.6, 177.7 | smoke_ok = 1 at both |
 | M13 | `signoff run signoff/onarow.toml`, 11:15 to 11:20, all 8 cores | 2.87 during the run | 262.4 | 829.2 | | SIGNOFF OPEN, the array benches pending |
+| M14 | `signoff run signoff/onarow.toml` at commit fbc9949 with the leak and read benches, 13:43 to 13:51, all 8 cores | not noted | 444.5 | | | every leak and read row measured and the read_stack_bypassed fault caught. SIGNOFF FAIL, because `signoff/pending` still listed the leak and read rows and the pullup_widened patch no longer applied to the moved floor plan, both mended after the run |
 
 In M10, each of the 512 `.ic` lines becomes a switch (`sw`, 10 Ohm on, 1e15 Ohm off) from the stored node to VDD or ground, and every switch opens between 0.5 and 0.6 ns. The initial point is then an ordinary operating point, and the cells run free from 0.6 ns on.
 
@@ -53,22 +54,22 @@ The transient of M2 took 94.5 s in one run and 81.9 s in the other, and M6 took 
 
 | Bench | Length and step | Basis |
 |---|---|---|
-| leak | start, then 2 ns at 25 ps | An operating point alone leaves every cell at 0.55 V (M1). The bench sets the cells, runs 2 ns with no edge, in which the smoke checks every stored node, and reads its currents. |
-| read | 2 ns, one read and 2 ns, at 25 ps | the smoke's read of one word, 6 ns at 1.2 V (10 ns in all) and 60 ns at 1.0 V (64 ns) |
+| leak | two DC sweeps of two points | Measured in M14. A source holds S of every cell, so each state is one operating point, and the second sweep repeats the first at a tenfold lower gmin. |
+| read | 10.2 ns at 25 ps (1.2 V), 102.2 ns at 100 ps (1.0 V) | Measured in M14. Hold switches set the cells, a DC sweep of a lone read inverter (about 55 points) comes first, and the read window is 6 ns at 1.2 V and 60 ns at 1.0 V after a PRE_N lead of 2 ns and 40 ns. |
 | pattern | 26 cycles of 12 ns and 2 ns, 314 ns at 25 ps | WE pulse 4 ns, D hold 2 ns and a read of 6 ns. The precharge of 4 ns falls within the write. |
 | pattern_1v0 | 26 cycles of 170 ns and 2 ns, 4,422 ns at 100 ps | WE pulse 60 ns, D hold 50 ns and a read of 60 ns |
 | wtrip | 1 us ramp at 1 ns | M5, with every cell at rest. The flip of the swept cell adds time points that M5 does not have. |
 
 ## Budget
 
-The bitcell, column and smoke rows give the seconds of M13's runs from their folders under `build/signoff/onarow/spec/`, including the post script. The drc, lvs and pex rows give the seconds of the check in M13's `report.json`. These checks ran their cells side by side, and on one thread their logs add up to 35 s for drc and 27 s for extraction and netgen. A fault row gives the seconds from the patch to its last log, including the make of the patched copy. The fault with the read stack bypassed reruns the leak bench at nine corners, and the build of its copy is not counted. The read stack shortened until the ratio fails stays pending as out of reach, so it runs nothing.
+The bitcell, column and smoke rows give the seconds of M13's runs from their folders under `build/signoff/onarow/spec/`, including the post script. The leak and read rows give the sum of M14's nine runs of each, printed by `python3 doc/run_seconds.py leak read`, with their mean as the seconds per run. M14 ran up to eight runs at a time on 8 cores. The drc, lvs and pex rows give the seconds of the check in M13's `report.json`. These checks ran their cells side by side, and on one thread their logs add up to 35 s for drc and 27 s for extraction and netgen. A fault row gives the seconds from the patch to its last log, including the make of the patched copy. The fault with the read stack bypassed reruns the leak bench at nine corners, and the build of its copy is not counted. The read stack shortened until the ratio fails stays pending as out of reach, so it runs nothing.
 
 | Item | Runs | Simulated length | Step | Seconds per run | Seconds | Basis |
 |---|---|---|---|---|---|---|
-| leak (rbl_ratio) | 9 | 2 ns | 25 ps | 74.6 | 671 | M4 |
-| leak (rbl_ratio_1v0) | 9 | 2 ns | 25 ps | 74.6 | 671 | M4 |
-| read (rbl_swing) | 9 | 10 ns | 25 ps | 97.0 | 873 | M2 |
-| read (rbl_swing_1v0) | 9 | 64 ns | 25 ps | 248.2 | 2234 | M2 |
+| leak (rbl_ratio) | 9 | two operating points, twice | none | 17.7 | 159.6 | M14 |
+| leak (rbl_ratio_1v0) | 9 | two operating points, twice | none | 12.2 | 109.4 | M14 |
+| read (rbl_swing, read0_margin, read_back) | 9 | 10.2 ns | 25 ps | 50.0 | 450.4 | M14 |
+| read (the rows at 1.0 V) | 9 | 102.2 ns | 100 ps | 72.3 | 650.3 | M14 |
 | pattern | 4 | 314 ns | 25 ps | 948.2 | 3793 | M2 |
 | pattern_1v0 | 2 | 4422 ns | 100 ps | 2810.6 | 5621 | M11 |
 | wtrip | 9 | 1000 ns | 1 ns | 108.0 | 972 | M5 |
@@ -86,10 +87,10 @@ The bitcell, column and smoke rows give the seconds of M13's runs from their fol
 | fault guard_ring_deleted_array | 1 | none | none | 5.7 | 6 | M13 |
 | fault keeper_removed | 1 | its own | its own | 13.2 | 13 | M13 |
 | fault rbl_via_removed | 1 | none | none | 20.4 | 20 | M13 |
-| fault read stack bypassed | 9 | 2 ns | 25 ps | 74.6 | 671 | M4 |
+| fault read stack bypassed | 9 | two operating points, twice | none | 17.7 | 159.3 | M14, the leak's own runs |
 | fault read stack shortened | 0 | none | none | 0 | 0 | out of reach |
-| Total on one thread | | | | | 16463 | |
-| On 2 cores | | | | | 8231.5 | |
+| Total on one thread | | | | | 12872.0 | |
+| On 2 cores | | | | | 6436.0 | |
 
 The `.ci/run` of a clean clone at commit 22a4331, with an empty HOME and held to two cores by `taskset -c 0,1` on 2026-12-25, took 579 s in all. pytest took 191 s, and signoff reported drc 17 s, lvs 32 s, pex 32 s, spec 329 s and faults 37 s, with the array benches other than the smoke still pending. Some of signoff's checks run side by side, so their seconds add up to more than their share of the 579 s.
 
@@ -99,18 +100,17 @@ Note that a pattern_1v0 run of 2,811 s is over signoff's limit of 30 minutes for
 
 ## Bringing the budget back
 
-The settings below are listed in order, and each saving is counted after the ones above it.
+The settings below are listed in order, and each saving is counted after the ones above it. The leak and read benches already use held sources, hold switches and a 100 ps step at 1.0 V, so their rows above are measured and the settings below concern the pattern and wtrip benches, which are not built yet.
 
 | Setting | Rows | Saved (s) | 2 cores after it (min) | Cost in accuracy |
 |---|---|---|---|---|
-| hold switches in place of `.ic` | every array bench (62 runs) | 3385 | 109.0 | None seen at tt_27 and 1.2 V, where M10 gave the figures of M2. An open switch leaks 1.2 fA at 1.2 V, as a gmin of 1e-15 does. |
-| 500 ps step | pattern_1v0 | 4431 | 72.1 | M11 read back the same words, and its access times moved by 25 ps or less over 28.4 ns. A run then takes 540 s, inside the 30-minute limit. |
-| 100 ps step | pattern | 2500 | 51.2 | M3 read back the same words at 1.077 ns against 1.075 ns. The sources' edges are faster than 10 ns, but ngspice still places a point at every corner of a PWL source, and D changes 2 ns after WE falls, twenty steps. |
-| 100 ps step | read (rbl_swing_1v0) | 1256 | 40.8 | Not measured for the read itself. The access time moved by 2 ps from 25 to 100 ps at 1.2 V (M3), and by 25 ps or less from 100 to 500 ps at 1.0 V (M11). |
-| write one word and read the other in the same cycle | pattern, pattern_1v0 | 478 | 36.8 | None, because the write and read ports are independent. The cycle becomes a read and its precharge, 10 ns at 1.2 V and 120 ns at 1.0 V. |
-| ramp over 250 ns | wtrip | 264 | 34.6 | The slope is four times steeper, so the trip is read later by the cell's flip time times the slope. This was not measured. |
+| hold switches in place of `.ic` | pattern, pattern_1v0 and wtrip (15 runs) | 822 | 100.4 | None seen at tt_27 and 1.2 V, where M10 gave the figures of M2. An open switch leaks 1.2 fA at 1.2 V, as a gmin of 1e-15 does. |
+| 500 ps step | pattern_1v0 | 4431 | 63.5 | M11 read back the same words, and its access times moved by 25 ps or less over 28.4 ns. A run then takes 540 s, inside the 30-minute limit. |
+| 100 ps step | pattern | 2500 | 42.7 | M3 read back the same words at 1.077 ns against 1.075 ns. The sources' edges are faster than 10 ns, but ngspice still places a point at every corner of a PWL source, and D changes 2 ns after WE falls, twenty steps. |
+| write one word and read the other in the same cycle | pattern, pattern_1v0 | 478 | 38.7 | None, because the write and read ports are independent. The cycle becomes a read and its precharge, 10 ns at 1.2 V and 120 ns at 1.0 V. |
+| ramp over 250 ns | wtrip | 264 | 36.5 | The slope is four times steeper, so the trip is read later by the cell's flip time times the slope. This was not measured. |
 
-The first four settings bring the sum to 40.8 minutes on 2 cores. These settings were tried and do not help:
+The first three settings bring the sum to 42.7 minutes on 2 cores, and all five to 36.5 minutes. These settings were tried and do not help:
 
 - Saving fewer nodes: M6, with only the read nets saved, ran no faster than M2.
 - `.nodeset` or `uic` in place of `.ic`: both left stored nodes far off their rails (M7 and M8), so the state check fails.
