@@ -8,6 +8,7 @@ from pathlib import Path
 import pytest
 
 from onarow.measure import leak
+from bench_tables import DAMAGES, assert_no_figure, damage, run_post
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "xschem" / "leak_bench.spice"
@@ -46,20 +47,7 @@ def write_tables(folder, leaks=(LEAK_A, LEAK_A), changes=None, order=(0, 1), sup
 
 
 def figures(folder, capsys):
-    progress = capsys.readouterr().out
-    status = leak.main([str(folder)])
-    captured = capsys.readouterr()
-
-    # Print the progress again after the script's own output is taken, so that a failure still shows it
-    print(progress, end="")
-    printed = dict(re.findall(r"^(\w+) = (\S+)$", captured.out, re.MULTILINE))
-    return status, printed, captured
-
-
-def assert_no_figure(status, printed, captured):
-    assert status == 1
-    assert printed == {} and captured.out == ""
-    assert captured.err.strip()
+    return run_post(leak.main, folder, capsys)
 
 
 # Figures
@@ -150,32 +138,6 @@ def test_tables_at_different_supplies_fail(tmp_path, capsys):
 
 # Bad input
 
-def damage(lines, kind):
-    """A table's lines after one kind of damage, or None for a missing file."""
-    middle = len(lines) // 2
-    tokens = lines[middle].split()
-    if kind == "missing":
-        return None
-    if kind == "empty":
-        return []
-    if kind == "one row":
-        return lines[:2]
-    if kind in ("not a number", "nan", "inf"):
-        tokens[1] = {"not a number": "1.0x0e+00", "nan": "nan", "inf": "inf"}[kind]
-        return lines[:middle] + [" ".join(tokens)] + lines[middle + 1:]
-    if kind == "short row":
-        return lines[:middle] + [" ".join(tokens[:-1])] + lines[middle + 1:]
-    if kind == "wrong header":
-        header = lines[0].split()
-        header[1] += "x"
-        return [" ".join(header)] + lines[1:]
-    if kind == "column missing":
-        return [" ".join(line.split()[:-1]) for line in lines]
-    raise ValueError(kind)
-
-
-DAMAGES = ["missing", "empty", "one row", "not a number", "nan", "inf", "short row", "wrong header",
-           "column missing"]
 
 
 @pytest.mark.parametrize("name", leak.TABLES)

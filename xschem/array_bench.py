@@ -39,6 +39,17 @@ def pulse(start, width, edge="tedge"):
             f"{{{start}+{width}+{edge}}} 0")
 
 
+def timing(rows):
+    """Parameters that take their 1.0 V value below 1.1 V, from rows of (name, 1.2 V value, 1.0 V value)."""
+    lines = [".param slow = {vdd < 1.1 ? 1 : 0}"]
+    for name, fast, slow in rows:
+        if fast == slow:
+            lines.append(f".param {name} = {fast}")
+        else:
+            lines.append(f".param {name} = {{slow*{slow} + (1-slow)*{fast}}}")
+    return lines
+
+
 def stored_node(word, bit, node="s"):
     return f"xdut.x{word}_{bit}.{node}"
 

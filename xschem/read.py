@@ -7,7 +7,7 @@ from pathlib import Path
 FOLDER = Path(__file__).resolve().parent
 sys.path[:0] = [str(FOLDER.parent), str(FOLDER)]
 
-from array_bench import BITS, CELL, KIT_LIBRARY, WORDS, instance, pulse, stored_node, write_deck  # noqa: E402
+from array_bench import BITS, CELL, KIT_LIBRARY, WORDS, instance, pulse, stored_node, timing, write_deck  # noqa: E402
 from onarow.measure import read  # noqa: E402
 
 DECK = FOLDER / "read_bench.spice"
@@ -47,13 +47,8 @@ def deck_text():
         "",
         "* Take the long timing below 1.1 V, where the kit's hd buffers are slow at ss_n40. PRE_N leads RE by",
         "* tlead, so that the buffered PRE_N has turned every precharge device off before RWL rises.",
-        ".param slow = {vdd < 1.1 ? 1 : 0}",
+        *timing(TIMING),
     ]
-    for name, fast, slow in TIMING:
-        if fast == slow:
-            lines.append(f".param {name} = {fast}")
-        else:
-            lines.append(f".param {name} = {{slow*{slow} + (1-slow)*{fast}}}")
     lines += [
         ".param tre = {tpre+tlead}",
         ".param tstop = {tre+tread+2*tedge}",

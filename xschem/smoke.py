@@ -7,7 +7,7 @@ from pathlib import Path
 FOLDER = Path(__file__).resolve().parent
 sys.path[:0] = [str(FOLDER.parent), str(FOLDER)]
 
-from array_bench import CELL, instance as array_instance, pulse, write_deck as write_text  # noqa: E402
+from array_bench import CELL, instance as array_instance, pulse, timing, write_deck as write_text  # noqa: E402
 from onarow.measure import smoke  # noqa: E402
 
 DECK = FOLDER / "smoke_bench.spice"
@@ -68,13 +68,8 @@ def deck_text():
         "* 20 ns hold let the next D reach word 0 before WWL0 fell. Each precharge lasts about twice the time that Q of a",
         "* read 1 took to fall after RE in a schematic run at ss_n40 (1.9 ns at 1.2 V, 26 ns at 1.0 V),",
         "* because PRE_NB and RWL lag their pins through buf_4.",
-        ".param slow = {vdd < 1.1 ? 1 : 0}",
+        *timing(TIMING),
     ]
-    for name, fast, slow in TIMING:
-        if fast == slow:
-            lines.append(f".param {name} = {fast}")
-        else:
-            lines.append(f".param {name} = {{slow*{slow} + (1-slow)*{fast}}}")
 
     # sequence the writes and reads
     lines += [

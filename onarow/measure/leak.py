@@ -3,9 +3,7 @@
 import sys
 from pathlib import Path
 
-import numpy as np
-
-from onarow.measure.wrdata import DataError, read_block, run_folder, supply_of
+from onarow.measure.wrdata import DataError, header, read_block, run_folder, supply_of
 
 WORDS = BITS = 16
 WORD, BIT = 15, 15
@@ -36,21 +34,9 @@ def stored(word, bit, selected):
     return int(selected) if (word, bit) == (WORD, BIT) else 1
 
 
-def header(path):
-    path = Path(path)
-    if not path.is_file():
-        raise DataError(f"{path} is missing")
-    with path.open(errors="replace") as table:
-        first = table.readline().split()
-    for columns in (COLUMNS, EXTRACTED_COLUMNS):
-        if first == list(columns):
-            return columns
-    raise DataError(f"{path}:1: the header is not {' '.join(COLUMNS[:6])} ...")
-
-
 def read_states(path):
     """Return (supply, {selected: row}) of one table, which must hold the two states once each."""
-    block = read_block(path, header(path))
+    block = read_block(path, header(path, (COLUMNS, EXTRACTED_COLUMNS)))
     supply = supply_of(block, COLUMNS.index("v(vdd)"))
     rows = {}
     for row in block:

@@ -7,7 +7,7 @@ import numpy as np
 
 from onarow.measure.column import crossing
 from onarow.measure.smoke import listing
-from onarow.measure.wrdata import DataError, read_block, run_folder, supply_of
+from onarow.measure.wrdata import DataError, header, read_block, run_folder, supply_of
 
 WORDS = BITS = 16
 WORD = 15
@@ -53,18 +53,6 @@ STATE_SHARE = 0.1
 SWING_V = 0.15
 # RWL's rise time is taken between these shares of the supply
 RISE_SHARES = (0.1, 0.9)
-
-
-def header(path, choices):
-    path = Path(path)
-    if not path.is_file():
-        raise DataError(f"{path} is missing")
-    with path.open(errors="replace") as table:
-        first = table.readline().split()
-    for columns in choices:
-        if first == list(columns):
-            return columns
-    raise DataError(f"{path}:1: the header is not {' '.join(choices[0][:6])} ...")
 
 
 def read_table(path, choices):

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 
 from onarow.measure.column import crossing
-from onarow.measure.wrdata import DataError, read_block, run_folder, supply_of
+from onarow.measure.wrdata import DataError, header, read_block, run_folder, supply_of
 
 WORDS = 16
 BITS = 16
@@ -44,19 +44,6 @@ def initial_word(word):
 
 def bit_of(word, bit):
     return (word >> bit) & 1
-
-
-def header(path, choices):
-    """The columns of a table, from its first line, which must match one of choices."""
-    path = Path(path)
-    if not path.is_file():
-        raise DataError(f"{path} is missing")
-    with path.open(errors="replace") as table:
-        first = table.readline().split()
-    for columns in choices:
-        if first == list(columns):
-            return columns
-    raise DataError(f"{path}:1: the header is not {' '.join(choices[0][:6])} ...")
 
 
 def read_table(path, choices):

@@ -53,6 +53,19 @@ def read_blocks(path, columns):
     return [np.array(rows) for rows in blocks]
 
 
+def header(path, choices):
+    """The columns of a table, from its first line, which must match one of choices."""
+    path = Path(path)
+    if not path.is_file():
+        raise DataError(f"{path} is missing")
+    with path.open(errors="replace") as table:
+        first = table.readline().split()
+    for columns in choices:
+        if first == list(columns):
+            return columns
+    raise DataError(f"{path}:1: the header is not {' '.join(choices[0][:6])} ...")
+
+
 def read_block(path, columns):
     """Read a table that must hold exactly one block."""
     blocks = read_blocks(path, columns)
