@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 
 from onarow.measure.column import crossing
-from onarow.measure.smoke import listing
+from onarow.measure.smoke import bit_of, listing
 from onarow.measure.wrdata import DataError, header, read_block, run_folder, supply_of
 
 WORDS = BITS = 16
@@ -29,19 +29,6 @@ COLUMNS = ("time", f"v(re{WORD})", "v(pre_n)", "v(xdut.pre_nb)", f"v(xdut.rwl{WO
            *(f"v(xdut.rbl{bit})" for bit in range(BITS)), *(f"v(q{bit})" for bit in range(BITS)), "v(vdd)")
 STATE_COLUMNS = ("time", *(f"v(xdut.x{word}_{bit}.{node})" for node in ("s", "sb")
                            for word in range(WORDS) for bit in range(BITS)))
-
-
-def bit_of(word, bit):
-    return (word >> bit) & 1
-
-
-def stored_word(word):
-    """The word read holds READ_WORD. Every other word holds its complement, so that a bit that reads 1 has
-    no leak to help its swing and a bit that reads 0 carries the most leak."""
-    full = (1 << BITS) - 1
-    return READ_WORD if word == WORD else full ^ READ_WORD
-
-
 SWEEP_COLUMNS = ("v-sweep", "v(vout)", "v(vdd)")
 # The extracted array is flat, so signoff writes its stored nodes as xdut.x0_0_s and so on
 EXTRACTED_STATE_COLUMNS = tuple(name.replace(".s)", "_s)").replace(".sb)", "_sb)") for name in STATE_COLUMNS)
@@ -53,6 +40,13 @@ STATE_SHARE = 0.1
 SWING_V = 0.15
 # RWL's rise time is taken between these shares of the supply
 RISE_SHARES = (0.1, 0.9)
+
+
+def stored_word(word):
+    """The word read holds READ_WORD. Every other word holds its complement, so that a bit that reads 1 has
+    no leak to help its swing and a bit that reads 0 carries the most leak."""
+    full = (1 << BITS) - 1
+    return READ_WORD if word == WORD else full ^ READ_WORD
 
 
 def read_table(path, choices):
