@@ -74,7 +74,11 @@ Review of the architecture
        ``signoff run signoff/onarow.toml`` took 262 s on 8 cores at commit
        2d27275: drc 20 s, lvs 14 s, pex 14 s, spec 226 s and the six faults
        36 s. ``doc/ci_budget.md`` gives the budget measured on the extracted
-       16x16 array.
+       16x16 array. With the leak and read benches and the bypassed read
+       stack fault added, the ``.ci/run`` of a clean clone at commit
+       eea632f, held to two cores with ``taskset -c 0,1``, took 1,426 s, of
+       which pytest took 232 s and signoff drc 12 s, lvs 20 s, pex 20 s,
+       spec 879 s and faults 126 s.
    * - DR2
      - high
      - Drivers at ss_n40. Every sky130_fd_sc_hd pull-up is hvt, and with a
@@ -98,7 +102,7 @@ Review of the architecture
        access_ns 2.349 ns from RE15 at the pin at ss_n40 and 1.2 V (row
        rbl_swing, at most 3 ns, met at all nine corners, and stretch row
        read_access), in ``signoff run signoff/onarow.toml`` at commit
-       COMMIT. At 1.0 V and ss_n40 the buf_4 takes 26.3 ns to raise RWL15
+       eea632f. At 1.0 V and ss_n40 the buf_4 takes 26.3 ns to raise RWL15
        from 10% to 90% of VDD, and swing_ns is 9.135 ns, so the stretch row
        rbl_swing_1v0 misses there.
    * - DR3
@@ -190,9 +194,9 @@ Review of the architecture
        ``[[fault]]`` read_stack_bypassed (``tests/faults/read_stack_bypassed.patch``)
        joins RBL to X over RA in the bitcell's layout and schematic. The
        patched 16x16 array passes drc and lvs, and its leak ratio falls to
-       1/15 at ff_125 and ss_n40 (probe of the leak deck on the patched
-       copy), so ``spec:rbl_ratio`` fails and the faults check catches it
-       (``signoff run signoff/onarow.toml`` at commit COMMIT).
+       0.0667 (1/15) at all nine corners, so ``spec:rbl_ratio`` fails and
+       the faults check catches it (``signoff run signoff/onarow.toml`` at
+       commit eea632f).
    * - DR8
      - medium
      - A dummy device on a shared bitline contact either shorts the bitline
@@ -574,7 +578,7 @@ Review of the array benches and views
        least margin is 255 mV at fs_27 and 1.2 V, where the inverter
        switches at 726 mV, and 152 mV at fs_27 and 1.0 V (stretch row
        read0_margin_1v0), in ``signoff run signoff/onarow.toml`` at commit
-       COMMIT. The row is met at all nine corners, so no layout change was
+       eea632f. The row is met at all nine corners, so no layout change was
        needed. ``tests/test_read_bench.py::test_margin_is_the_least_read_0_rbl_in_both_orders``
        holds the least of two read-0 bits in either order.
    * - V7
@@ -601,7 +605,9 @@ Review of the array benches and views
      - The read deck steps at 100 ps below 1.1 V, and the leak deck runs two
        DC sweeps of two points. The seconds of each run are in
        ``doc/ci_budget.md``, from ``python3 doc/run_seconds.py leak read``
-       on the run at commit COMMIT. Not built yet: the wtrip bench.
+       on M14 (commit fbc9949, 8 cores): 17.7 s for a leak run and 50.0 s
+       for a read run at 1.2 V, 12.2 s and 72.3 s at 1.0 V. Not built yet:
+       the wtrip bench.
 
 The 1.0 V write row
 -------------------

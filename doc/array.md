@@ -186,7 +186,7 @@ The leak falls to 1.6 fA at ss_n40, so the deck sets gmin to 1e-19 and abstol to
 | ff_n40 | 67.04 | 0.343 | 1.955e+08 | 33.98 | 0.2848 | 1.193e+08 |
 | ff_125 | 53.19 | 4521 | 1.177e+04 | 28.54 | 4024 | 7092 |
 
-The table is printed by `python3 doc/figures.py leak` from the run folders of `signoff run signoff/onarow.toml` on 2026-12-25 at commit COMMIT.
+The table is printed by `python3 doc/figures.py leak` from the run folders of `signoff run signoff/onarow.toml` on 2026-12-25 at commit fbc9949, and the `.ci/run` of a clean clone at commit eea632f gave the same figures.
 
 The rows rbl_ratio and rbl_ratio_1v0 ask for at least 10, and the least ratio is 11,765 at ff_125 (7,092 at 1.0 V), where the leak is largest. `tests/test_array_read.py` compares that figure with the characterisation study's window figure for the same stack and corner (12,500, `doc/characterisation_stack.csv`) and requires the two within a factor of 2. They differ by 6%, because the bench counts the selected cell's off-current too and uses the extracted junctions.
 
