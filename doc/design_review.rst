@@ -562,6 +562,8 @@ Review of the array benches and views
        RWL15 rising in 1.142 ns from 10% to 90% of VDD, and the column
        bench's swing part with a linear 1.427 ns ramp gives 0.518 ns
        (ratio 1.045). With its own 50 ps edge the column gives 0.114 ns.
+       The same test holds access_ns (2.349 ns) against the array's RE to
+       RWL delay plus the ramped column's access (2.174 ns).
    * - V5
      - low
      - signoff counts li1 as a metal, so a LEF with OBS only on met1 to
@@ -580,7 +582,11 @@ Review of the array benches and views
        read0_margin_1v0), in ``signoff run signoff/onarow.toml`` at commit
        eea632f. The row is met at all nine corners, so no layout change was
        needed. ``tests/test_read_bench.py::test_margin_is_the_least_read_0_rbl_in_both_orders``
-       holds the least of two read-0 bits in either order.
+       holds the least of two read-0 bits in either order, and
+       ``tests/test_array_read.py::test_read0_droop_and_switching_point_at_one_point``
+       holds the droop at ss_n40 (266.5 mV) against the charge shared over
+       the extracted 5.519 fF coupling (346.4 mV) and the switching point
+       against a second sweep.
    * - V7
      - medium
      - With PRE_N and RE rising together, the buffered PRE_N crossed VDD/2

@@ -155,12 +155,14 @@ def measure(folder):
 
     # the least distance of a read-0 bitline from the switching point
     zeros = [bit for bit in range(BITS) if not bit_of(READ_WORD, bit)]
-    margin = min(min(float(np.interp(start, time, bitlines[:, bit])), float(np.interp(end, time, bitlines[:, bit])),
-                     float(np.min(bitlines[inside, bit], initial=np.inf))) for bit in zeros) - switch
+    lowest = {bit: min(float(np.interp(start, time, bitlines[:, bit])), float(np.interp(end, time, bitlines[:, bit])),
+                       float(np.min(bitlines[inside, bit], initial=np.inf))) for bit in zeros}
+    worst = min(zeros, key=lambda bit: (lowest[bit], bit))
     return {
         "supply": supply, "switch": switch, "lead": lead, "spare": spare, "rise": rise, "faults": faults,
         "swing": dropped - wordline_half, "access": max(rises) - start if not faults else None,
-        "margin": margin, "start": start, "end": end,
+        "margin": lowest[worst] - switch, "worst": worst, "start": start, "end": end,
+        "delay": wordline_half - start,
     }
 
 

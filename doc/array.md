@@ -270,7 +270,9 @@ At 1.0 V rbl_swing_1v0 misses at ss_n40 with 9.135 ns, because the buf_4 that dr
 
 The picture is drawn by `doc/plot_read.py` from the read bench's run at ss_n40 and 1.2 V. RBL1 falls beside RBL2, which reads 0 and droops to the least distance from the switching point, while Q2 stays at 0.
 
-`tests/test_array_read.py` compares swing_ns at ss_n40 and 1.2 V with a second run of the column bench's swing part, in which RWL15 rises linearly with the rise time that the array's own driver gives there (1.142 ns from 10% to 90%, so a 1.427 ns ramp). The column then gives 0.518 ns against the array's 0.541 ns, and the test requires them within 30%. The column bench's own 50 ps edge gives 0.114 ns. On "c" extraction RWL15 is one node, so the difference comes from the driver's edge and not from delay along the word.
+`tests/test_array_read.py` compares swing_ns at ss_n40 and 1.2 V with a second run of the column bench's swing part, in which RWL15 rises linearly with the rise time that the array's own driver gives there (1.142 ns from 10% to 90%, so a 1.427 ns ramp). The column then gives 0.518 ns against the array's 0.541 ns, and the test requires them within 30%. The column bench's own 50 ps edge gives 0.114 ns. On "c" extraction RWL15 is one node, so the difference comes from the driver's edge and not from delay along the word. The same test adds the array's delay from RE15 to RWL15 at VDD/2 (0.858 ns) to the ramped column's access from RWL15 at VDD/2 (1.316 ns), which gives 2.174 ns against the array's access_ns of 2.349 ns, and requires them within 30% too.
+
+The same file holds two more figures of that run against a second simulation or a hand calculation. A sweep of the lone read inverter over the whole range in 0.5 mV steps puts its switching point at 614.21 mV, as the bench's coarse and fine sweep does, and the test allows 5 mV. The read-0 RBL that droops most (RBL14, beside RBL13) falls 266.5 mV. Sharing the neighbour's 1.2 V swing over their coupling capacitance in the extracted netlist (5.519 fF) and RBL's own 19.12 fF (measured on the column in `tests/test_column_hand.py`) gives 346.4 mV. The keeper and the neighbour's finite fall can only lessen the droop, so the test takes the bench between half of the hand figure and 5% above it (0.770 here).
 
 ## Timing rules
 
