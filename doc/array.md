@@ -172,7 +172,7 @@ The leak is read with RWL15 high, as in a read of 0, so it holds the off-current
 
 On "c" extraction every cell of a bit hangs on one RBL node and every cell of a word on one RWL node, and all 256 cells have the same extracted devices, so the read current and the leak are the same for every word and bit (the design review's runs found the ratio equal on all 256 pairs to four digits). The bench takes X15_15, the cell farthest from the column foot and from the RWL driver, where wire resistance would weaken a read most on an "rc" extraction. It stores 1 in the 15 other cells of bit 15, because an unselected cell that stores 1 has RD on and leaks most through RA.
 
-The leak falls to 1.6 fA at ss_n40, so the deck sets gmin to 1e-19 and abstol to 1e-18, and repeats the sweep with gmin at 1e-20. The post script prints no figure when the leak moves by 1% or more between the two. Note that ngspice-45 gives the same current for every gmin from 1e-18 down (a probe of one nfet_01v8_lvt 0.42/0.15 at ss_n40 read 10.10042744 fA at 1e-18, 1e-19, 1e-20 and 1e-21), so the repeat confirms that the first sweep is free of gmin rather than resolving a difference. With gmin at 1e-15 the leak at ss_n40 read 22.6 fA, and with abstol at 1e-20 the initial point did not converge at ss_n40 (probes outside CI on 2026-12-25).
+The leak falls to 1.6 fA at ss_n40, so the deck sets gmin to 1e-19 and abstol to 1e-18, and repeats the sweep with gmin at 1e-20. The post script prints no figure when the leak moves by 1% or more between the two. Note that ngspice-45 gives the same current for every gmin from 1e-18 down (a probe of one nfet_01v8_lvt 0.42/0.15 at ss_n40 read 10.10042744 fA at 1e-18, 1e-19, 1e-20 and 1e-21), so the repeat confirms that the first sweep is free of gmin rather than resolving a difference. With gmin at 1e-15 the leak at ss_n40 read 22.6 fA, and with abstol at 1e-20 the initial point at ss_n40 failed gmin and source stepping and took minutes in ngspice's transient fallback (probes outside CI on 2026-12-25).
 
 | Corner | read_ua, 1.2 V | leak_pa, 1.2 V | ratio, 1.2 V | read_ua, 1.0 V | leak_pa, 1.0 V | ratio, 1.0 V |
 |---|---|---|---|---|---|---|
