@@ -47,3 +47,12 @@ def damage(lines, kind):
 
 DAMAGES = ["missing", "empty", "one row", "not a number", "nan", "inf", "short row", "wrong header",
            "column missing"]
+
+
+def damage_file(path, kind):
+    """Damage one table of a run folder in place, or delete it for a missing file."""
+    lines = damage(path.read_text().splitlines(), kind)
+    if lines is None:
+        path.unlink()
+    else:
+        path.write_text("".join(line + "\n" for line in lines))

@@ -8,7 +8,7 @@ from pathlib import Path
 import pytest
 
 from onarow.measure import leak
-from bench_tables import DAMAGES, assert_no_figure, damage, run_post
+from bench_tables import DAMAGES, assert_no_figure, damage_file, run_post
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "xschem" / "leak_bench.spice"
@@ -145,12 +145,7 @@ def test_tables_at_different_supplies_fail(tmp_path, capsys):
 def test_bad_input_fails(tmp_path, capsys, name, kind):
     print(f"{name}: {kind}", flush=True)
     write_tables(tmp_path)
-    target = tmp_path / name
-    lines = damage(target.read_text().splitlines(), kind)
-    if lines is None:
-        target.unlink()
-    else:
-        target.write_text("".join(line + "\n" for line in lines))
+    damage_file(tmp_path / name, kind)
     assert_no_figure(*figures(tmp_path, capsys))
 
 

@@ -9,7 +9,7 @@ import numpy as np
 import pytest
 
 from onarow.measure import read
-from bench_tables import DAMAGES, assert_no_figure, damage, run_post
+from bench_tables import DAMAGES, assert_no_figure, damage_file, run_post
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "xschem" / "read_bench.spice"
@@ -383,12 +383,7 @@ def test_state_check_takes_the_worst_sample_in_both_orders(tmp_path, capsys, fir
 def test_bad_input_fails(tmp_path, capsys, name, kind):
     print(f"{name}: {kind}", flush=True)
     write_run(tmp_path)
-    target = tmp_path / name
-    lines = damage(target.read_text().splitlines(), kind)
-    if lines is None:
-        target.unlink()
-    else:
-        target.write_text("".join(line + "\n" for line in lines))
+    damage_file(tmp_path / name, kind)
     assert_no_figure(*figures(tmp_path, capsys))
 
 
