@@ -1,6 +1,6 @@
 PYTHON ?= python3
 
-.PHONY: all netlists cells rings test characterise sizing clean
+.PHONY: all netlists cells rings test characterise sizing timing clean
 .DELETE_ON_ERROR:
 
 all: netlists cells build/gds/onarow.gds
@@ -57,6 +57,19 @@ characterise:
 # The bitcell sizing study, outside CI. The picture needs Matplotlib.
 sizing: netlists
 	$(PYTHON) benches/sizing/sizing.py --publish doc
+
+# The write timing of the extracted 16x16 array, outside CI. Both supplies run side by side, five searches at
+# a time, and each holds the array in about 2.3 GB. The 1.0 V searches take the longer waits, so they get three.
+TIMING_SEARCHES = timing_pulse timing_hold timing_setup
+timing: all
+	rm -rf build/timing
+	signoff sim signoff/timing.toml $(TIMING_SEARCHES) --corner tt_27,fs_27,ss_n40,ff_125 \
+		--out build/timing/1v2 -j 2 > build/timing_1v2.out 2>&1 & high=$$!; \
+	signoff sim signoff/timing.toml $(TIMING_SEARCHES) --corner tt_27,ss_n40 --at vdd=1.0 \
+		--out build/timing/1v0 -j 3 > build/timing_1v0.out 2>&1 & low=$$!; \
+	wait $$high; wait $$low
+	$(PYTHON) -m onarow.characterise.write_timing table build/timing/1v2 build/timing/1v0 \
+		--run "make timing $$(date +%F)"
 
 clean:
 	rm -rf build
