@@ -10,8 +10,10 @@ VALUES = RUNS / "values.csv"
 CORNERS = ("tt_27", "ss_27", "ff_27", "sf_27", "fs_27", "ss_n40", "ss_125", "ff_n40", "ff_125")
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
 
-# Each column: where the figure comes from (a row of values.csv, or a bench whose post script printed it), the
-# row or figure, the supply of the run (None for 1.2 V), the title and the number format
+# Each column: where the figure comes from (a row of values.csv, or a bench whose post script or command printed
+# it), the row or figure, the supply of the run (None for 1.2 V), the title and the number format, and the corners
+# that its rows run at where they are fewer than nine
+PATTERN_CORNERS = ("tt_27", "fs_27", "ss_n40", "ff_125")
 TABLES = {
     "bitcell": (
         ("row", "hold_snm", None, "Hold SNM, 1.2 V (mV)", ".0f"),
@@ -44,6 +46,19 @@ TABLES = {
         ("read", "rwl_rise_ns", 1.0, "rwl_rise_ns, 1.0 V", ".3f"),
         ("read", "pre_margin_ns", 1.0, "pre_margin_ns, 1.0 V", ".3f"),
     ),
+    "wtrip": (
+        ("wtrip", "margin_mv", None, "margin_mv, 1.2 V", ".1f"),
+        ("wtrip", "least_margin_mv", None, "least_margin_mv, 1.2 V", ".1f"),
+        ("row", "write_margin", None, "bitcell write margin, 1.2 V", ".1f"),
+        ("wtrip", "margin_mv", 1.0, "margin_mv, 1.0 V", ".1f", ("fs_27", "ss_n40")),
+        ("row", "write_margin_1v0", 1.0, "bitcell write margin, 1.0 V", ".1f", ("fs_27", "ss_n40")),
+    ),
+    "pattern": (
+        ("pattern", "good_cycles", None, "good_cycles, 1.2 V", ".0f", PATTERN_CORNERS),
+        ("pattern", "cycle_ns", None, "cycle_ns, 1.2 V", ".0f", PATTERN_CORNERS),
+        ("pattern", "good_cycles", 1.0, "good_cycles, 1.0 V", ".0f", ("tt_27", "ss_n40")),
+        ("pattern", "cycle_ns", 1.0, "cycle_ns, 1.0 V", ".0f", ("tt_27", "ss_n40")),
+    ),
 }
 
 
@@ -60,7 +75,9 @@ def printed(bench, corner, supply):
     folder = RUNS / bench / (corner if supply is None else f"{corner}_vdd_{supply:.1f}")
     log = folder / "post.log"
     if not log.is_file():
-        raise KeyError(f"{log} is missing")
+        log = folder / "command.log"
+    if not log.is_file():
+        raise KeyError(f"{folder} holds neither post.log nor command.log")
     found = {}
     for line in log.read_text().splitlines():
         match = FIGURE.match(line.strip())
@@ -82,11 +99,15 @@ def lookup(values, source, key, corner, supply):
 
 
 def table(columns, values=None):
-    lines = ["| Corner | " + " | ".join(title for *_, title, _ in columns) + " |",
+    lines = ["| Corner | " + " | ".join(column[3] for column in columns) + " |",
              "|---" * (len(columns) + 1) + "|"]
     for corner in CORNERS:
-        cells = [f"{lookup(values, source, key, corner, supply):{form}}"
-                 for source, key, supply, _, form in columns]
+        cells = []
+        for source, key, supply, _, form, *where in columns:
+            if where and corner not in where[0]:
+                cells.append("not run")
+            else:
+                cells.append(f"{lookup(values, source, key, corner, supply):{form}}")
         lines.append(f"| {corner} | " + " | ".join(cells) + " |")
     return "\n".join(lines)
 

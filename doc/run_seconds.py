@@ -7,10 +7,12 @@ RUNS = Path("build/signoff/onarow/spec")
 
 
 def seconds(folder):
-    """From the time signoff wrote the deck to the last file that the run or its post script wrote."""
+    """From the time signoff wrote the deck (or a command bench's header) to the last file that the run wrote."""
     deck = folder / "run.sp"
     if not deck.is_file():
-        raise FileNotFoundError(f"{deck} is missing")
+        deck = folder / "header.spice"
+    if not deck.is_file():
+        raise FileNotFoundError(f"{folder} holds neither run.sp nor header.spice")
     last = max(path.stat().st_mtime for path in folder.iterdir() if path.is_file())
     return last - deck.stat().st_mtime
 

@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from onarow import timing
-from onarow.characterise import write_timing as search_module
+from onarow.characterise import timing_check, write_timing as search_module
 from onarow.characterise.write_timing import SearchError, search
 from onarow.measure.wrdata import DataError
 
@@ -322,3 +322,21 @@ def test_timing_table_has_no_row_for_another_corner(tmp_path):
     search_module.write_table(search_module.collect([high, low]), path, "r")
     with pytest.raises(timing.TableError, match="no row for nokit"):
         timing.entry("nokit", 1.2, path)
+
+
+# Second runs
+
+def test_second_runs_bracket_every_figure():
+    entry = timing.Entry(t_pulse_ns=1.65, t_hold_ns=1.3, t_setup_ns=0.6, resolution_ns=0.025, run="r")
+    planned = {name: (search, value, expected) for name, search, value, expected in timing_check.trials(entry)}
+    assert planned["pulse_above"] == ("pulse", pytest.approx(1.98), True)
+    assert planned["pulse_below"] == ("pulse", pytest.approx(0.825), False)
+    assert planned["hold_above"][1] > entry.t_hold_ns and planned["hold_below"][1] < entry.t_hold_ns / 1.9
+    assert planned["setup_at"] == ("setup", 0.6, True)
+
+
+@pytest.mark.parametrize("pulse, hold", [(0.05, 1.3), (1.65, 0.05)])
+def test_second_runs_refuse_a_figure_near_zero(pulse, hold):
+    entry = timing.Entry(t_pulse_ns=pulse, t_hold_ns=hold, t_setup_ns=0.6, resolution_ns=0.025, run="r")
+    with pytest.raises(SearchError, match="within two steps of 0"):
+        timing_check.trials(entry)
