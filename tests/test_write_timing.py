@@ -253,15 +253,16 @@ def command_log(folder, figures):
     (folder / "command.log").write_text("progress\n" + "".join(f"{name} = {value}\n" for name, value in figures.items()))
 
 
-def make_outs(tmp_path, pulse_ns=0.81):
+def make_outs(tmp_path, pulse_ns=0.81, hold_low_ns=7.75):
     high, low = tmp_path / "1v2", tmp_path / "1v0"
     for corner in ("tt_27", "ss_n40"):
-        command_log(high / "spec" / "timing_pulse" / corner, {"t_pulse_ns": pulse_ns})
-        command_log(high / "spec" / "timing_hold" / corner, {"t_hold_ns": 0.42})
-        command_log(high / "spec" / "timing_setup" / corner, {"t_setup_ns": 0.31, "t_setup_direct_ns": 0.30})
-        command_log(low / "spec" / "timing_pulse" / f"{corner}_vdd_1.0", {"t_pulse_ns": 12.5})
-        command_log(low / "spec" / "timing_hold" / f"{corner}_vdd_1.0", {"t_hold_ns": 8.0})
-        command_log(low / "spec" / "timing_setup" / f"{corner}_vdd_1.0", {"t_setup_ns": -0.2})
+        command_log(high / "spec" / "timing_pulse" / corner, {"t_pulse_ns": pulse_ns, "pulse_low_ns": pulse_ns - 0.02})
+        command_log(high / "spec" / "timing_hold" / corner, {"t_hold_ns": 0.42, "hold_low_ns": 0.4})
+        command_log(high / "spec" / "timing_setup" / corner, {"t_setup_ns": 0.31, "setup_low_ns": 0.29,
+                                                              "t_setup_direct_ns": 0.30})
+        command_log(low / "spec" / "timing_pulse" / f"{corner}_vdd_1.0", {"t_pulse_ns": 12.5, "pulse_low_ns": 12.4})
+        command_log(low / "spec" / "timing_hold" / f"{corner}_vdd_1.0", {"t_hold_ns": 8.0, "hold_low_ns": hold_low_ns})
+        command_log(low / "spec" / "timing_setup" / f"{corner}_vdd_1.0", {"t_setup_ns": -0.2, "setup_low_ns": -0.25})
     return high, low
 
 
@@ -275,6 +276,28 @@ def test_table_round_trip(tmp_path):
     assert entries[("tt_27", 1.0)].t_setup_ns == pytest.approx(-0.2)
     assert timing.entry("tt_27", "1.0", path).t_hold_ns == pytest.approx(8.0)
     assert entries[("tt_27", 1.2)].run == "make timing test"
+    assert entries[("tt_27", 1.2)].resolution_ns == pytest.approx(0.025)
+    assert entries[("tt_27", 1.0)].resolution_ns == pytest.approx(0.25)
+
+
+@pytest.mark.parametrize("hold_low_ns, resolution_ns", [(7.75, 0.25), (7.95, 0.1)])
+def test_table_takes_the_widest_bracket_of_a_row(tmp_path, hold_low_ns, resolution_ns):
+    high, low = make_outs(tmp_path, hold_low_ns=hold_low_ns)
+    rows = {(corner, vdd): resolution for corner, vdd, _, resolution in search_module.collect([high, low])}
+    assert rows[("ss_n40", 1.0)] == pytest.approx(resolution_ns)
+
+
+def test_table_refuses_a_lower_end_above_the_figure(tmp_path):
+    high, low = make_outs(tmp_path, hold_low_ns=8.5)
+    with pytest.raises(SearchError, match="lower end above"):
+        search_module.collect([high, low])
+
+
+def test_table_refuses_a_log_without_the_lower_end(tmp_path):
+    high, low = make_outs(tmp_path)
+    (high / "spec" / "timing_pulse" / "tt_27" / "command.log").write_text("t_pulse_ns = 0.81\n")
+    with pytest.raises(SearchError, match="prints no pulse_low_ns"):
+        search_module.collect([high, low])
 
 
 def test_table_refuses_a_missing_figure(tmp_path):

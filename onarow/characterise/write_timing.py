@@ -407,9 +407,15 @@ def collect(outs):
                 if not log.is_file():
                     raise SearchError(f"{folder} has no command.log")
                 found = figures_of(log)
-                if FIGURE[search_name] not in found:
-                    raise SearchError(f"{log} prints no {FIGURE[search_name]}")
-                rows.setdefault((corner, vdd), {})[FIGURE[search_name]] = found[FIGURE[search_name]]
+                for name in (FIGURE[search_name], f"{search_name}_low_ns"):
+                    if name not in found:
+                        raise SearchError(f"{log} prints no {name}")
+                bracket = found[FIGURE[search_name]] - found[f"{search_name}_low_ns"]
+                if bracket < 0:
+                    raise SearchError(f"{log}: the search printed a lower end above its figure")
+                row = rows.setdefault((corner, vdd), {"bracket": 0.0})
+                row[FIGURE[search_name]] = found[FIGURE[search_name]]
+                row["bracket"] = max(row["bracket"], bracket)
     table = []
     for (corner, vdd), found in rows.items():
         missing = [name for name in timing.FIGURES if name not in found]
@@ -418,7 +424,9 @@ def collect(outs):
         settings = SUPPLIES[timing.supply_key(vdd)]
         if found["t_pulse_ns"] >= settings.long_pulse_ns:
             raise SearchError(f"{corner} at {vdd:g} V: t_pulse reaches the hold search's own pulse")
-        table.append((corner, vdd, found, settings.resolution_ns))
+
+        # the widest final bracket of the three searches, at least the stated resolution
+        table.append((corner, vdd, found, max(found["bracket"], settings.resolution_ns)))
     return table
 
 
