@@ -111,8 +111,13 @@ Review of the architecture
        read cycles give at most 12 reads.
      - Two uncounted write cycles set both corner words, and each of the
        24 counted cycles writes one corner word and reads the other.
-     - Not built yet: the pattern bench on the extracted 16x16 array, and a
-       unit test of its expected-data bookkeeping.
+     - The pattern bench on the extracted 16x16 array writes word 0 with
+       0xAAAA and word 15 with 0x5555 in two uncounted cycles, and each of
+       24 counted cycles writes one corner word and reads the other, with
+       data from ``xschem/pattern_data.txt`` (rows pattern and
+       pattern_1v0). PATTERN_DR3
+       ``tests/test_pattern_bench.py`` holds the expected-data bookkeeping,
+       with a cycle that returns the previous data in either word.
    * - DR4
      - high
      - An unwritten cell sits at S = SB = 0.6 V, where its read stack leaks
@@ -128,7 +133,12 @@ Review of the architecture
        switch that opens at 0.5 ns and checks S and SB of all 256 cells at
        every sample of the run
        (``tests/test_read_bench.py::test_state_check_either_side_of_its_bound``).
-       Not built yet for the wtrip bench. The bitcell's
+       The wtrip bench sets every cell the same way, checks S and SB of all
+       256 cells before the ramp and of the 15 unselected words through the
+       whole run, and prints no figure when a check fails
+       (``tests/test_wtrip_bench.py``, with a node just inside and just
+       past 10% of VDD before and during the ramp, on S and on SB). The
+       pattern bench checks all 256 cells before its first write. The bitcell's
        write bench checks that S holds 1 before WWL rises, and
        ``tests/test_measure.py::test_write_trip_fails_on_bad_input[state]``
        shows that it then prints no figure. The column bench writes all 16
@@ -151,13 +161,13 @@ Review of the architecture
        sources on the extracted cell (266.7 mV at fs_27 with PU 0.42/0.20
        in the run of 2026-12-25 at commit dc118c7), and
        ``tests/test_benches.py::test_write_ramp_trip_matches_a_dc_sweep``,
-       which holds the ramp's trip to a DC sweep at fs_27. Not built yet:
-       the wtrip bench on the extracted 16x16 array and its 200 mV
-       ``[[goal]]`` at fs_27. The array places buf_4 on WBL and inv_4 on
-       WBLB (``onarow/primitives/write_drivers.py``), and the smoke
-       transient writes both corner words through them at tt_27 and ss_n40
-       on the extracted 16x16 array, so the write path works end to end,
-       but its margin is not measured yet.
+       which holds the ramp's trip to a DC sweep at fs_27. The array half:
+       the wtrip bench writes X15_15 through the array's own buf_4 and
+       inv_4 write drivers (``onarow/primitives/write_drivers.py``) and
+       bitlines with WWL15 swept from a source at the cell, and its row
+       wtrip_margin holds margin_mv to at least 200 mV at fs_27 as a gating
+       ``[[spec]]`` row of ``signoff/onarow.toml`` (a row in place of the
+       planned ``[[goal]]``, so that a miss fails sign-off). WTRIP_DR5
    * - DR6
      - medium
      - ngspice's gmin current flows through the source as well as the drain,
@@ -251,9 +261,12 @@ are stated for the array's user in ``doc/array.md``.
        WWL fell 1239 ps after WE, WBLB 67 ps after D, and D had to be held
        850 ps after WE fell.
      - D is held for t_hold(D) after WE falls.
-     - t_hold(D) at every corner on the extracted 16x16 array, given in the
-       Liberty files and the datasheet. The pattern bench changes D at that
-       limit. Not built yet: the periphery and the array.
+     - t_hold(D) at every corner and supply of the pattern rows on the
+       extracted 16x16 array, searched by ``make timing`` into
+       ``doc/write_timing.csv`` (1.3 ns at ss_n40 and 1.2 V, where the
+       schematic study needed 850 ps). The pattern bench changes D at 1.2
+       times that figure. Not built yet: the Liberty files and the
+       datasheet.
    * - R2-2
      - RBL has no keeper. At ff_125, with the selected cell at 0 and the 15
        others at 1, the plan's figures give a leak of at least
@@ -423,10 +436,20 @@ Review of the first changes
        that changes D exactly at t_hold passes or fails by one time step.
      - t_hold(D) is defined by a stored-node excursion below 10% of VDD,
        and the pattern bench changes D at t_hold plus 20%.
-     - Not built yet: the pattern bench and the Liberty hold and
-       pulse-width tables. ``doc/array.md`` states the rule, and the
-       reasons of proof:pattern_24_cycles, view:liberty, view:datasheet and
-       cell:onarow_array8t_16x16 in ``signoff/pending`` carry it.
+     - ``make timing`` searches t_hold(D) by that definition (S and SB of
+       all 16 bits of word 15 stay within 10% of VDD of their rails) and
+       t_pulse(WE) on the extracted 16x16 array at tt_27, fs_27, ss_n40 and
+       ff_125 at 1.2 V and at tt_27 and ss_n40 at 1.0 V, and writes
+       ``doc/write_timing.csv`` (run of 2026-12-25). At ss_n40 t_hold(D) is
+       1.3 ns at 1.2 V and 25.5 ns at 1.0 V, and t_pulse(WE) 1.65 ns and
+       30.5 ns. The pattern bench takes the row of its own corner and
+       supply, changes D 1.2 x t_hold(D) after WE falls and holds WE for
+       1.2 x t_pulse(WE) (``tests/test_pattern_bench.py`` parses the
+       deck's edges back), at ss_n40 at both supplies among its corners.
+       ``tests/test_write_timing_runs.py`` reruns the ss_n40 row at 1.2 V
+       with 1.2 times and half of each figure. Not built yet: the Liberty
+       hold and pulse-width tables (view:liberty and view:datasheet in
+       ``signoff/pending``).
    * - K4
      - medium
      - A column hold window of 100 us with a 25 ps step would cost about
@@ -480,9 +503,12 @@ Review of the periphery plan
        for slow pattern cycles and a 1 ns step for the wtrip ramp.
      - ``doc/ci_budget.md``, from the smoke transient and an operating
        point of the extracted 16x16 array, counts every array run at its
-       own length and step. A pattern_1v0 run at 100 ps is reckoned at
-       2,811 s, over signoff's 30 min for one run, and the document gives
-       the 500 ps step that brings it to 540 s.
+       own length and step. The pattern bench takes its cycle from the
+       supply (10 ns at 1.2 V and 140 ns at 1.0 V, from the ss_n40 rows of
+       ``doc/write_timing.csv``) with a 100 ps step at 1.2 V and 500 ps at
+       1.0 V, and the wtrip ramp uses a 1 ns step. The searches of
+       t_hold(D), t_pulse(WE) and t_setup(PRE_N) run outside CI through
+       ``make timing``. PATTERN_P2
    * - P3
      - medium
      - Pending reasons asked for D to change exactly at t_hold(D) and for
@@ -492,9 +518,10 @@ Review of the periphery plan
        D at t_hold(D) plus 20%, view:datasheet gives the keeper's hold of a
        read of 0 over 20 us at ff_125 in place of a longest read phase, and
        cell:periphery and cell:onarow_array8t_16x16 no longer ask for one.
-       With the arrays built, cell:periphery is dropped, and
-       cell:onarow_array8t_16x16 keeps the measurement of t_hold(D) and
-       t_pulse(WE) on the extracted array.
+       With the arrays built, cell:periphery is dropped. With the write
+       timing measured and the pattern bench built,
+       cell:onarow_array8t_16x16 and proof:pattern_24_cycles are dropped,
+       and the pattern bench changes D at 1.2 x t_hold(D).
    * - P4
      - low
      - Write drivers at the 3.76 um bit pitch leave neighbouring n-wells
@@ -537,8 +564,12 @@ Review of the array benches and views
        after the access time.
      - A bit written 0 keeps Q below VDD/2 for the whole window, and a bit
        written 1 rises inside it and stays high until RE falls.
-     - Not built yet (the pattern bench). The read bench judges read_ok by
-       the same rule (``tests/test_read_bench.py::test_read_back_either_side_of_half_the_supply``).
+     - The pattern bench judges every counted cycle by this rule, and
+       ``tests/test_pattern_bench.py`` holds a 1 that rises late or never,
+       a 1 that falls back before RE falls, and a 0 that glitches past
+       VDD/2 inside the window and just outside it, in both corner words.
+       The read bench judges read_ok by the same rule
+       (``tests/test_read_bench.py::test_read_back_either_side_of_half_the_supply``).
    * - V2
      - high
      - Verilog ports as buses cannot link against a LEF and a ``.subckt``
@@ -550,7 +581,9 @@ Review of the array benches and views
      - The wtrip comparison expected the cost of the rejected buf_1 and
        inv_1 drivers.
      - The test takes a cost between 0 and 30 mV at fs_27.
-     - Not built yet (the wtrip bench).
+     - ``tests/test_array_write.py::test_write_path_costs_little_margin`` runs the
+       wtrip and write benches at fs_27 through ``signoff sim`` and requires
+       the bitcell's margin less the array's between 0 and 30 mV. WTRIP_V3
    * - V4
      - medium
      - The array's slower swing was credited to RWL delay along the word,
@@ -599,8 +632,14 @@ Review of the array benches and views
        (``tests/test_read_bench.py::test_buffered_pre_n_either_side_of_ninety_percent``
        and ``test_buffered_pre_n_dipping_inside_the_window``). The least
        spare time is 0.578 ns at ss_n40 and 1.2 V and 11.47 ns at ss_n40 and
-       1.0 V (pre_margin_ns). Not built yet: the t_setup(PRE_N) search and
-       the pattern bench.
+       1.0 V (pre_margin_ns). ``make timing`` searches t_setup(PRE_N), the
+       least lead after which the buffered PRE_N reaches 90% of VDD before
+       RWL15 crosses VDD/2: 0.953 ns at ss_n40 and 1.2 V and 19.375 ns at
+       ss_n40 and 1.0 V (``doc/write_timing.csv``). The lead computed from
+       the two buffers' delays agrees within the bracket at every corner,
+       and ``tests/test_write_timing_runs.py`` holds it at ss_n40. The
+       pattern bench leads RE by t_setup(PRE_N) plus 20%. The read bench's
+       leads of 2 ns and 40 ns exceed both.
    * - V8
      - low
      - Nine wtrip runs at 1.0 V and a 1.0 V read at 25 ps would bring CI
@@ -612,8 +651,8 @@ Review of the array benches and views
        DC sweeps of two points. The seconds of each run are in
        ``doc/ci_budget.md``, from ``python3 doc/run_seconds.py leak read``
        on M14 (commit fbc9949, 8 cores): 17.7 s for a leak run and 50.0 s
-       for a read run at 1.2 V, 12.2 s and 72.3 s at 1.0 V. Not built yet:
-       the wtrip bench.
+       for a read run at 1.2 V, 12.2 s and 72.3 s at 1.0 V. The wtrip
+       stretch row at 1.0 V runs at fs_27 and ss_n40 only. PATTERN_V8
 
 The 1.0 V write row
 -------------------

@@ -112,11 +112,25 @@ def table(columns, values=None):
     return "\n".join(lines)
 
 
+def timing_table():
+    """The committed write timing, with the pattern's edges that follow from it."""
+    from onarow import timing
+    lines = ["| Corner | Supply (V) | t_pulse(WE) (ns) | t_hold(D) (ns) | t_setup(PRE_N) (ns) | Resolution (ns) |",
+             "|---|---|---|---|---|---|"]
+    for (corner, vdd), entry in timing.load().items():
+        lines.append(f"| {corner} | {vdd:.1f} | {entry.t_pulse_ns:.4g} | {entry.t_hold_ns:.4g} | "
+                     f"{entry.t_setup_ns:.4g} | {entry.resolution_ns:g} |")
+    return "\n".join(lines)
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     name = argv[0] if argv else "bitcell"
+    if argv == ["timing"]:
+        print(timing_table())
+        return 0
     if len(argv) > 1 or name not in TABLES:
-        print(f"usage: python3 doc/figures.py [{' | '.join(TABLES)}]", file=sys.stderr)
+        print(f"usage: python3 doc/figures.py [{' | '.join((*TABLES, 'timing'))}]", file=sys.stderr)
         return 2
     columns = TABLES[name]
     needs_values = any(source == "row" for source, *_ in columns)

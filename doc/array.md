@@ -274,6 +274,85 @@ The picture is drawn by `doc/plot_read.py` from the read bench's run at ss_n40 a
 
 The same file holds two more figures of that run against a second simulation or a hand calculation. A sweep of the lone read inverter over the whole range in 0.5 mV steps puts its switching point at 614.21 mV, as the bench's coarse and fine sweep does, and the test allows 5 mV. The read-0 RBL that droops most (RBL14, beside RBL13) falls 266.5 mV. Sharing the neighbour's 1.2 V swing over their coupling capacitance in the extracted netlist (5.519 fF) and RBL's own 19.12 fF (measured on the column in `tests/test_column_hand.py`) gives 346.4 mV. The keeper and the neighbour's finite fall can only lessen the droop, so the test takes the bench between half of the hand figure and 5% above it (0.770 here).
 
+## Write timing
+
+`make timing` measures t_pulse(WE), t_hold(D) and t_setup(PRE_N) on the extracted onarow_array8t_16x16 at tt_27, fs_27, ss_n40 and ff_125 at 1.2 V and at tt_27 and ss_n40 at 1.0 V, the corners and supplies of the pattern rows. It runs outside CI. Each search is a command bench of `signoff/timing.toml`, which `signoff sim` runs once per corner and supply, and `python3 -m onarow.characterise.write_timing table` writes the results into `doc/write_timing.csv`. The pattern bench reads that table, and the Liberty files and the datasheet will read it too.
+
+Every search works on word 15, the word farthest from the write drivers under word 0, and judges all 16 of its bits, so the slowest bit decides. Bit 15 is the bit farthest from the wordline drivers. On "c" extraction all cells of a word share one WWL node and all cells of a bit one pair of bitline nodes, so position enters only through the lumped wire capacitance, and the 16 bits of word 15 trip within 0.07 mV of each other in the write trip bench. Hold switches set every cell and open at 0.5 ns, as in the read bench. The other words hold 0x3333 and 0xCCCC in turn, and a search stops with an error if any of their cells leaves its rail by 10% of VDD. Each trial is one transient with a 25 ps maximum step at 1.2 V and 100 ps at 1.0 V, and every pin edge lasts 100 ps. Times are taken between the pins' crossings of VDD/2.
+
+| Figure | Trial | Passes when |
+|---|---|---|
+| t_pulse(WE) | D is set up 2 ns (1.2 V) or 30 ns (1.0 V) before WE15 rises, and a WE15 pulse of the tried width writes the complement of 0x5555 into word 15. A second pulse writes 0x5555 back. | after each write has settled (3 ns or 40 ns after WE15 falls), S and SB of every bit of word 15 lie within 10% of VDD of their new rails |
+| t_hold(D) | A WE15 pulse of 4 ns (1.2 V) or 100 ns (1.0 V) writes word 15, and D changes to the complement the tried time after WE15 falls. This is done for both values. | S and SB of every bit of word 15 stay within 10% of VDD of their rails from WE15 falling until 3 ns or 40 ns after D changes |
+| t_setup(PRE_N) | PRE_N rises the tried lead before RE15. A negative lead puts RE15 first. | the buffered PRE_N reaches 90% of VDD, where it has turned every precharge device off, before RWL15 crosses VDD/2 |
+
+The pulse and hold searches try 0 first, then double the upper end from 0.4 ns (1.2 V) or 4 ns (1.0 V) until it passes, at most eight times, and then bisect. A pulse narrower than one edge has no flat top, so it is not simulated and counts as too short. The setup search starts from the bracket of -2 ns to 2 ns (1.2 V) or -40 ns to 40 ns (1.0 V), and both ends are tried. Every search stops when its bracket is narrower than 25 ps (1.2 V) or 100 ps (1.0 V), or than 2% of its upper end, whichever is wider, and after at most 16 bisection steps. The table gives the upper end of the final bracket, which passed. A search that finds no passing value, or any ngspice error, leaves no figure, and the table is then not written.
+
+The setup search also reports the lead computed from the delays of the two buffers, the delay from PRE_N to the buffered PRE_N at 90% of VDD less the delay from RE15 to RWL15 at VDD/2. The two paths share no node, so this direct figure should equal the bisected one within the resolution.
+
+| Corner | Supply (V) | t_pulse(WE) (ns) | t_hold(D) (ns) | t_setup(PRE_N) (ns) | Resolution (ns) |
+|---|---|---|---|---|---|
+| tt_27 | 1.2 | 0.55 | 0.35 | 0.3125 | 0.025 |
+| fs_27 | 1.2 | 0.5125 | 0.175 | 0.2188 | 0.025 |
+| ss_n40 | 1.2 | 1.65 | 1.3 | 0.9531 | 0.025 |
+| ff_125 | 1.2 | 0.3125 | 0.175 | 0.1875 | 0.025 |
+| tt_27 | 1.0 | 1.75 | 1.188 | 0.9375 | 0.1 |
+| ss_n40 | 1.0 | 30.5 | 25.5 | 19.38 | 0.5 |
+
+The table is `doc/write_timing.csv`, printed here by `python3 doc/figures.py timing`. It comes from `make timing` on 2026-12-25, which took 40 min on the 8-core machine (149 min of CPU), with the 1.2 V searches two at a time and the 1.0 V searches three at a time. The resolution column gives the widest final bracket of the three searches of the row. Each search took 6 to 12 trials, and a trial took 21 to 69 s at 1.2 V and 27 to 208 s at 1.0 V. ss_n40 is the slowest corner at both supplies, where the hvt pull-ups of the wordline and PRE_N buffers are weakest. The lead computed from the two buffers' delays agreed with the bisected t_setup(PRE_N) within its bracket at every corner and supply (0.2985, 0.2163, 0.9392 and 0.1816 ns at tt_27, fs_27, ss_n40 and ff_125 at 1.2 V, and 0.9196 and 19.246 ns at tt_27 and ss_n40 at 1.0 V). At 1.2 V and ss_n40 the schematic study had needed a hold of 850 ps, and the extracted array needs 1.3 ns.
+
+`tests/test_write_timing_runs.py` tries the row of ss_n40 and 1.2 V again through `signoff sim signoff/timing.toml timing_check`. A WE pulse and a D hold of 1.2 times the table's figure must pass, and half of each must fail, so a figure off by a factor of 2 either way fails the test. PRE_N leading RE by the table's t_setup must pass, and the lead from the two buffers' delays must lie within two steps of the resolution of the table's figure. `tests/test_write_timing.py` holds the search's bisection, the trials' edges and the table's reader on synthetic cases.
+
+## Write trip bench
+
+The write trip bench (`xschem/wtrip_bench.spice`, typed out by `xschem/wtrip.py`) measures the bitcell's write margin through the array's own write path. X15_15 is the cell farthest from the write drivers, which sit under word 0, and from the wordline drivers left of bit 0. Every D and WE pin is tied low, so each write driver holds WBL at 0 and WBLB at VDD, and a source on WWL15 at the cell ramps it from 0 to VDD over 1 us with a 1 ns maximum step. WE15 stays low, so the source overdrives the pull-down of the wordline's buf_4. Word 15 stores 1 in every bit, so the ramp writes a 0 into each of its cells, and the other words hold a checkerboard, so that every bitline pair carries unselected cells that agree with its data and cells that oppose it. Hold switches set every cell and open at 0.5 ns, and the ramp starts at 5 ns.
+
+The post script (`onarow/measure/wtrip.py`) prints no figure unless S and SB of all 256 cells lie within 10% of VDD of their rails before the ramp, and every cell of the other 15 words stays there through the whole run. The trip is the WWL15 voltage at which S of X15_15 falls below SB for the last time, and the cell must end written. It prints these figures:
+
+| Figure | Meaning |
+|---|---|
+| margin_mv | VDD minus the trip of X15_15 |
+| least_margin_mv | the least margin of the 16 cells of word 15 |
+| flipped | 1 when X15_15 ends written |
+
+The row wtrip_margin holds margin_mv to at least 200 mV at fs_27, the corner with the least write margin, and the stretch rows wtrip_margin_all and wtrip_margin_1v0 print it at every corner at 1.2 V and at fs_27 and ss_n40 at 1.0 V.
+
+WTRIP_TABLE
+
+WTRIP_RUN On "c" extraction every cell of word 15 hangs on one WWL15 node and every cell of a bit on one pair of bitline nodes, so the 16 cells of word 15 trip within 0.07 mV of each other. At 1.0 V wtrip_margin_1v0 misses at fs_27, as the bitcell's own write_margin_1v0 does (see `doc/bitcell.md`).
+
+`tests/test_array_write.py` runs the wtrip and write benches at fs_27 and compares the two. The write path must cost between 0 and 30 mV of margin, because a schematic run through buf_4 and inv_4 drivers cost 9 mV (the design review's finding V3). It cost 7.1 mV at 1.2 V and 4.8 mV at 1.0 V in the helper run of 2026-12-25 (259.6 mV against the bitcell's 266.7 mV, and 137.7 mV against 142.5 mV). The same test reads WWL15 where SB of X15_15 first exceeds S straight from the saved table and holds margin_mv within 5 mV of VDD minus it. A rerun of the fs_27 deck with a 0.25 ns step gave 259.03 mV, 0.53 mV below the 1 ns step, in 169 s against 57 s.
+
+## Pattern bench
+
+The pattern bench writes and reads back the two corner words of the extracted onarow_array8t_16x16 through its own pins, on the write timing that `make timing` measured at the corner and supply of the run. Two write cycles that are not counted store 0xAAAA in word 0 and 0x5555 in word 15, so every corner cell is written. Each of the 24 counted cycles then writes new data into one corner word and reads the other through the independent read port, so word 0 is written in odd cycles and word 15 in even ones. The data comes from `xschem/pattern_data.txt`, which `xschem/pattern_data.py` draws with `random.Random(1)`. Every counted write differs from the word's previous data and from the other word's data, and across the 24 counted cycles every bit of both words is written to 1 and to 0. The behavioural Verilog can replay the same file.
+
+The deck depends on the corner, so the bench is a command bench. `python3 -m onarow.measure.pattern` types out the deck in signoff's run folder with `xschem/pattern.py`, runs ngspice, and measures the run. Hold switches set every cell and open at 0.5 ns. Words 0 and 15 start at the complement of their first write, and the other 14 words hold 0x5555 and 0xAAAA in turn. Every edge is placed by its crossing of VDD/2:
+
+| Edge | Rule |
+|---|---|
+| WE pulse | 1.2 x t_pulse(WE) of the run's corner and supply |
+| D change | 1.2 x t_hold(D) after WE falls |
+| PRE_N rise | with WE, at the start of the cycle |
+| RE rise | t_setup(PRE_N) plus 20% of its size after PRE_N, and never before it |
+| RE fall | after a read window of 4 ns (1.2 V) or 50 ns (1.0 V) |
+| PRE_N fall | one edge after RE starts to fall |
+| Cycle | the longest over the table's corners at the supply of the write part (pulse, hold and the D lead of the pulse search) and the read part (lead, window, edge and a precharge of at least 4 ns or 60 ns), rounded up to 1 ns (1.2 V) or 10 ns (1.0 V) |
+
+Pin edges last 100 ps, and the maximum step is 100 ps at 1.2 V and 500 ps at 1.0 V. The cycle is 10 ns at 1.2 V, set by the read part at ss_n40, and 140 ns at 1.0 V, set by the read part at ss_n40 (23.25 ns of lead, 50 ns of window and 60 ns of precharge).
+
+The measurement prints no figure unless S and SB of all 256 cells lie within 10% of VDD of their rails before the first write, D holds the cycle's data through each WE pulse, PRE_N is high while an RE is high, and the pulses and read windows match the data file. A counted cycle is good when, for every bit of the word read, a bit last written 0 keeps Q below VDD/2 for the whole read window, a bit last written 1 brings Q above VDD/2 inside the window and keeps it there until RE falls, and no cell of the 14 other words leaves its rail by 10% of VDD during the cycle. The bench prints good_cycles and cycle_ns, and names on stderr every bit of every bad cycle.
+
+PATTERN_TABLE
+
+PATTERN_RUN
+
+![The first counted cycles of the pattern bench at ss_n40 and 1.2 V](pattern_ss_n40.png)
+
+The picture is drawn by `doc/plot_pattern.py` from the pattern run at ss_n40 and 1.2 V of PATTERN_PICTURE_RUN.
+
+PATTERN_STEP
+
 ## Timing rules
 
 You must keep the rules below. t_hold(D), t_pulse(WE) and t_setup(PRE_N) will be measured on the extracted array and given in the Liberty files and the datasheet.
