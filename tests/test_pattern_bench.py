@@ -203,7 +203,8 @@ def test_clean_run_counts_every_cycle(run, capsys):
     print("a clean synthetic run of 26 cycles of 6 ns", flush=True)
     status, printed, captured = figures(run, capsys)
     assert status == 0
-    assert printed == {"good_cycles": "24", "cycle_ns": "6.000"}
+    assert printed == {"good_cycles": "24", "cycle_ns": "6.000", "access_ns": f"{ACCESS_S * 1e9:.4f}",
+                       "read0_high_mv": "0.00"}
     assert "cycle " not in captured.err
 
 
@@ -793,7 +794,8 @@ def test_command_runs_and_measures(tmp_path, capsys, command, monkeypatch, case)
     assert (command / pattern.DECK).read_text().startswith("* Pattern bench of onarow_array8t_16x16 at tt_27")
     assert (command / pattern.DATA_COPY).read_text() == pattern.DATA.read_text()
     if case == "clean":
-        assert result[0] == 0 and result[1] == {"good_cycles": "24", "cycle_ns": "6.000"}
+        assert result[0] == 0 and result[1] == {"good_cycles": "24", "cycle_ns": "6.000",
+                                                "access_ns": f"{ACCESS_S * 1e9:.4f}", "read0_high_mv": "0.00"}
     else:
         assert_no_figure(*result)
 
@@ -807,3 +809,35 @@ def test_netlist_kind_is_read_from_its_names(tmp_path):
     assert pattern.netlist_is_flat(flat) and not pattern.netlist_is_flat(schematic)
     with pytest.raises(DataError):
         pattern.netlist_is_flat(other)
+
+
+# The record figures of the good cycles
+
+@pytest.mark.parametrize("late, early", [(3, 4), (4, 3)])
+def test_access_is_the_slowest_one_of_the_good_cycles(late, early):
+    bit_late, bit_early = ones(EXPECTED[late])[0], ones(EXPECTED[early])[-1]
+    result = judge(access={(late, bit_late): ACCESS_S + 0.3e-9, (early, bit_early): ACCESS_S + 0.1e-9})
+    assert bad_cycles(result) == {}
+    assert result["access"] == pytest.approx(ACCESS_S + 0.3e-9, abs=STEP_S)
+
+
+def test_access_leaves_out_a_bad_cycle():
+    number = 5
+    bit = ones(EXPECTED[number])[0]
+    result = judge(access={(number, bit): WINDOW_S + 0.5e-9, (6, ones(EXPECTED[6])[0]): ACCESS_S + 0.2e-9})
+    assert set(bad_cycles(result)) == {number}
+    assert result["access"] == pytest.approx(ACCESS_S + 0.2e-9, abs=STEP_S)
+
+
+@pytest.mark.parametrize("high, low", [(7, 8), (8, 7)])
+def test_read0_high_is_the_highest_zero_of_the_good_cycles(high, low):
+    extra = {}
+    for number, level in ((high, 0.3), (low, 0.1)):
+        bit = zeros(EXPECTED[number])[0]
+        rise, _ = window_of(number)
+        extra.setdefault(f"v(q{bit})", []).append((rise + 1e-9, level))
+    functions = {name: (lambda bumps: lambda time: sum(bump(time, when, level) for when, level in bumps))(bumps)
+                 for name, bumps in extra.items()}
+    result = judge(extra=functions)
+    assert bad_cycles(result) == {}
+    assert result["read0_high"] == pytest.approx(0.3, abs=1e-3)

@@ -228,14 +228,17 @@ def cells_off(time, stored, rails, names, supply, start, end):
 
 
 def judge_read(time, outputs, half, start, end, limit, expected, enable):
-    """What went wrong in one read window: a 1 must rise through VDD/2 inside it and stay up until RE
-    falls, a 0 must stay below VDD/2 for the whole window."""
-    faults = []
+    """What went wrong in one read window, with the latest rise of a 1 and the highest 0 in it.
+
+    A 1 must rise through VDD/2 inside the window and stay up until RE falls, a 0 must stay below VDD/2 for
+    the whole window."""
+    faults, latest, highest = [], None, None
     times, levels = rows_between(time, outputs, start, end)
     for bit in range(BITS):
         level = levels[:, bit]
         if not bit_of(expected, bit):
             peak = int(np.argmax(level))
+            highest = max(highest, float(level[peak])) if highest is not None else float(level[peak])
             if level[peak] >= half:
                 faults.append(f"Q{bit} glitched to {level[peak]:.4f} V at {times[peak] * 1e9:.3f} ns "
                               "where 0 was written")
@@ -254,7 +257,8 @@ def judge_read(time, outputs, half, start, end, limit, expected, enable):
             if later.any() and level[low] < half:
                 faults.append(f"Q{bit} rose at {risen * 1e9:.3f} ns and fell back to {level[low]:.4f} V at "
                               f"{times[low] * 1e9:.3f} ns, before {enable} fell")
-    return faults
+            latest = max(latest, risen) if latest is not None else risen
+    return faults, latest, highest
 
 
 def span(time, start, end):
@@ -329,14 +333,14 @@ def evaluate(cycles, block, states):
     # the uncounted writes are covered too.
     indexes, rails, names = state_rails(supply, set(range(WORDS)) - set(CORNER_WORDS))
     expected = expected_reads(cycles)
-    faults = {}
+    faults, accesses, highs = {}, [], []
     for index, cycle in enumerate(cycles):
         if not cycle.counted:
             continue
         start, end = windows[cycle.number]
         samples = span(time, start, limits[index])
-        reads = judge_read(time[samples], outputs[samples], half, start, end, limits[index],
-                           expected[cycle.number], f"RE{cycle.read}")
+        reads, latest, highest = judge_read(time[samples], outputs[samples], half, start, end, limits[index],
+                                            expected[cycle.number], f"RE{cycle.read}")
         since = check if index == UNCOUNTED else starts[index]
         samples = span(state_time, since, limits[index])
         moved = cells_off(state_time[samples], stored[samples][:, indexes], rails, names, supply, since,
@@ -344,9 +348,13 @@ def evaluate(cycles, block, states):
         if moved:
             reads.append(f"{len(moved)} cells of the other words left their rail: {listing(moved)}")
         faults[cycle.number] = reads
+        if not reads:
+            accesses += [latest - start] if latest is not None else []
+            highs += [highest] if highest is not None else []
     return {
         "supply": supply, "check": check, "faults": faults, "expected": expected,
         "cycle": (starts[-1] - starts[0]) / (len(starts) - 1), "windows": windows, "starts": starts,
+        "access": max(accesses) if accesses else None, "read0_high": max(highs) if highs else None,
     }
 
 
@@ -376,6 +384,12 @@ def report(folder):
     good = sum(not found for found in figures["faults"].values())
     print(f"good_cycles = {good}")
     print(f"cycle_ns = {figures['cycle'] * 1e9:.3f}")
+
+    # the slowest read of a 1 and the highest Q of a read 0 over the good cycles, for the record
+    if figures["access"] is not None:
+        print(f"access_ns = {figures['access'] * 1e9:.4f}")
+    if figures["read0_high"] is not None:
+        print(f"read0_high_mv = {figures['read0_high'] * 1e3:.2f}")
     return 0
 
 
