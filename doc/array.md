@@ -317,9 +317,19 @@ The post script (`onarow/measure/wtrip.py`) prints no figure unless S and SB of 
 
 The row wtrip_margin holds margin_mv to at least 200 mV at fs_27, the corner with the least write margin, and the stretch rows wtrip_margin_all and wtrip_margin_1v0 print it at every corner at 1.2 V and at fs_27 and ss_n40 at 1.0 V.
 
-WTRIP_TABLE
+| Corner | margin_mv, 1.2 V | least_margin_mv, 1.2 V | bitcell write margin, 1.2 V | margin_mv, 1.0 V | bitcell write margin, 1.0 V |
+|---|---|---|---|---|---|
+| tt_27 | 376.9 | 376.9 | 381.7 | not run | not run |
+| ss_27 | 351.9 | 351.9 | 356.6 | not run | not run |
+| ff_27 | 414.2 | 414.2 | 419.0 | not run | not run |
+| sf_27 | 505.8 | 505.8 | 508.2 | not run | not run |
+| fs_27 | 259.6 | 259.6 | 266.7 | 137.7 | 142.5 |
+| ss_n40 | 350.7 | 350.7 | 353.0 | 245.6 | 246.2 |
+| ss_125 | 347.0 | 347.0 | 355.4 | not run | not run |
+| ff_n40 | 413.2 | 413.2 | 416.7 | not run | not run |
+| ff_125 | 404.5 | 404.5 | 414.1 | not run | not run |
 
-WTRIP_RUN On "c" extraction every cell of word 15 hangs on one WWL15 node and every cell of a bit on one pair of bitline nodes, so the 16 cells of word 15 trip within 0.07 mV of each other. At 1.0 V wtrip_margin_1v0 misses at fs_27, as the bitcell's own write_margin_1v0 does (see `doc/bitcell.md`).
+The table is printed by `python3 doc/figures.py wtrip` from the sign-off run M15 of `doc/ci_budget.md` (commit 4cbafe4), where the bitcell columns are the write_margin rows of the bitcell's own write bench. wtrip_margin is met at fs_27 with 259.6 mV, and the write path costs 2.3 to 9.6 mV against the bitcell at every corner at 1.2 V. On "c" extraction every cell of word 15 hangs on one WWL15 node and every cell of a bit on one pair of bitline nodes, so the 16 cells of word 15 trip within 0.07 mV of each other. At 1.0 V wtrip_margin_1v0 misses at fs_27, as the bitcell's own write_margin_1v0 does (see `doc/bitcell.md`).
 
 `tests/test_array_write.py` runs the wtrip and write benches at fs_27 and compares the two. The write path must cost between 0 and 30 mV of margin, because a schematic run through buf_4 and inv_4 drivers cost 9 mV (the design review's finding V3). It cost 7.1 mV at 1.2 V and 4.8 mV at 1.0 V in the helper run of 2026-12-25 (259.6 mV against the bitcell's 266.7 mV, and 137.7 mV against 142.5 mV). The same test reads WWL15 where SB of X15_15 first exceeds S straight from the saved table and holds margin_mv within 5 mV of VDD minus it. A rerun of the fs_27 deck with a 0.25 ns step gave 259.03 mV, 0.53 mV below the 1 ns step, in 169 s against 57 s.
 
@@ -343,15 +353,31 @@ Pin edges last 100 ps, and the maximum step is 100 ps at 1.2 V and 500 ps at 1.0
 
 The measurement prints no figure unless S and SB of all 256 cells lie within 10% of VDD of their rails before the first write, D holds the cycle's data through each WE pulse, PRE_N is high while an RE is high, and the pulses and read windows match the data file. A counted cycle is good when, for every bit of the word read, a bit last written 0 keeps Q below VDD/2 for the whole read window, a bit last written 1 brings Q above VDD/2 inside the window and keeps it there until RE falls, and no cell of the 14 other words leaves its rail by 10% of VDD during the cycle. The bench prints good_cycles and cycle_ns, and names on stderr every bit of every bad cycle.
 
-PATTERN_TABLE
+| Corner | good_cycles, 1.2 V | cycle_ns, 1.2 V | good_cycles, 1.0 V | cycle_ns, 1.0 V |
+|---|---|---|---|---|
+| tt_27 | 24 | 10 | 24 | 140 |
+| fs_27 | 24 | 10 | not run | not run |
+| ss_n40 | 24 | 10 | 24 | 140 |
+| ff_125 | 24 | 10 | not run | not run |
 
-PATTERN_RUN
+The table is printed by `python3 doc/figures.py pattern` from the sign-off run M15 of `doc/ci_budget.md` (commit 4cbafe4). Every counted cycle read back at all six corners and supplies, so the row pattern is met at its four corners and the stretch row pattern_1v0 at its two. The bench also prints, over the good cycles, the slowest read of a 1 (access_ns, from RE at VDD/2 to Q at VDD/2) and the highest Q of a bit that reads 0 (read0_high_mv):
+
+| Corner | Supply (V) | access_ns | read0_high_mv | Seconds |
+|---|---|---|---|---|
+| tt_27 | 1.2 | 1.119 | 13.0 | 242 |
+| fs_27 | 1.2 | 1.283 | 16.7 | 248 |
+| ss_n40 | 1.2 | 2.363 | 24.5 | 254 |
+| ff_125 | 1.2 | 0.713 | 24.5 | 254 |
+| tt_27 | 1.0 | 2.578 | 22.4 | 427 |
+| ss_n40 | 1.0 | 29.209 | 25.9 | 473 |
+
+The seconds run from the header that signoff wrote to the last file of the run (`python3 doc/run_seconds.py pattern`), six runs at a time. The slowest access at ss_n40 and 1.2 V, 2.363 ns over 24 reads of words 0 and 15, lies 0.6% above the read bench's 2.349 ns for word 15 in the same run, and at 1.0 V 29.209 ns lies 2.3% above 28.561 ns. At ss_n40 and 1.2 V the WE pulse of 1.98 ns brings WWL15 only to about 1.08 V before it falls, and the cell is still written. Q of a read 1 falls back about 3 ns after RE falls there, while the precharge restores RBL, and more than 1 ns before the next PRE_N rise.
 
 ![The first counted cycles of the pattern bench at ss_n40 and 1.2 V](pattern_ss_n40.png)
 
-The picture is drawn by `doc/plot_pattern.py` from the pattern run at ss_n40 and 1.2 V of PATTERN_PICTURE_RUN.
+The picture is drawn by `doc/plot_pattern.py` from the pattern run at ss_n40 and 1.2 V of M15. It shows WE0, WE15, WWL15 and D1 in the first plot, RE0, RE15 and PRE_N in the second, and the Q bits of each read in the third, red where 1 was last written and blue where 0 was, with the read windows shaded.
 
-PATTERN_STEP
+The steps were checked against a 25 ps maximum step at ss_n40, outside CI, by rerunning the same deck with only the step changed (scratch runs of 2026-12-25 through `signoff sim`). At 1.2 V both steps read back all 24 cycles. The slowest access was 2.3626 ns at 100 ps and 2.3693 ns at 25 ps, the access of no read moved by more than 8.8 ps, and the highest read-0 Q moved by 0.6 mV. The 25 ps run took 645 s against 237 s. STEP_1V0
 
 ## Timing rules
 

@@ -2,7 +2,7 @@
 
 CI runs `signoff run signoff/onarow.toml` on 2 cores and must finish within 60 minutes. The budget aims at 45 minutes for sign-off. Nearly all of the time goes to ngspice on the extracted 16x16 array (3,274 devices, Magic's "c" extraction), one thread per run.
 
-An array run costs a fixed start and then a rate for each simulated nanosecond. The start is about 69 s. Reading the kit's models and the netlist takes about 11 to 18 s of it, and the initial point with every stored node set by `.ic` takes 52 to 70 s. The transient then costs about 2.8 s per simulated ns at a 25 ps maximum step. The leak and read benches are built and measured (M14). With them, and with the pattern and wtrip runs reckoned as below, the locked rows need 12,872 s on one thread, or 107 minutes on 2 cores. Four deck settings of the pattern and wtrip benches bring this to 39 minutes without dropping a row (see "Bringing the budget back").
+An array run costs a fixed start and then a rate for each simulated nanosecond. The start is about 69 s. Reading the kit's models and the netlist takes about 11 to 18 s of it, and the initial point with every stored node set by `.ic` takes 52 to 70 s. The transient then costs about 2.8 s per simulated ns at a 25 ps maximum step. Every bench of the array is now built and measured: the leak and read benches in M14, and the wtrip and pattern benches in M15. With the deck settings of "Bringing the budget back" the locked rows need 4,975 s on one thread, or 41.5 minutes on 2 cores, without dropping a row.
 
 ## Measured runs
 
@@ -24,6 +24,7 @@ Every run was made on 2026-12-25 on the 8-core machine that builds the project, 
 | M12 | `signoff sim` of the smoke at tt_27 and at ss_n40, side by side | not noted | 188.0, 186.0 | 178.4, 180.1 | ngspice 179.6, 177.7 | smoke_ok = 1 at both |
 | M13 | `signoff run signoff/onarow.toml`, 11:15 to 11:20, all 8 cores | 2.87 during the run | 262.4 | 829.2 | | SIGNOFF OPEN, the array benches pending |
 | M14 | `signoff run signoff/onarow.toml` at commit fbc9949 with the leak and read benches, 13:43 to 13:51, all 8 cores | not noted | 444.5 | | | every leak and read row measured and the read_stack_bypassed fault caught. SIGNOFF FAIL, because `signoff/pending` still listed the leak and read rows and the pullup_widened patch no longer applied to the moved floor plan, both mended after the run |
+| M15 | `signoff run signoff/onarow.toml -j 6` with the wtrip and pattern benches, on the files of commit 4cbafe4, 16:49 to 17:06, while two scratch pattern runs shared the machine | not noted | 1009.5 | 4528 (user) | | every row of the array measured, every pattern cycle good at all six corners and supplies. SIGNOFF OPEN, with only the well-tap's lvs (a tool: row) open. spec took 905.8 s and faults 102.2 s |
 
 In M10, each of the 512 `.ic` lines becomes a switch (`sw`, 10 Ohm on, 1e15 Ohm off) from the stored node to VDD or ground, and every switch opens between 0.5 and 0.6 ns. The initial point is then an ordinary operating point, and the cells run free from 0.6 ns on.
 
@@ -56,13 +57,13 @@ The transient of M2 took 94.5 s in one run and 81.9 s in the other, and M6 took 
 |---|---|---|
 | leak | two DC sweeps of two points | Measured in M14. A source holds S of every cell, so each state is one operating point, and the second sweep repeats the first at a tenfold lower gmin. |
 | read | 10.2 ns at 25 ps (1.2 V), 102.2 ns at 100 ps (1.0 V) | Measured in M14. Hold switches set the cells, a DC sweep of a lone read inverter (about 55 points) comes first, and the read window is 6 ns at 1.2 V and 60 ns at 1.0 V after a PRE_N lead of 2 ns and 40 ns. |
-| pattern | 26 cycles of 12 ns and 2 ns, 314 ns at 25 ps | WE pulse 4 ns, D hold 2 ns and a read of 6 ns. The precharge of 4 ns falls within the write. |
-| pattern_1v0 | 26 cycles of 170 ns and 2 ns, 4,422 ns at 100 ps | WE pulse 60 ns, D hold 50 ns and a read of 60 ns |
-| wtrip | 1 us ramp at 1 ns | M5, with every cell at rest. The flip of the swept cell adds time points that M5 does not have. |
+| pattern | 26 cycles of 10 ns and 2 ns, 262 ns at 100 ps | Measured in M15. The cycle is set by the read part at ss_n40 (`doc/array.md`, Pattern bench), and each cycle writes one corner word and reads the other. |
+| pattern_1v0 | 26 cycles of 140 ns and 2 ns, 3,642 ns at 500 ps | Measured in M15, with the cycle set by the read part at ss_n40 and 1.0 V |
+| wtrip | 1 us ramp and 25 ns at 1 ns | Measured in M15. A run took 49 to 60 s, half of the 108 s that M5 gave, because the wtrip deck starts from hold switches in place of `.ic`. |
 
 ## Budget
 
-The bitcell, column and smoke rows give the seconds of M13's runs from their folders under `build/signoff/onarow/spec/`, including the post script. The leak and read rows give the sum of M14's nine runs of each, printed by `python3 doc/run_seconds.py leak read`, with their mean as the seconds per run. M14 ran up to eight runs at a time on 8 cores. The drc, lvs and pex rows give the seconds of the check in M13's `report.json`. These checks ran their cells side by side, and on one thread their logs add up to 35 s for drc and 27 s for extraction and netgen. A fault row gives the seconds from the patch to its last log, including the make of the patched copy. The fault with the read stack bypassed reruns the leak bench at nine corners, and the build of its copy is not counted. The read stack shortened until the ratio fails stays pending as out of reach, so it runs nothing.
+The bitcell, column and smoke rows give the seconds of M13's runs from their folders under `build/signoff/onarow/spec/`, including the post script. The leak and read rows give the sum of M14's nine runs of each, printed by `python3 doc/run_seconds.py leak read`, with their mean as the seconds per run. M14 ran up to eight runs at a time on 8 cores. The pattern and wtrip rows give the mean of M15's runs, printed by `python3 doc/run_seconds.py pattern wtrip`, which reads a command bench's start from the header that signoff writes into its folder. M15 ran up to six runs at a time, beside two scratch runs. The drc, lvs and pex rows give the seconds of the check in M13's `report.json`. These checks ran their cells side by side, and on one thread their logs add up to 35 s for drc and 27 s for extraction and netgen. A fault row gives the seconds from the patch to its last log, including the make of the patched copy. The fault with the read stack bypassed reruns the leak bench at nine corners, and the build of its copy is not counted. The read stack shortened until the ratio fails stays pending as out of reach, so it runs nothing.
 
 | Item | Runs | Simulated length | Step | Seconds per run | Seconds | Basis |
 |---|---|---|---|---|---|---|
@@ -70,9 +71,10 @@ The bitcell, column and smoke rows give the seconds of M13's runs from their fol
 | leak (rbl_ratio_1v0) | 9 | two operating points, twice | none | 12.2 | 109.4 | M14 |
 | read (rbl_swing, read0_margin, read_back) | 9 | 10.2 ns | 25 ps | 50.0 | 450.4 | M14 |
 | read (the rows at 1.0 V) | 9 | 102.2 ns | 100 ps | 72.3 | 650.3 | M14 |
-| pattern | 4 | 314 ns | 25 ps | 948.2 | 3793 | M2 |
-| pattern_1v0 | 2 | 4422 ns | 100 ps | 2810.6 | 5621 | M11 |
-| wtrip | 9 | 1000 ns | 1 ns | 108.0 | 972 | M5 |
+| pattern | 4 | 262 ns | 100 ps | 249.65 | 998.6 | M15 |
+| pattern_1v0 | 2 | 3642 ns | 500 ps | 449.8 | 899.6 | M15 |
+| wtrip (wtrip_margin and wtrip_margin_all) | 9 | 1025 ns | 1 ns | 54.4 | 489.6 | M15 |
+| wtrip (wtrip_margin_1v0) | 2 | 1025 ns | 1 ns | 50.5 | 101.0 | M15 |
 | smoke | 2 | 33 ns | 25 ps | 156.2 | 312 | M13 |
 | hold | 58 | its own | its own | 1.8 | 104 | M13 |
 | write | 58 | its own | its own | 1.2 | 70 | M13 |
@@ -89,18 +91,18 @@ The bitcell, column and smoke rows give the seconds of M13's runs from their fol
 | fault rbl_via_removed | 1 | none | none | 20.4 | 20 | M13 |
 | fault read stack bypassed | 9 | two operating points, twice | none | 17.7 | 159.3 | M14, the leak's own runs |
 | fault read stack shortened | 0 | none | none | 0 | 0 | out of reach |
-| Total on one thread | | | | | 12872.0 | |
-| On 2 cores | | | | | 6436.0 | |
+| Total on one thread | | | | | 4974.8 | |
+| On 2 cores | | | | | 2487.4 | |
 
 The `.ci/run` of a clean clone at commit 22a4331, with an empty HOME and held to two cores by `taskset -c 0,1` on 2026-12-25, took 579 s in all. pytest took 191 s, and signoff reported drc 17 s, lvs 32 s, pex 32 s, spec 329 s and faults 37 s, with the array benches other than the smoke still pending. Some of signoff's checks run side by side, so their seconds add up to more than their share of the 579 s. With the leak and read benches and the bypassed read stack fault, the same kind of run at commit eea632f took 1,426 s in all. pytest took 232 s, and signoff reported drc 12 s, lvs 20 s, pex 20 s, spec 879 s and faults 126 s. The leak runs took 211 s and the read runs 1,005 s there, two at a time, against 269 s and 1,101 s in M14.
 
 The sum on 2 cores is the sum on one thread divided by 2. Signoff keeps both cores busy with runs of one thread, and the longest run (pattern_1v0, 2,811 s) is shorter than half the sum. The build and pytest come on top of the table (pytest took 191 s in the CI run above). `tests/test_ci_budget.py` checks that the rows add up.
 
-Note that a pattern_1v0 run of 2,811 s is over signoff's limit of 30 minutes for one run, so as the deck stands that row times out.
+The longest single run is a pattern_1v0 run of 473 s, well inside the bench's limit of 25 minutes (`minutes = 25`) and signoff's 30. pytest adds two tests that run the extracted array through `signoff sim`: `tests/test_array_write.py` (the wtrip and write benches at fs_27, about 80 s) and `tests/test_write_timing_runs.py` (five trials of the write timing at ss_n40 and 1.2 V, two at a time).
 
 ## Bringing the budget back
 
-The settings below are listed in order, and each saving is counted after the ones above it. The leak and read benches already use held sources, hold switches and a 100 ps step at 1.0 V, so their rows above are measured and the settings below concern the pattern and wtrip benches, which are not built yet.
+The settings below are listed in order, and each saving is counted after the ones above it, as they were reckoned before the pattern and wtrip benches were built. The pattern and wtrip benches take the first four. The wtrip ramp stays at 1 us, as the architecture's budget sets it, because with hold switches a run already takes about 55 s.
 
 | Setting | Rows | Saved (s) | 2 cores after it (min) | Cost in accuracy |
 |---|---|---|---|---|
