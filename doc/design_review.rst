@@ -115,7 +115,9 @@ Review of the architecture
        0xAAAA and word 15 with 0x5555 in two uncounted cycles, and each of
        24 counted cycles writes one corner word and reads the other, with
        data from ``xschem/pattern_data.txt`` (rows pattern and
-       pattern_1v0). PATTERN_DR3
+       pattern_1v0). Every one of the 24 counted cycles read back at
+       tt_27, fs_27, ss_n40 and ff_125 at 1.2 V and at tt_27 and ss_n40
+       at 1.0 V in M15 (good_cycles = 24).
        ``tests/test_pattern_bench.py`` holds the expected-data bookkeeping,
        with a cycle that returns the previous data in either word.
    * - DR4
@@ -167,7 +169,14 @@ Review of the architecture
        bitlines with WWL15 swept from a source at the cell, and its row
        wtrip_margin holds margin_mv to at least 200 mV at fs_27 as a gating
        ``[[spec]]`` row of ``signoff/onarow.toml`` (a row in place of the
-       planned ``[[goal]]``, so that a miss fails sign-off). WTRIP_DR5
+       planned ``[[goal]]``, so that a miss fails sign-off). In the
+       sign-off run M15 of ``doc/ci_budget.md`` (commit 4cbafe4)
+       margin_mv is 259.6 mV at fs_27 against the bitcell's 266.7 mV,
+       and at least 259.6 mV at every corner at 1.2 V (row wtrip_margin
+       met, stretch row wtrip_margin_all met). At 1.0 V it is 137.7 mV
+       at fs_27, as low as the bitcell's 142.5 mV, so the stretch row
+       wtrip_margin_1v0 misses there (``signoff/pending``,
+       stretch:operation_1v0).
    * - DR6
      - medium
      - ngspice's gmin current flows through the source as well as the drain,
@@ -286,7 +295,8 @@ are stated for the array's user in ``doc/array.md``.
        run signoff/onarow.toml``: keep_ok is 1 over a 20 us read of 0 at
        ff_125 (row column_keep) and at every corner at both supplies, and
        the keeper carries 347.8 times the column's leak at ff_125 (row
-       column_keeper, run at commit 0921aa7). The ``keeper_removed`` ``[[fault]]`` fails
+       column_keeper, run at commit 0921aa7). The ``keeper_removed``
+       ``[[fault]]`` fails
        column_keeper. Without the keeper the drawn precharge device's
        off-current still holds RBL 64 mV below VDD, so keep_ok alone does
        not show the keeper (L4). Not built yet: the datasheet's
@@ -508,7 +518,9 @@ Review of the periphery plan
        ``doc/write_timing.csv``) with a 100 ps step at 1.2 V and 500 ps at
        1.0 V, and the wtrip ramp uses a 1 ns step. The searches of
        t_hold(D), t_pulse(WE) and t_setup(PRE_N) run outside CI through
-       ``make timing``. PATTERN_P2
+       ``make timing``. In M15 a pattern run took 242 to 254 s at 1.2 V
+       and 427 to 473 s at 1.0 V, and a wtrip run 49 to 60 s, and the
+       locked rows add up to 41.5 min on 2 cores.
    * - P3
      - medium
      - Pending reasons asked for D to change exactly at t_hold(D) and for
@@ -583,7 +595,10 @@ Review of the array benches and views
      - The test takes a cost between 0 and 30 mV at fs_27.
      - ``tests/test_array_write.py::test_write_path_costs_little_margin`` runs the
        wtrip and write benches at fs_27 through ``signoff sim`` and requires
-       the bitcell's margin less the array's between 0 and 30 mV. WTRIP_V3
+       the bitcell's margin less the array's between 0 and 30 mV. The
+       cost was 7.1 mV at fs_27 and 1.2 V and 4.8 mV at 1.0 V (M15 and
+       the test's own run), and 2.3 to 9.6 mV at the other corners at
+       1.2 V.
    * - V4
      - medium
      - The array's slower swing was credited to RWL delay along the word,
@@ -652,7 +667,8 @@ Review of the array benches and views
        ``doc/ci_budget.md``, from ``python3 doc/run_seconds.py leak read``
        on M14 (commit fbc9949, 8 cores): 17.7 s for a leak run and 50.0 s
        for a read run at 1.2 V, 12.2 s and 72.3 s at 1.0 V. The wtrip
-       stretch row at 1.0 V runs at fs_27 and ss_n40 only. PATTERN_V8
+       stretch row at 1.0 V runs at fs_27 and ss_n40 only. In M15 a
+       wtrip run took 49 to 60 s, 590.6 s for all eleven.
 
 The 1.0 V write row
 -------------------
