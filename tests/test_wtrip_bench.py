@@ -1,8 +1,6 @@
 """Write trip bench of the array and its measurement"""
 
 import re
-import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
@@ -10,7 +8,7 @@ import pytest
 
 from onarow.measure import wtrip
 from onarow.measure.smoke import bit_of
-from bench_tables import DAMAGES, assert_no_figure, damage_file, run_post
+from bench_tables import DAMAGES, assert_deck_current, assert_hold_switches, assert_no_figure, damage_file, run_post
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "xschem" / "wtrip_bench.spice"
@@ -315,35 +313,12 @@ def test_two_blocks_fail(tmp_path, capsys):
 # The deck
 
 def test_committed_deck_equals_a_fresh_run(tmp_path):
-    print("comparing", DECK.name, "with a fresh run of xschem/wtrip.py", flush=True)
-    assert DECK.is_file(), f"{DECK} is missing"
-    fresh = tmp_path / DECK.name
-    subprocess.run([sys.executable, str(ROOT / "xschem" / "wtrip.py"), str(fresh)], check=True, cwd=tmp_path)
-    assert fresh.read_text() == DECK.read_text()
+    assert_deck_current(DECK, ROOT / "xschem" / "wtrip.py", tmp_path)
 
 
 def test_deck_holds_every_stored_node_once():
     print("counting the hold switches of", DECK.name, flush=True)
-    text = DECK.read_text()
-    body = text[:text.index(".control")]
-    found = {}
-    for line in body.splitlines():
-        tokens = line.split()
-        if not tokens or line[0] in "*.+":
-            continue
-        for name in tokens[1:]:
-            match = re.fullmatch(r"xdut\.x(\d+)_(\d+)\.(s|sb)", name)
-            if match:
-                key = (int(match.group(1)), int(match.group(2)), match.group(3))
-                assert key not in found, f"{name} is set twice"
-                found[key] = tokens
-    assert len(found) == wtrip.WORDS * wtrip.BITS
-    assert all(kind == "s" for _, _, kind in found), "an SB node is set"
-
-    # check each switch against the bit that the measurement expects
-    for (word, bit, _), tokens in found.items():
-        rail = "vdd" if bit_of(wtrip.stored_word(word), bit) else "0"
-        assert tokens == [f"s{word}_{bit}", f"xdut.x{word}_{bit}.s", rail, "hold", "0", "hold"]
+    assert_hold_switches(DECK.read_text(), wtrip.stored_word)
 
 
 def test_every_bit_of_the_other_words_holds_both_values():

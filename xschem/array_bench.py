@@ -50,8 +50,25 @@ def timing(rows):
     return lines
 
 
-def stored_node(word, bit, node="s"):
-    return f"xdut.x{word}_{bit}.{node}"
+def stored_node(word, bit, node="s", flat=False):
+    """A stored node by the schematic's hierarchical name, or by the extracted array's flat one."""
+    return f"xdut.x{word}_{bit}_{node}" if flat else f"xdut.x{word}_{bit}.{node}"
+
+
+def hold_switches(stored_word, flat=False):
+    """A switch from S of every cell to the rail of its bit in stored_word(word), closed while hold is high."""
+    lines = []
+    for word in range(WORDS):
+        data = stored_word(word)
+        for bit in range(BITS):
+            rail = "vdd" if (data >> bit) & 1 else "0"
+            lines.append(f"s{word}_{bit} {stored_node(word, bit, flat=flat)} {rail} hold 0 hold")
+    return lines
+
+
+def included(header, netlist):
+    """The first lines of a deck that a command bench types out: signoff's header and netlist."""
+    return [f".include {header}", f".include {netlist}", ".option gmin=1e-15"]
 
 
 def write_deck(text, path):

@@ -10,7 +10,7 @@ from pathlib import Path
 FOLDER = Path(__file__).resolve().parent
 sys.path[:0] = [str(FOLDER.parent), str(FOLDER)]
 
-from array_bench import CELL, instance, stored_node, write_deck  # noqa: E402
+from array_bench import CELL, hold_switches, included, instance, write_deck  # noqa: E402
 from onarow import timing  # noqa: E402
 from onarow.measure import pattern  # noqa: E402
 
@@ -120,17 +120,6 @@ def sources(cycles, plan):
     return lines
 
 
-def hold_switches(flat):
-    """A switch from S of every cell to its rail, closed until the release."""
-    lines = []
-    for word in range(pattern.WORDS):
-        data = pattern.initial_word(word)
-        for bit in range(pattern.BITS):
-            node = f"xdut.x{word}_{bit}_s" if flat else stored_node(word, bit)
-            rail = "vdd" if pattern.bit_of(data, bit) else "0"
-            lines.append(f"s{word}_{bit} {node} {rail} hold 0 hold")
-    return lines
-
 
 def deck_text(corner, vdd, header, netlist, flat, table=timing.TABLE, data=pattern.DATA):
     cycles = pattern.read_data(data)
@@ -148,9 +137,7 @@ def deck_text(corner, vdd, header, netlist, flat, table=timing.TABLE, data=patte
         f"t_setup(PRE_N) {row.t_setup_ns:g} ns.",
         f"* The cycle of {plan.cycle_ns:g} ns fits {', '.join(plan.corners)} at {plan.supply:.1f} V.",
         "",
-        f".include {header}",
-        f".include {netlist}",
-        ".option gmin=1e-15",
+        *included(header, netlist),
         "",
         instance(driven),
         "vvdd vdd 0 {vdd}",
@@ -162,7 +149,7 @@ def deck_text(corner, vdd, header, netlist, flat, table=timing.TABLE, data=patte
         "* Set every cell through a switch that opens at the release, so that the initial point is an ordinary one",
         f"vhold hold 0 pwl 0 1 {ns(RELEASE_NS)} 1 {ns(RELEASE_NS + EDGE_NS)} 0",
         ".model hold sw vt=0.5 vh=0 ron=10 roff=1e15",
-        *hold_switches(flat),
+        *hold_switches(pattern.initial_word, flat),
         "",
         f".tran {ns(plan.step_ns)} {ns(plan.stop_ns)} 0 {ns(plan.step_ns)}",
         "",

@@ -7,7 +7,7 @@ from pathlib import Path
 FOLDER = Path(__file__).resolve().parent
 sys.path[:0] = [str(FOLDER.parent), str(FOLDER)]
 
-from array_bench import BITS, CELL, KIT_LIBRARY, WORDS, instance, pulse, stored_node, timing, write_deck  # noqa: E402
+from array_bench import CELL, KIT_LIBRARY, hold_switches, instance, pulse, timing, write_deck  # noqa: E402
 from onarow.measure import read  # noqa: E402
 
 DECK = FOLDER / "read_bench.spice"
@@ -22,16 +22,6 @@ TIMING = (
     ("tmax", "25p", "100p"),
 )
 
-
-def hold_switches():
-    """A switch from S of every cell to the rail of its bit, closed until trelease."""
-    lines = []
-    for word in range(WORDS):
-        data = read.stored_word(word)
-        for bit in range(BITS):
-            rail = "vdd" if read.bit_of(data, bit) else "0"
-            lines.append(f"s{word}_{bit} {stored_node(word, bit)} {rail} hold 0 hold")
-    return lines
 
 
 def deck_text():
@@ -61,7 +51,7 @@ def deck_text():
         "* Set every cell through a switch that opens at trelease, so that the initial point is an ordinary one",
         "vhold hold 0 pwl 0 1 {trelease} 1 {trelease+tedge} 0",
         ".model hold sw vt=0.5 vh=0 ron=10 roff=1e15",
-        *hold_switches(),
+        *hold_switches(read.stored_word),
         "",
         "* A lone read inverter for its switching point, swept before the transient",
         "xinv vin vout vdd 0 onarow_read_inverter",

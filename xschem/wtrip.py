@@ -7,22 +7,11 @@ from pathlib import Path
 FOLDER = Path(__file__).resolve().parent
 sys.path[:0] = [str(FOLDER.parent), str(FOLDER)]
 
-from array_bench import BITS, CELL, KIT_LIBRARY, WORDS, instance, stored_node, write_deck  # noqa: E402
+from array_bench import CELL, KIT_LIBRARY, hold_switches, instance, write_deck  # noqa: E402
 from onarow.measure import wtrip  # noqa: E402
-from onarow.measure.smoke import bit_of  # noqa: E402
 
 DECK = FOLDER / "wtrip_bench.spice"
 
-
-def hold_switches():
-    """A switch from S of every cell to the rail of its bit, closed until trelease."""
-    lines = []
-    for word in range(WORDS):
-        data = wtrip.stored_word(word)
-        for bit in range(BITS):
-            rail = "vdd" if bit_of(data, bit) else "0"
-            lines.append(f"s{word}_{bit} {stored_node(word, bit)} {rail} hold 0 hold")
-    return lines
 
 
 def deck_text():
@@ -59,7 +48,7 @@ def deck_text():
         "* carries unselected cells that oppose the data on it and cells that agree with it.",
         "vhold hold 0 pwl 0 1 {trelease} 1 {trelease+tedge} 0",
         ".model hold sw vt=0.5 vh=0 ron=10 roff=1e15",
-        *hold_switches(),
+        *hold_switches(wtrip.stored_word),
         "",
         "* The ramp moves about a millivolt per ns, so a 1 ns step resolves the trip well enough",
         ".tran 1n {tstop} 0 1n",
