@@ -381,15 +381,15 @@ The steps were checked against a 25 ps maximum step at ss_n40, outside CI, by re
 
 ## Timing rules
 
-You must keep the rules below. t_hold(D), t_pulse(WE) and t_setup(PRE_N) will be measured on the extracted array and given in the Liberty files and the datasheet.
+You must keep the rules below. The figures are the largest of `doc/write_timing.csv` at each supply (Write timing, above), all at ss_n40. The Liberty files and the datasheet will give them per corner.
 
 | Parameter | Rule | Measured |
 |---|---|---|
-| t_hold(D) | D must not change for at least t_hold(D) after WE falls. | At every corner and supply that a pattern row runs at, on the extracted 16x16 array. Not built yet. |
-| t_pulse(WE) | WE must stay high for at least t_pulse(WE). | As t_hold(D). Not built yet. |
+| t_hold(D) | D must not change for at least t_hold(D) after WE falls. | 1.3 ns at 1.2 V, 25.5 ns at 1.0 V |
+| t_pulse(WE) | WE must stay high for at least t_pulse(WE). | 1.65 ns at 1.2 V, 30.5 ns at 1.0 V |
 | Read phase | Any length, because the keeper holds a read of 0. | keep_ok and keeper_ratio of the column bench, above. |
-| t_setup(PRE_N) | PRE_N must rise at least t_setup(PRE_N) before any RE rises, so that the buffered PRE_N has turned every precharge device off before RWL rises. | Not measured yet. Until it is, keep the read bench's lead of 2 ns at 1.2 V and 40 ns at 1.0 V. With those leads the buffered PRE_N reached 90% of VDD at least 0.578 ns (1.2 V) and 11.47 ns (1.0 V) before RWL15 reached 10% of VDD, both at ss_n40, the least spare of the nine corners. |
+| t_setup(PRE_N) | PRE_N must rise at least t_setup(PRE_N) before any RE rises, so that the buffered PRE_N has turned every precharge device off before RWL rises. | 0.953 ns at 1.2 V, 19.375 ns at 1.0 V. The read bench keeps its own leads of 2 ns at 1.2 V and 40 ns at 1.0 V, with which the buffered PRE_N reached 90% of VDD at least 0.578 ns (1.2 V) and 11.47 ns (1.0 V) before RWL15 reached 10% of VDD, both at ss_n40. |
 
-t_hold(D) is the shortest hold after which the stored node moves by less than 10% of VDD. The D hold time is needed because, when D changes as WE falls, the write driver moves WBLB through a single inverter stage while WWL falls later through the wordline buffer, and the cell that was just written can take the new value of D. This is worst at ss_n40, where a schematic study with estimated loads (`benches/review/d_hold.sp`) needed 850 ps at 1.2 V. A hold 25 ps shorter than t_hold(D) can leave the cell metastable, so the pattern bench changes D at t_hold(D) plus 20%. At 1.0 V and ss_n40 the hvt pull-ups of the hd buffers are so slow that WWL fell 21.5 ns after WE, D had to be held 18 ns, and a WE pulse of 3.5 ns wrote nothing, so both limits are given per supply.
+t_hold(D) is the shortest hold after which the stored node moves by less than 10% of VDD. The D hold time is needed because, when D changes as WE falls, the write driver moves WBLB through a single inverter stage while WWL falls later through the wordline buffer, and the cell that was just written can take the new value of D. This is worst at ss_n40, where a schematic study with estimated loads (`benches/review/d_hold.sp`) needed 850 ps at 1.2 V. A hold 25 ps shorter than t_hold(D) can leave the cell metastable, so the pattern bench changes D at t_hold(D) plus 20%. On the extracted array ss_n40 needs 1.3 ns at 1.2 V. At 1.0 V and ss_n40 the hvt pull-ups of the hd buffers are so slow that WWL fell 21.5 ns after WE, D had to be held 18 ns, and a WE pulse of 3.5 ns wrote nothing, so both limits are given per supply.
 
 WE and RE of one word must never be asserted in the same read phase. Depending on the skew between the wordlines, a word that is read while it is written can return neither the old nor the new word, so the behavioural Verilog returns X on Q in that case. Writing one word while reading another is allowed.
