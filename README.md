@@ -34,7 +34,7 @@ The signed-off arrays are onarow_array8t_8x8, onarow_array8t_9x15 and onarow_arr
 
 `make characterise` reruns the device characterisation study, which sweeps the channel length of nfet_01v8 and nfet_01v8_lvt at every corner and chooses the read-stack length (`doc/characterisation.md`). It is not part of `make test`, which runs a short form of it (two corners, three lengths) among the pytest tests. Its pictures need Matplotlib.
 
-`make timing` searches the write timing of the extracted 16x16 array, t_pulse(WE), t_hold(D) and t_setup(PRE_N), at the corners and supplies of the pattern rows, and writes `doc/write_timing.csv` (`doc/array.md`, Write timing). It runs outside CI, with five array runs at a time of about 2.3 GB each, and took TIMING_MINUTES minutes on the 8-core machine. `make test` tries the row of ss_n40 and 1.2 V again.
+`make timing` searches the write timing of the extracted 16x16 array, t_pulse(WE), t_hold(D) and t_setup(PRE_N), at the corners and supplies of the pattern rows, and writes `doc/write_timing.csv` (`doc/array.md`, Write timing). It runs outside CI, with five array runs at a time of about 2.3 GB each, and took 40 minutes on the 8-core machine on 2026-12-25. `make test` tries the row of ss_n40 and 1.2 V again.
 
 `make sizing` reruns the bitcell sizing study, which scans the write margin against the pull-up length and the access and pull-down widths at every corner and shows why the bitcell has its sizes (`doc/bitcell.md`). `make test` runs two of its candidates at fs_27 among the pytest tests. Its picture needs Matplotlib.
 
@@ -42,9 +42,9 @@ The signed-off arrays are onarow_array8t_8x8, onarow_array8t_9x15 and onarow_arr
 
 | Folder | Contents |
 |---|---|
-| `onarow/` | the Python package, which generates the devices with Magic, places the cells with klayout.db, tiles the cores and the arrays (`tiler.py`) and merges the GDS, whose `measure/` folder turns the bench data into figures, whose `checks/` folder holds the guard-ring layout check, and whose `characterise/` folder holds the device study |
+| `onarow/` | the Python package, which generates the devices with Magic, places the cells with klayout.db, tiles the cores and the arrays (`tiler.py`) and merges the GDS, whose `measure/` folder turns the bench data into figures, whose `checks/` folder holds the guard-ring layout check, and whose `characterise/` folder holds the device study and the write timing search, with `timing.py` reading the write timing table |
 | `xschem/` | schematics, symbols, the testbenches (`*_bench.sch`), the scripts that type out the tile, core, column and array netlists and the smoke testbench with their outputs, and the xschem set-up |
-| `signoff/` | the sign-off configuration, the specification and the pending list |
+| `signoff/` | the sign-off configuration, the specification, the pending list and `timing.toml`, which `make timing` runs through `signoff sim` |
 | `benches/` | studies that are not sign-off rows, such as the review cases in `benches/review/` and the bitcell sizing study in `benches/sizing/` |
 | `tests/` | pytest tests, with the inputs that the project writes in `tests/cases/` and the planted-fault patches in `tests/faults/` |
 | `doc/` | the bitcell's description, the device characterisation, the design review, the CI budget, and the array's read column, read and write benches, write timing table, ports and timing rules, with the scripts that print their tables (`figures.py`, `run_seconds.py`) and draw their pictures from a signoff run |
