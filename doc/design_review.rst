@@ -49,8 +49,8 @@ Review of the architecture
        2026-12-25: 69 s to start a run with ``.ic``, 2.8 s per simulated ns
        at 25 ps and 0.81 s at 100 ps, 15.7 s for an operating point. With
        the decks as they stand the locked rows need 137 min on 2 cores, and
-       four deck settings that it names bring them to 40.8 min. The pattern
-       and leak benches that take those settings are not built yet. The
+       four deck settings that it names bring them to 40.8 min. The leak,
+       read, wtrip and pattern benches take those settings. The
        bitcell decks load the kit's
        combined library and use KLU, and the spec check with the hold,
        write and retention benches took 37 s on 8 cores in the run of
@@ -78,7 +78,11 @@ Review of the architecture
        stack fault added, the ``.ci/run`` of a clean clone at commit
        eea632f, held to two cores with ``taskset -c 0,1``, took 1,426 s, of
        which pytest took 232 s and signoff drc 12 s, lvs 20 s, pex 20 s,
-       spec 879 s and faults 126 s.
+       spec 879 s and faults 126 s. With the wtrip and pattern benches
+       added, the ``.ci/run`` of a clean clone at commit ab17b8d, held to
+       two cores with ``taskset -c 0,1``, took 2,747 s, of which pytest
+       took 444 s and signoff drc 14 s, lvs 24 s, pex 24 s, spec 2,166 s
+       and faults 120 s.
    * - DR2
      - high
      - Drivers at ss_n40. Every sky130_fd_sc_hd pull-up is hvt, and with a

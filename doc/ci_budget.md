@@ -94,7 +94,7 @@ The bitcell, column and smoke rows give the seconds of M13's runs from their fol
 | Total on one thread | | | | | 4974.8 | |
 | On 2 cores | | | | | 2487.4 | |
 
-The `.ci/run` of a clean clone at commit 22a4331, with an empty HOME and held to two cores by `taskset -c 0,1` on 2026-12-25, took 579 s in all. pytest took 191 s, and signoff reported drc 17 s, lvs 32 s, pex 32 s, spec 329 s and faults 37 s, with the array benches other than the smoke still pending. Some of signoff's checks run side by side, so their seconds add up to more than their share of the 579 s. With the leak and read benches and the bypassed read stack fault, the same kind of run at commit eea632f took 1,426 s in all. pytest took 232 s, and signoff reported drc 12 s, lvs 20 s, pex 20 s, spec 879 s and faults 126 s. The leak runs took 211 s and the read runs 1,005 s there, two at a time, against 269 s and 1,101 s in M14.
+The `.ci/run` of a clean clone at commit 22a4331, with an empty HOME and held to two cores by `taskset -c 0,1` on 2026-12-25, took 579 s in all. pytest took 191 s, and signoff reported drc 17 s, lvs 32 s, pex 32 s, spec 329 s and faults 37 s, with the array benches other than the smoke still pending. Some of signoff's checks run side by side, so their seconds add up to more than their share of the 579 s. With the leak and read benches and the bypassed read stack fault, the same kind of run at commit eea632f took 1,426 s in all. pytest took 232 s, and signoff reported drc 12 s, lvs 20 s, pex 20 s, spec 879 s and faults 126 s. The leak runs took 211 s and the read runs 1,005 s there, two at a time, against 269 s and 1,101 s in M14. With the wtrip and pattern benches, the same kind of run at commit ab17b8d took 2,747 s in all. pytest took 444 s, and signoff reported drc 14 s, lvs 24 s, pex 24 s, spec 2,166 s and faults 120 s. Its six pattern runs took 221 to 233 s at 1.2 V and 423 and 469 s at 1.0 V, and its eleven wtrip runs 42 to 60 s, two at a time.
 
 The sum on 2 cores is the sum on one thread divided by 2. Signoff keeps both cores busy with runs of one thread, and the longest run (pattern_1v0, 2,811 s) is shorter than half the sum. The build and pytest come on top of the table (pytest took 191 s in the CI run above). `tests/test_ci_budget.py` checks that the rows add up.
 
