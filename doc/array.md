@@ -331,7 +331,7 @@ The row wtrip_margin holds margin_mv to at least 200 mV at fs_27, the corner wit
 
 The table is printed by `python3 doc/figures.py wtrip` from the sign-off run M15 of `doc/ci_budget.md` (commit 4cbafe4), where the bitcell columns are the write_margin rows of the bitcell's own write bench. wtrip_margin is met at fs_27 with 259.6 mV, and the write path costs 2.3 to 9.6 mV against the bitcell at every corner at 1.2 V. On "c" extraction every cell of word 15 hangs on one WWL15 node and every cell of a bit on one pair of bitline nodes, so the 16 cells of word 15 trip within 0.07 mV of each other. At 1.0 V wtrip_margin_1v0 misses at fs_27, as the bitcell's own write_margin_1v0 does (see `doc/bitcell.md`).
 
-`tests/test_array_write.py` runs the wtrip and write benches at fs_27 and compares the two. The write path must cost between 0 and 30 mV of margin, because a schematic run through buf_4 and inv_4 drivers cost 9 mV (the design review's finding V3). It cost 7.1 mV at 1.2 V and 4.8 mV at 1.0 V in the helper run of 2026-12-25 (259.6 mV against the bitcell's 266.7 mV, and 137.7 mV against 142.5 mV). The same test reads WWL15 where SB of X15_15 first exceeds S straight from the saved table and holds margin_mv within 5 mV of VDD minus it. A rerun of the fs_27 deck with a 0.25 ns step gave 259.03 mV, 0.53 mV below the 1 ns step, in 169 s against 57 s.
+`tests/test_array_write.py` runs the wtrip and write benches at fs_27 and compares the two. The write path must cost between 0 and 30 mV of margin, because a schematic run through buf_4 and inv_4 drivers cost 9 mV (the design review's finding V3). It cost 7.1 mV at 1.2 V and 4.8 mV at 1.0 V in a run of the test on 2026-12-25 (259.6 mV against the bitcell's 266.7 mV, and 137.7 mV against 142.5 mV). The same test reads WWL15 where SB of X15_15 first exceeds S straight from the saved table and holds margin_mv within 5 mV of VDD minus it. A rerun of the fs_27 deck with a 0.25 ns step, outside CI, gave 259.03 mV, 0.53 mV below the 1 ns step, in 169 s against 57 s.
 
 ## Pattern bench
 
