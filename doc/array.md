@@ -377,7 +377,7 @@ The seconds run from the header that signoff wrote to the last file of the run (
 
 The picture is drawn by `doc/plot_pattern.py` from the pattern run at ss_n40 and 1.2 V of M15. It shows WE0, WE15, WWL15 and D1 in the first plot, RE0, RE15 and PRE_N in the second, and the Q bits of each read in the third, red where 1 was last written and blue where 0 was, with the read windows shaded.
 
-The steps were checked against a 25 ps maximum step at ss_n40, outside CI, by rerunning the same deck with only the step changed (scratch runs of 2026-12-25 through `signoff sim`). At 1.2 V both steps read back all 24 cycles. The slowest access was 2.3626 ns at 100 ps and 2.3693 ns at 25 ps, the access of no read moved by more than 8.8 ps, and the highest read-0 Q moved by 0.6 mV. The 25 ps run took 645 s against 237 s. STEP_1V0
+The steps were checked against a 25 ps maximum step at ss_n40, outside CI, by rerunning the same deck with only the step changed (scratch runs of 2026-12-25 through `signoff sim`). At 1.2 V both steps read back all 24 cycles. The slowest access was 2.3626 ns at 100 ps and 2.3693 ns at 25 ps, the access of no read moved by more than 8.8 ps, and the highest read-0 Q moved by 0.6 mV. The 25 ps run took 645 s against 237 s. At 1.0 V both steps read back all 24 cycles as well. The slowest access was 29.209 ns at 500 ps and 29.254 ns at 25 ps, the access of no read moved by more than 45.3 ps, and the highest read-0 Q was 25.8 mV and 28.0 mV. The 25 ps run took 6,860 s against 473 s, so only the longer steps fit the CI budget.
 
 ## Timing rules
 
