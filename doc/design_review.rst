@@ -522,7 +522,10 @@ Review of the periphery plan
        ``doc/write_timing.csv``) with a 100 ps step at 1.2 V and 500 ps at
        1.0 V, and the wtrip ramp uses a 1 ns step. The searches of
        t_hold(D), t_pulse(WE) and t_setup(PRE_N) run outside CI through
-       ``make timing``. In M15 a pattern run took 242 to 254 s at 1.2 V
+       ``make timing``. Both steps of the pattern were checked against a
+       25 ps step at ss_n40 outside CI, with the same 24 good cycles and
+       accesses within 8.8 ps (1.2 V) and 45.3 ps (1.0 V) (``doc/array.md``,
+       Pattern bench). In M15 a pattern run took 242 to 254 s at 1.2 V
        and 427 to 473 s at 1.0 V, and a wtrip run 49 to 60 s, and the
        locked rows add up to 41.5 min on 2 cores.
    * - P3
