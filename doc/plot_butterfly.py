@@ -9,7 +9,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
 from onarow.measure.butterfly import read_butterfly, squares
-from onarow.measure.wrdata import DataError
+import plotting  # noqa: E402
 
 RUNS = Path("build/signoff/onarow/spec/hold")
 
@@ -38,19 +38,7 @@ def plot(corner, png):
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 2:
-        print("usage: python3 doc/plot_butterfly.py CORNER PNG (for example sf_27 doc/butterfly_sf_27.png)",
-              file=sys.stderr)
-        return 2
-    corner, png = argv
-    try:
-        plot(corner, png)
-    except DataError as error:
-        print(f"plot_butterfly: {error}; run signoff first", file=sys.stderr)
-        return 1
-    print(f"plot_butterfly: wrote {png}")
-    return 0
+    return plotting.run("plot_butterfly", "CORNER PNG (for example sf_27 doc/butterfly_sf_27.png)", plot, argv, hint="; run signoff first")
 
 
 if __name__ == "__main__":

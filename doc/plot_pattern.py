@@ -11,7 +11,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 sys.path[:0] = [str(Path(__file__).resolve().parent.parent)]
 
 from onarow.measure import pattern  # noqa: E402
-from onarow.measure.wrdata import DataError  # noqa: E402
+import plotting  # noqa: E402
 
 # The first counted cycles
 SHOWN = (3, 4, 5)
@@ -76,18 +76,7 @@ def plot(folder, png):
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 2:
-        print("usage: python3 doc/plot_pattern.py RUN_FOLDER PNG", file=sys.stderr)
-        return 2
-    folder, png = argv
-    try:
-        plot(folder, png)
-    except DataError as error:
-        print(f"plot_pattern: {error}", file=sys.stderr)
-        return 1
-    print(f"plot_pattern: wrote {png}")
-    return 0
+    return plotting.run("plot_pattern", "RUN_FOLDER PNG", plot, argv)
 
 
 if __name__ == "__main__":

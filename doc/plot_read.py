@@ -9,7 +9,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
 from onarow.measure import read
-from onarow.measure.wrdata import DataError
+import plotting  # noqa: E402
 
 RUNS = Path("build/signoff/onarow/spec/read")
 
@@ -55,18 +55,7 @@ def plot(corner, png):
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 2:
-        print("usage: python3 doc/plot_read.py RUN PNG (for example ss_n40 doc/read_ss_n40.png)", file=sys.stderr)
-        return 2
-    corner, png = argv
-    try:
-        plot(corner, png)
-    except DataError as error:
-        print(f"plot_read: {error}; run signoff first", file=sys.stderr)
-        return 1
-    print(f"plot_read: wrote {png}")
-    return 0
+    return plotting.run("plot_read", "RUN PNG (for example ss_n40 doc/read_ss_n40.png)", plot, argv, hint="; run signoff first")
 
 
 if __name__ == "__main__":

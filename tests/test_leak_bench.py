@@ -1,14 +1,12 @@
 """Leak bench and its measurement"""
 
 import re
-import subprocess
-import sys
 from pathlib import Path
 
 import pytest
 
 from onarow.measure import leak
-from bench_tables import DAMAGES, assert_no_figure, damage_file, run_post
+from bench_tables import DAMAGES, assert_deck_current, assert_no_figure, damage_file, run_post, stored_node_elements
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "xschem" / "leak_bench.spice"
@@ -158,30 +156,13 @@ def test_rows_other_than_one_per_state_fail(tmp_path, capsys, order):
 
 # The deck
 
-def elements(text):
-    """The element lines of a deck, outside its control block."""
-    body = text[:text.index(".control")]
-    return [line.split() for line in body.splitlines() if line.strip() and line[0] not in "*.+"]
-
-
 def test_committed_deck_equals_a_fresh_run(tmp_path):
-    print("comparing", DECK.name, "with a fresh run of xschem/leak.py", flush=True)
-    assert DECK.is_file(), f"{DECK} is missing"
-    fresh = tmp_path / DECK.name
-    subprocess.run([sys.executable, str(ROOT / "xschem" / "leak.py"), str(fresh)], check=True, cwd=tmp_path)
-    assert fresh.read_text() == DECK.read_text()
+    assert_deck_current(DECK, ROOT / "xschem" / "leak.py", tmp_path)
 
 
 def test_deck_sets_every_stored_node_once():
     print("counting the sources on the stored nodes of", DECK.name, flush=True)
-    found = {}
-    for tokens in elements(DECK.read_text()):
-        for node in tokens[1:]:
-            match = re.fullmatch(r"xdut\.x(\d+)_(\d+)\.(s|sb)", node)
-            if match:
-                key = (int(match.group(1)), int(match.group(2)), match.group(3))
-                assert key not in found, f"{node} is set twice"
-                found[key] = tokens
+    found = stored_node_elements(DECK.read_text())
     assert len(found) == leak.WORDS * leak.BITS
     assert all(node == "s" for _, _, node in found), "an SB node is set"
 

@@ -129,8 +129,8 @@ def test_setup_trial_leads_re_by_the_value(value):
 
 def test_deck_edges_cross_at_the_event_times():
     text, _ = search_module.deck_text("pulse", 0.7, 1.2, "header.spice", "cells.spice", True)
-    line = next(line for line in text.splitlines() if line.startswith("vwe15 "))
-    corners = [float(value) for value in re.findall(r"([\d.]+)n", line)]
+    element = re.search(r"^vwe15 .*?(?=\n[^+])", text, re.MULTILINE | re.DOTALL).group(0)
+    corners = [0.0, *(float(value) for value in re.findall(r"([\d.]+)n", element))]
     _, enable = search_module.stimulus("pulse", 0.7, 1.2)[0]["WE15"]
     middles = [(corners[index] + corners[index + 1]) / 2 for index in range(1, len(corners), 2)]
     assert middles == pytest.approx(enable)
@@ -146,13 +146,13 @@ def test_deck_refuses_an_unknown_search():
 
 def test_netlist_kind_is_read_from_the_netlist(tmp_path):
     flat = tmp_path / "flat.spice"
-    flat.write_text(".subckt onarow_array8t_16x16 WE0\n.ends\n")
+    flat.write_text(".subckt onarow_array8t_16x16 WE0\nm1 x0_0_s x0_0_sb VSS VSS nfet\n.ends\n")
     nested = tmp_path / "nested.spice"
     nested.write_text(".subckt onarow_bitcell8t S SB\n.ends\n.subckt onarow_array8t_16x16 WE0\n.ends\n")
     other = tmp_path / "other.spice"
     other.write_text(".subckt something\n.ends\n")
     assert search_module.netlist_is_flat(flat) and not search_module.netlist_is_flat(nested)
-    with pytest.raises(SearchError):
+    with pytest.raises(DataError):
         search_module.netlist_is_flat(other)
 
 

@@ -71,6 +71,30 @@ def included(header, netlist):
     return [f".include {header}", f".include {netlist}", ".option gmin=1e-15"]
 
 
+# The control block of every array deck starts and ends with these lines
+CONTROL = (".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames")
+ENDING = ("quit 0", ".endc", ".end")
+CORNERS_PER_LINE = 8
+
+
+def ns(value):
+    return f"{round(value, 6):.12g}n" if value else "0"
+
+
+def edge_pwl(start_high, changes, edge_ns):
+    """PWL corners of a pin that starts low or high and crosses VDD/2 at each time in changes, in ns."""
+    levels = ["0", "{vdd}"]
+    high = start_high
+    corners = [("0", levels[high])]
+    for moment in changes:
+        corners.append((ns(moment - edge_ns / 2), levels[high]))
+        high = not high
+        corners.append((ns(moment + edge_ns / 2), levels[high]))
+    pairs = [f"{moment} {level}" for moment, level in corners]
+    lines = [" ".join(pairs[index:index + CORNERS_PER_LINE]) for index in range(0, len(pairs), CORNERS_PER_LINE)]
+    return "pwl " + "\n+ ".join(lines)
+
+
 def write_deck(text, path):
     """Write beside the target and rename, so that a failed write leaves no partial deck."""
     path = Path(path)
@@ -78,3 +102,9 @@ def write_deck(text, path):
     partial.write_text(text)
     partial.replace(path)
     return path
+
+
+def deck_main(name, deck_text, default):
+    """Type out a committed deck, or write it to the path on the command line."""
+    written = write_deck(deck_text(), sys.argv[1] if len(sys.argv) > 1 else default)
+    print(f"{name}: wrote {written.name}")

@@ -7,7 +7,7 @@ from pathlib import Path
 FOLDER = Path(__file__).resolve().parent
 sys.path[:0] = [str(FOLDER.parent), str(FOLDER)]
 
-from array_bench import BITS, CELL, KIT_LIBRARY, WORDS, instance, stored_node, write_deck  # noqa: E402
+from array_bench import BITS, CELL, CONTROL, ENDING, KIT_LIBRARY, WORDS, deck_main, instance, stored_node  # noqa: E402
 from onarow.measure import leak  # noqa: E402
 
 DECK = FOLDER / "leak_bench.spice"
@@ -52,10 +52,7 @@ def deck_text():
         "vsel sel 0 0",
         *holds(),
         "",
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
+        *CONTROL,
         f"save {vectors}",
         "dc vsel 0 1 1",
         f"wrdata {leak.TABLES[0]} {vectors}",
@@ -64,13 +61,10 @@ def deck_text():
         f"option gmin={leak.GMIN[1]:g}",
         "dc vsel 0 1 1",
         f"wrdata {leak.TABLES[1]} {vectors}",
-        "quit 0",
-        ".endc",
-        ".end",
+        *ENDING,
     ]
     return "\n".join(lines) + "\n"
 
 
 if __name__ == "__main__":
-    written = write_deck(deck_text(), sys.argv[1] if len(sys.argv) > 1 else DECK)
-    print(f"leak: wrote {written.name}")
+    deck_main("leak", deck_text, DECK)

@@ -10,7 +10,7 @@ from pathlib import Path
 FOLDER = Path(__file__).resolve().parent
 sys.path[:0] = [str(FOLDER.parent), str(FOLDER)]
 
-from array_bench import CELL, hold_switches, included, instance, write_deck  # noqa: E402
+from array_bench import CELL, CONTROL, ENDING, edge_pwl, hold_switches, included, instance, ns, write_deck  # noqa: E402
 from onarow import timing  # noqa: E402
 from onarow.measure import pattern  # noqa: E402
 
@@ -26,9 +26,6 @@ READ_NS = {1.2: 4.0, 1.0: 50.0}
 PRECHARGE_NS = {1.2: 4.0, 1.0: 60.0}
 STEP_NS = {1.2: 0.1, 1.0: 0.5}
 ROUND_NS = {1.2: 1.0, 1.0: 10.0}
-
-# Source corners per line
-CORNERS_PER_LINE = 8
 
 
 @dataclass(frozen=True)
@@ -75,22 +72,8 @@ def cycle_timing(corner, vdd, table=timing.TABLE):
                   tuple(sorted(key[0] for key in rows)))
 
 
-def ns(value):
-    return f"{round(value, 6):.12g}n" if value else "0"
-
-
 def pwl(start_high, changes):
-    """PWL corners of a pin that starts low or high and crosses VDD/2 at each time in changes, in ns."""
-    levels = ["0", "{vdd}"]
-    high = start_high
-    corners = [("0", levels[high])]
-    for moment in changes:
-        corners.append((ns(moment - EDGE_NS / 2), levels[high]))
-        high = not high
-        corners.append((ns(moment + EDGE_NS / 2), levels[high]))
-    pairs = [f"{moment} {level}" for moment, level in corners]
-    lines = [" ".join(pairs[index:index + CORNERS_PER_LINE]) for index in range(0, len(pairs), CORNERS_PER_LINE)]
-    return "pwl " + "\n+ ".join(lines)
+    return edge_pwl(start_high, changes, EDGE_NS)
 
 
 def sources(cycles, plan):
@@ -153,17 +136,12 @@ def deck_text(corner, vdd, header, netlist, flat, table=timing.TABLE, data=patte
         "",
         f".tran {ns(plan.step_ns)} {ns(plan.stop_ns)} 0 {ns(plan.step_ns)}",
         "",
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
+        *CONTROL,
         f"save {pins} {states}",
         "run",
         f"wrdata {pattern.TABLE} {pins}",
         f"wrdata {pattern.STATE_TABLE} {states}",
-        "quit 0",
-        ".endc",
-        ".end",
+        *ENDING,
     ]
     return "\n".join(lines) + "\n"
 

@@ -7,7 +7,7 @@ from pathlib import Path
 FOLDER = Path(__file__).resolve().parent
 sys.path[:0] = [str(FOLDER.parent), str(FOLDER)]
 
-from array_bench import CELL, KIT_LIBRARY, hold_switches, instance, pulse, timing, write_deck  # noqa: E402
+from array_bench import CELL, CONTROL, ENDING, KIT_LIBRARY, deck_main, hold_switches, instance, pulse, timing  # noqa: E402
 from onarow.measure import read  # noqa: E402
 
 DECK = FOLDER / "read_bench.spice"
@@ -59,10 +59,7 @@ def deck_text():
         "",
         ".tran {tmax} {tstop} 0 {tmax}",
         "",
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
+        *CONTROL,
         "save v(vin) v(vout) v(vdd)",
         f"dc vin 0 1.2 {read.COARSE_V:g}",
         "meas dc coarse when v(vout)=v(vin) > /dev/null",
@@ -74,13 +71,10 @@ def deck_text():
         "run",
         f"wrdata {read.TABLE} {vectors}",
         f"wrdata {read.STATE_TABLE} {states}",
-        "quit 0",
-        ".endc",
-        ".end",
+        *ENDING,
     ]
     return "\n".join(lines) + "\n"
 
 
 if __name__ == "__main__":
-    written = write_deck(deck_text(), sys.argv[1] if len(sys.argv) > 1 else DECK)
-    print(f"read: wrote {written.name}")
+    deck_main("read", deck_text, DECK)

@@ -7,7 +7,7 @@ from pathlib import Path
 FOLDER = Path(__file__).resolve().parent
 sys.path[:0] = [str(FOLDER.parent), str(FOLDER)]
 
-from array_bench import CELL, instance as array_instance, pulse, timing, write_deck as write_text  # noqa: E402
+from array_bench import CELL, CONTROL, ENDING, instance as array_instance, pulse, timing, write_deck as write_text  # noqa: E402
 from onarow.measure import smoke  # noqa: E402
 
 DECK = FOLDER / "smoke_bench.spice"
@@ -97,18 +97,13 @@ def deck_text():
         "",
         ".tran {tmax} {tstop} 0 {tmax}",
         "",
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
+        *CONTROL,
         f"save {read_vectors}",
         f"save {state_vectors}",
         "run",
         f"wrdata {smoke.READ_TABLE} {read_vectors}",
         f"wrdata {smoke.STATE_TABLE} {state_vectors}",
-        "quit 0",
-        ".endc",
-        ".end",
+        *ENDING,
     ]
     return "\n".join(lines) + "\n"
 

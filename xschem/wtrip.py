@@ -7,7 +7,7 @@ from pathlib import Path
 FOLDER = Path(__file__).resolve().parent
 sys.path[:0] = [str(FOLDER.parent), str(FOLDER)]
 
-from array_bench import CELL, KIT_LIBRARY, hold_switches, instance, write_deck  # noqa: E402
+from array_bench import CELL, CONTROL, ENDING, KIT_LIBRARY, deck_main, hold_switches, instance  # noqa: E402
 from onarow.measure import wtrip  # noqa: E402
 
 DECK = FOLDER / "wtrip_bench.spice"
@@ -53,20 +53,14 @@ def deck_text():
         "* The ramp moves about a millivolt per ns, so a 1 ns step resolves the trip well enough",
         ".tran 1n {tstop} 0 1n",
         "",
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
+        *CONTROL,
         f"save {vectors}",
         "run",
         f"wrdata {wtrip.TABLE} {vectors}",
-        "quit 0",
-        ".endc",
-        ".end",
+        *ENDING,
     ]
     return "\n".join(lines) + "\n"
 
 
 if __name__ == "__main__":
-    written = write_deck(deck_text(), sys.argv[1] if len(sys.argv) > 1 else DECK)
-    print(f"wtrip: wrote {written.name}")
+    deck_main("wtrip", deck_text, DECK)

@@ -2,7 +2,6 @@
 
 import argparse
 import csv
-import math
 import os
 import subprocess
 import sys
@@ -14,17 +13,17 @@ import numpy as np
 
 from onarow import timing
 from onarow.measure.column import crossing
+from onarow.measure.pattern import netlist_is_flat
 from onarow.measure.wrdata import DataError, read_block
 
 ROOT = Path(__file__).resolve().parents[2]
 sys.path[:0] = [str(ROOT / "xschem")]
 
-from array_bench import BITS, WORDS, hold_switches, included, instance, stored_node  # noqa: E402
+from array_bench import BITS, CONTROL, ENDING, WORDS, edge_pwl, hold_switches, included, instance, stored_node  # noqa: E402
 
-# The searched word and bit: word 15 is farthest from the write drivers under word 0, and bit 15 from the
-# wordline drivers left of bit 0
+# The searched word is farthest from the write drivers under word 0. All its bits are judged, and bit 15 is
+# farthest from the wordline drivers left of bit 0.
 WORD = 15
-BIT = 15
 SEARCHES = ("pulse", "hold", "setup")
 FIGURE = {"pulse": "t_pulse_ns", "hold": "t_hold_ns", "setup": "t_setup_ns"}
 
@@ -75,34 +74,6 @@ def stored_word(word):
     if word == WORD:
         return WRITTEN
     return OTHERS[word % 2]
-
-
-def node_name(word, bit, node, flat):
-    return stored_node(word, bit, node, flat)
-
-
-def netlist_is_flat(path):
-    """An extracted array is one flat subcircuit; a schematic netlist still holds the bitcell's."""
-    text = Path(path).read_text(errors="replace").lower()
-    if ".subckt onarow_array8t_16x16" not in text:
-        raise SearchError(f"{path} holds no onarow_array8t_16x16")
-    return ".subckt onarow_bitcell8t" not in text
-
-
-def pwl(points):
-    return "pwl " + " ".join(f"{when:.6g}n {level}" for when, level in points)
-
-
-def edge_points(events, first, edge):
-    """PWL corners of a pin that starts at level first and toggles at each event time, its VDD/2 crossing."""
-    level = first
-    points = [(0.0, "{vdd}" if level else "0")]
-    for when in events:
-        start = when - edge / 2
-        points.append((start, "{vdd}" if level else "0"))
-        level ^= 1
-        points.append((start + edge, "{vdd}" if level else "0"))
-    return points
 
 
 def stimulus(search, value, vdd):
@@ -172,7 +143,7 @@ def deck_text(search, value, vdd, header, netlist, flat):
     ]
     for pin in sorted(pins):
         first, events = pins[pin]
-        lines.append(f"v{pin.lower()} {pin.lower()} 0 {pwl(edge_points(events, first, settings.edge_ns))}")
+        lines.append(f"v{pin.lower()} {pin.lower()} 0 {edge_pwl(first, events, settings.edge_ns)}")
 
     # set every cell through a switch that opens before the first edge
     lines += [
@@ -182,30 +153,23 @@ def deck_text(search, value, vdd, header, netlist, flat):
     ]
     lines += hold_switches(stored_word, flat)
 
-    vectors = ["v(vdd)", f"v(we{WORD})", "v(pre_n)", f"v(re{WORD})", "v(xdut.pre_nb)", f"v(xdut.rwl{WORD})",
-               f"v(xdut.wwl{WORD})", *(node_name(word, bit, node, flat).join(("v(", ")"))
-                                        for node in ("s", "sb") for word in range(WORDS) for bit in range(BITS))]
+    vectors = " ".join(columns(flat)[1:])
     lines += [
         "",
         f".tran {settings.step_ns}n {stop:.6g}n 0 {settings.step_ns}n",
         "",
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        f"save {' '.join(vectors)}",
+        *CONTROL,
+        f"save {vectors}",
         "run",
-        f"wrdata trial.txt {' '.join(vectors)}",
-        "quit 0",
-        ".endc",
-        ".end",
+        f"wrdata trial.txt {vectors}",
+        *ENDING,
     ]
     return "\n".join(lines) + "\n", checks
 
 
 def columns(flat):
     return ("time", "v(vdd)", f"v(we{WORD})", "v(pre_n)", f"v(re{WORD})", "v(xdut.pre_nb)", f"v(xdut.rwl{WORD})",
-            f"v(xdut.wwl{WORD})", *(node_name(word, bit, node, flat).join(("v(", ")"))
+            f"v(xdut.wwl{WORD})", *(f"v({stored_node(word, bit, node, flat)})"
                                      for node in ("s", "sb") for word in range(WORDS) for bit in range(BITS)))
 
 
@@ -221,7 +185,7 @@ def judge(block, checks, names, flat):
     supply = float(block[0, names.index("v(vdd)")])
     if supply <= 0 or np.max(np.abs(block[:, names.index("v(vdd)")] - supply)) > 1e-6 * supply:
         raise DataError("the supply column is not one positive value")
-    first_s = names.index(node_name(0, 0, "s", flat).join(("v(", ")")))
+    first_s = names.index(f"v({stored_node(0, 0, 's', flat)})")
     cells = block[:, first_s:first_s + WORDS * BITS].reshape(len(time), WORDS, BITS)
     complements = block[:, first_s + WORDS * BITS:first_s + 2 * WORDS * BITS].reshape(len(time), WORDS, BITS)
     limit = STATE_SHARE * supply
