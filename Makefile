@@ -1,9 +1,9 @@
 PYTHON ?= python3
 
-.PHONY: all netlists cells rings test characterise sizing timing clean
+.PHONY: all netlists cells views rings test characterise sizing timing clean
 .DELETE_ON_ERROR:
 
-all: netlists cells build/gds/onarow.gds
+all: netlists cells build/gds/onarow.gds views
 
 BENCHES = hold write retention
 COLUMN_BENCHES = column
@@ -33,6 +33,17 @@ cells: netlists
 # The file list is taken by the shell, because make's own wildcard can miss files written by onarow.build.
 build/gds/onarow.gds: cells
 	$(PYTHON) -m onarow.merge $@ $$(find build/gds -maxdepth 1 -name '*.gds' ! -name onarow.gds | sort)
+
+# The hand-over views: a LEF per listed cell, a symbol per listed cell and array size, and the behavioural
+# Verilog of every array size, with the testbench that places the 16x16 array's symbol
+views: build/gds/onarow.gds build/benches/views.spice
+	$(PYTHON) -m onarow.views.lef --out build/lef
+	$(PYTHON) -m onarow.views.symbol --out build/symbols
+	$(PYTHON) -m onarow.views.verilog --out build/verilog
+
+build/benches/views.spice: xschem/views_bench.sch xschem/onarow_array8t_16x16.sym
+	mkdir -p build/benches "$(HOME)/.xschem"
+	xschem -n -s -q -x --rcfile xschem/xschemrc -o build/benches -N views.spice --tcl 'set undo_type memory' $<
 
 # Cores and arrays that make builds, as tiler.CORES and tiler.ARRAYS list them
 CORES = 9x15

@@ -314,9 +314,16 @@ are stated for the array's user in ``doc/array.md``.
        depends on the skew between RWL and WWL and on the corner, which
        were not swept.
      - WE and RE of one word are not asserted in the same read phase.
-     - The port table and the datasheet state the rule. The behavioural
-       Verilog returns X on Q when both are asserted, and its simulation
-       will contain a case that asserts both. Not built yet.
+     - The timing rules of ``doc/array.md`` state the rule. The
+       behavioural Verilog returns X on every bit of Q once WE and RE of
+       one word have both been high in one read phase, in either order,
+       until PRE_N falls. ``tests/test_verilog.py::test_x_case`` drives
+       both orders and WE high earlier in the same read phase, and
+       ``test_read_phase_edges`` shows that WE in the precharge or in an
+       earlier read phase gives no X. The planted fault
+       ``verilog_read_during_write`` drops the rule and makes
+       ``test_x_case[read_during_write]`` fail. Not built yet: the
+       datasheet's statement of the rule.
 
 The figures of this table come from one run of ``python3
 benches/review/run.py`` on 2026-12-25, at schematic level with lumped
@@ -594,7 +601,20 @@ Review of the array benches and views
      - Verilog ports as buses cannot link against a LEF and a ``.subckt``
        whose ports are scalars.
      - Ports named exactly as the ``.subckt`` ports, held equal by a test.
-     - Not built yet (the views).
+     - ``onarow/views/verilog.py`` writes scalar ports in the order of the
+       ``.subckt`` line and stops when they differ from the size in the
+       cell's name. ``tests/test_views_names.py`` holds the Verilog ports
+       equal to the ``.subckt`` ports for all 81 sizes, and the Verilog,
+       ``.subckt``, LEF and symbol names equal for the 8x8, 9x15 and 16x16
+       arrays, and it shows that a swapped pair and a bus are seen.
+       ``tests/test_lef.py`` holds the LEF pins of every listed cell and
+       of a 10x12 array from the tiler equal to the ``.subckt`` ports.
+       ``tests/test_verilog.py::test_yosys_reads_every_size`` compares the
+       ports that Yosys reads with the ``.subckt`` ports of every size.
+       ``tests/test_openroad.py::test_top_links_every_pin`` links a top
+       module that instances each listed array by its scalar pins against
+       the array's LEF in OpenROAD and finds every pin connected, and a bus
+       port or a wrong pin name leaves a pin unconnected.
    * - V3
      - medium
      - The wtrip comparison expected the cost of the rejected buf_1 and
@@ -624,7 +644,17 @@ Review of the array benches and views
      - signoff counts li1 as a metal, so a LEF with OBS only on met1 to
        met3 fails its cover check.
      - OBS on li1, met1, met2 and met3.
-     - Not built yet (the LEF).
+     - ``onarow/views/lef.py`` covers every listed cell's outline with
+       OBS on li1, met1, met2 and met3, clear of the pins. signoff's lef
+       check passes on all 11 cells with no metal under no PIN or OBS
+       (``signoff run --only lef`` on 2026-12-25). The planted fault
+       ``lef_li1_uncovered`` leaves li1 out, and the lef check then failed
+       its cover item on every cell in a probe on a copy of the project.
+       The OBS keeps the wide-metal spacing from each pin (0.28 um on met1
+       and met2), because at 0.14 um OpenROAD's pin access found no access
+       point on four or five signal pins of each array
+       (``tests/test_openroad.py``, and the planted fault
+       ``lef_obs_too_close``).
    * - V6
      - medium
      - A read-0 RBL beside a falling neighbour droops by up to 269 mV, and

@@ -26,6 +26,7 @@ LVTN = (125, 44)
 HVTP = (78, 44)
 LABEL = {MET1: (68, 5), MET2: (69, 5), MET3: (70, 5)}
 PIN = {MET1: (68, 16), MET2: (69, 16), MET3: (70, 16)}
+BOUNDARY = (235, 4)
 
 # Cut sizes and enclosures (um)
 LICON_SIZE = 0.17
@@ -107,6 +108,22 @@ class Sheet:
 
     def around(self, layer, x, y, half_x, half_y):
         self.box(layer, x - half_x, y - half_y, x + half_x, y + half_y)
+
+    def outline(self, x1=None, y1=None, x2=None, y2=None):
+        """Draw the place-and-route boundary over a box, or over every shape of the cell when none is given."""
+        if x1 is None:
+            box = self.cell.dbbox()
+            x1, y1, x2, y2 = box.left, box.bottom, box.right, box.top
+        self.box(BOUNDARY, x1, y1, x2, y2)
+
+    def move_to_origin(self):
+        """Move every shape and placement so that the lower left corner of the cell is (0, 0).
+
+        A digital flow places a block's GDS by its origin, so a block starts at (0, 0) to keep its LEF free of
+        an ORIGIN offset. Returns where the old origin now lies (um)."""
+        box = self.cell.bbox()
+        self.cell.transform(db.Trans(-box.left, -box.bottom))
+        return -box.left / 1000, -box.bottom / 1000
 
     def place(self, child, x, y, mirror_x=False, mirror_y=False):
         """Place a child cell at (x, y); mirror_x flips left and right, mirror_y flips up and down."""

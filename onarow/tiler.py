@@ -2,6 +2,7 @@
 
 import argparse
 import sys
+from pathlib import Path
 
 from onarow import magic
 from onarow.layout import MET1, MET2, MET3, PSDM, VIA1, VIA1_SIZE, VIA2, VIA2_SIZE, Library
@@ -80,6 +81,10 @@ def build_core(library, words, bits, bitcell, dummy):
     for low, high in merge(vss):
         sheet.box(MET1, (bits + 1) * width, low, right + guard_ring.CENTRE, high)
     sheet.label(MET1, "VSS", right + guard_ring.CENTRE, (words + 1) * height / 2)
+
+    # Draw the outline and start the cell at (0, 0)
+    sheet.outline()
+    sheet.placed_at = sheet.move_to_origin()
     return sheet
 
 
@@ -121,7 +126,7 @@ def build_array(library, words, bits, core, inverter, foot, drivers, writers):
     write_rails = (("VDD", write_drivers.Y_VPWR_A), ("VSS", write_drivers.Y_VGND), ("VDD", write_drivers.Y_VPWR_B))
     sheet = library.cell(array_name(words, bits))
     width, height = plan.WIDTH, plan.HEIGHT
-    sheet.place(core, 0, 0)
+    sheet.place(core, -core.placed_at[0], -core.placed_at[1])
     sheet.place(drivers, 0, 0)
     sheet.place(writers, 0, 0)
 
@@ -186,9 +191,14 @@ def build_array(library, words, bits, core, inverter, foot, drivers, writers):
         sheet.label(MET2, f"Q{bit}", bit_x(bit, read_inverter.X_Q), y_pin)
     sheet.label(MET2, "PRE_N", write_drivers.X_PRE_N_IN, y_pin)
 
-    # Label the supplies on the left straps
-    sheet.label(MET3, "VDD", sum(left_vdd) / 2, bottom + 1.0, half=0.2)
-    sheet.label(MET3, "VSS", sum(left_vss) / 2, bottom + 1.0, half=0.2)
+    # Label the supplies on every strap, so that each strap is a pin for the chip's grid
+    for net, strips in (("VDD", (left_vdd, right_vdd)), ("VSS", (left_vss, right_vss))):
+        for strip in strips:
+            sheet.label(MET3, net, sum(strip) / 2, bottom + 1.0, half=0.2)
+
+    # Draw the outline and start the cell at (0, 0)
+    sheet.outline()
+    sheet.move_to_origin()
     return sheet
 
 
@@ -224,13 +234,26 @@ def main(argv=None):
     parser.add_argument("bits", help="bit count, 8 to 16")
     parser.add_argument("--out", default="build/arrays", help="folder for the GDS files, apart from the cells that make merges")
     args = parser.parse_args(argv)
+
+    # The views read the tiler, so they are loaded here
+    from onarow.views import lef, ports, symbol, verilog
+
     try:
         words, bits = count(args.words, "the word count"), count(args.bits, "the bit count")
         library = Library(args.out)
         cores, arrays = build(library, [(words, bits)])
         for sheet in (*cores, *arrays):
             print(f"tiler: wrote {library.write(sheet)}")
-    except (SizeError, magic.DeviceError) as error:
+
+        # Write the array's netlist and views beside its GDS
+        cell, port_list = ports.array_ports(words, bits)
+        netlist = Path(args.out) / f"{cell}.spice"
+        netlist.write_text(ports.array_script().array_netlist(words, bits))
+        print(f"tiler: wrote {netlist}")
+        print(f"tiler: wrote {lef.write(cell, Path(args.out) / f'{cell}.gds', port_list, args.out)}")
+        print(f"tiler: wrote {verilog.write(words, bits, args.out, netlist=netlist)}")
+        print(f"tiler: wrote {symbol.write(cell, port_list, args.out)}")
+    except (SizeError, magic.DeviceError, lef.LefError, ports.PortError, OSError) as error:
         print(f"tiler: {error}", file=sys.stderr)
         return 1
     return 0

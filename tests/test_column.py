@@ -80,8 +80,11 @@ def test_column_stacks_the_foot_under_word_0(built):
     placed = {inst.cell.name: inst.dcplx_trans.disp for inst in cell.each_inst() if inst.cell.name.startswith("onarow_")}
     words = [inst for inst in cell.each_inst() if inst.cell.name == bitcell8t.NAME]
     assert len(words) == column8t.WORDS
-    assert placed[read_inverter.NAME].y == pytest.approx(-read_inverter.HEIGHT)
-    assert placed[precharge.NAME].y == pytest.approx(-read_inverter.HEIGHT - precharge.HEIGHT)
+    # measure from word 0, since the column is moved to start at (0, 0)
+    word0 = min(inst.dcplx_trans.disp.y for inst in words)
+    assert placed[read_inverter.NAME].y - word0 == pytest.approx(-read_inverter.HEIGHT)
+    assert placed[precharge.NAME].y - word0 == pytest.approx(-read_inverter.HEIGHT - precharge.HEIGHT)
+    assert placed[precharge.NAME].y == pytest.approx(0)
     assert cell.dbbox().width() == pytest.approx(plan.WIDTH)
 
 

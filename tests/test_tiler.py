@@ -100,7 +100,10 @@ def test_ring_encloses_the_dummies(tmp_path):
     print("measuring the ring of a 9 by 15 core", flush=True)
     layout, top = core_layout(tmp_path, 9, 15)
     ring = next(inst for inst in top.each_inst() if inst.cell.name.startswith("onarow_guard_ring_"))
-    box = ring.bbox()
+    # measure from the first bitcell, since the core is moved to start at (0, 0)
+    first = min((inst.trans.disp.x, inst.trans.disp.y) for inst in top.each_inst()
+                if inst.cell.name == "onarow_bitcell8t")
+    box = ring.bbox().moved(-first[0], -first[1])
 
     # the implant band starts at the clearance outside the dummy ring
     dbu = layout.dbu

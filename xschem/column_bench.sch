@@ -9,45 +9,45 @@ words hold 1. The swing part reads a 1 from word 15 while the 15 other words hol
 After each window a 1 S conductance (Bforce, switched by ctl) ties RBL to vforce, whose current gives the
 column's leak at VDD and the keeper's current at VDD - 150 mV (keep part) and the read current (swing part).} -40 -760 0 0 0.3 0.3 {}
 C {onarow_column8t_16.sym} 400 0 0 0 {name=xdut}
-C {devices/lab_pin.sym} 250 -320 0 0 {name=l1 sig_type=std_logic lab=wwl}
-C {devices/lab_pin.sym} 250 -300 0 0 {name=l2 sig_type=std_logic lab=rwl}
-C {devices/lab_pin.sym} 250 -280 0 0 {name=l3 sig_type=std_logic lab=wwl}
-C {devices/lab_pin.sym} 250 -260 0 0 {name=l4 sig_type=std_logic lab=rwl}
-C {devices/lab_pin.sym} 250 -240 0 0 {name=l5 sig_type=std_logic lab=wwl}
-C {devices/lab_pin.sym} 250 -220 0 0 {name=l6 sig_type=std_logic lab=rwl}
-C {devices/lab_pin.sym} 250 -200 0 0 {name=l7 sig_type=std_logic lab=wwl}
-C {devices/lab_pin.sym} 250 -180 0 0 {name=l8 sig_type=std_logic lab=rwl}
-C {devices/lab_pin.sym} 250 -160 0 0 {name=l9 sig_type=std_logic lab=wwl}
-C {devices/lab_pin.sym} 250 -140 0 0 {name=l10 sig_type=std_logic lab=rwl}
-C {devices/lab_pin.sym} 250 -120 0 0 {name=l11 sig_type=std_logic lab=wwl}
-C {devices/lab_pin.sym} 250 -100 0 0 {name=l12 sig_type=std_logic lab=rwl}
-C {devices/lab_pin.sym} 250 -80 0 0 {name=l13 sig_type=std_logic lab=wwl}
-C {devices/lab_pin.sym} 250 -60 0 0 {name=l14 sig_type=std_logic lab=rwl}
-C {devices/lab_pin.sym} 250 -40 0 0 {name=l15 sig_type=std_logic lab=wwl}
-C {devices/lab_pin.sym} 250 -20 0 0 {name=l16 sig_type=std_logic lab=rwl}
+C {devices/lab_pin.sym} 250 -640 0 0 {name=l1 sig_type=std_logic lab=wwl}
+C {devices/lab_pin.sym} 250 -600 0 0 {name=l2 sig_type=std_logic lab=rwl}
+C {devices/lab_pin.sym} 250 -560 0 0 {name=l3 sig_type=std_logic lab=wwl}
+C {devices/lab_pin.sym} 250 -520 0 0 {name=l4 sig_type=std_logic lab=rwl}
+C {devices/lab_pin.sym} 250 -480 0 0 {name=l5 sig_type=std_logic lab=wwl}
+C {devices/lab_pin.sym} 250 -440 0 0 {name=l6 sig_type=std_logic lab=rwl}
+C {devices/lab_pin.sym} 250 -400 0 0 {name=l7 sig_type=std_logic lab=wwl}
+C {devices/lab_pin.sym} 250 -360 0 0 {name=l8 sig_type=std_logic lab=rwl}
+C {devices/lab_pin.sym} 250 -320 0 0 {name=l9 sig_type=std_logic lab=wwl}
+C {devices/lab_pin.sym} 250 -280 0 0 {name=l10 sig_type=std_logic lab=rwl}
+C {devices/lab_pin.sym} 250 -240 0 0 {name=l11 sig_type=std_logic lab=wwl}
+C {devices/lab_pin.sym} 250 -200 0 0 {name=l12 sig_type=std_logic lab=rwl}
+C {devices/lab_pin.sym} 250 -160 0 0 {name=l13 sig_type=std_logic lab=wwl}
+C {devices/lab_pin.sym} 250 -120 0 0 {name=l14 sig_type=std_logic lab=rwl}
+C {devices/lab_pin.sym} 250 -80 0 0 {name=l15 sig_type=std_logic lab=wwl}
+C {devices/lab_pin.sym} 250 -40 0 0 {name=l16 sig_type=std_logic lab=rwl}
 C {devices/lab_pin.sym} 250 0 0 0 {name=l17 sig_type=std_logic lab=wwl}
-C {devices/lab_pin.sym} 250 20 0 0 {name=l18 sig_type=std_logic lab=rwl}
-C {devices/lab_pin.sym} 250 40 0 0 {name=l19 sig_type=std_logic lab=wwl}
-C {devices/lab_pin.sym} 250 60 0 0 {name=l20 sig_type=std_logic lab=rwl}
-C {devices/lab_pin.sym} 250 80 0 0 {name=l21 sig_type=std_logic lab=wwl}
-C {devices/lab_pin.sym} 250 100 0 0 {name=l22 sig_type=std_logic lab=rwl}
-C {devices/lab_pin.sym} 250 120 0 0 {name=l23 sig_type=std_logic lab=wwl}
-C {devices/lab_pin.sym} 250 140 0 0 {name=l24 sig_type=std_logic lab=rwl}
-C {devices/lab_pin.sym} 250 160 0 0 {name=l25 sig_type=std_logic lab=wwl}
-C {devices/lab_pin.sym} 250 180 0 0 {name=l26 sig_type=std_logic lab=rwl}
-C {devices/lab_pin.sym} 250 200 0 0 {name=l27 sig_type=std_logic lab=wwl}
-C {devices/lab_pin.sym} 250 220 0 0 {name=l28 sig_type=std_logic lab=rwl}
-C {devices/lab_pin.sym} 250 240 0 0 {name=l29 sig_type=std_logic lab=wwl}
-C {devices/lab_pin.sym} 250 260 0 0 {name=l30 sig_type=std_logic lab=rwl}
-C {devices/lab_pin.sym} 250 280 0 0 {name=l31 sig_type=std_logic lab=wwl15}
-C {devices/lab_pin.sym} 250 300 0 0 {name=l32 sig_type=std_logic lab=rwl15}
-C {devices/lab_pin.sym} 250 320 0 0 {name=l33 sig_type=std_logic lab=pre_n}
-C {devices/lab_pin.sym} 550 -300 0 1 {name=l34 sig_type=std_logic lab=wbl}
-C {devices/lab_pin.sym} 550 -260 0 1 {name=l35 sig_type=std_logic lab=wblb}
-C {devices/lab_pin.sym} 550 -220 0 1 {name=l36 sig_type=std_logic lab=rbl}
-C {devices/lab_pin.sym} 550 -180 0 1 {name=l37 sig_type=std_logic lab=q}
-C {devices/lab_pin.sym} 400 -360 0 0 {name=l38 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 400 360 0 0 {name=l39 sig_type=std_logic lab=0}
+C {devices/lab_pin.sym} 250 40 0 0 {name=l18 sig_type=std_logic lab=rwl}
+C {devices/lab_pin.sym} 250 80 0 0 {name=l19 sig_type=std_logic lab=wwl}
+C {devices/lab_pin.sym} 250 120 0 0 {name=l20 sig_type=std_logic lab=rwl}
+C {devices/lab_pin.sym} 250 160 0 0 {name=l21 sig_type=std_logic lab=wwl}
+C {devices/lab_pin.sym} 250 200 0 0 {name=l22 sig_type=std_logic lab=rwl}
+C {devices/lab_pin.sym} 250 240 0 0 {name=l23 sig_type=std_logic lab=wwl}
+C {devices/lab_pin.sym} 250 280 0 0 {name=l24 sig_type=std_logic lab=rwl}
+C {devices/lab_pin.sym} 250 320 0 0 {name=l25 sig_type=std_logic lab=wwl}
+C {devices/lab_pin.sym} 250 360 0 0 {name=l26 sig_type=std_logic lab=rwl}
+C {devices/lab_pin.sym} 250 400 0 0 {name=l27 sig_type=std_logic lab=wwl}
+C {devices/lab_pin.sym} 250 440 0 0 {name=l28 sig_type=std_logic lab=rwl}
+C {devices/lab_pin.sym} 250 480 0 0 {name=l29 sig_type=std_logic lab=wwl}
+C {devices/lab_pin.sym} 250 520 0 0 {name=l30 sig_type=std_logic lab=rwl}
+C {devices/lab_pin.sym} 250 560 0 0 {name=l31 sig_type=std_logic lab=wwl15}
+C {devices/lab_pin.sym} 250 600 0 0 {name=l32 sig_type=std_logic lab=rwl15}
+C {devices/lab_pin.sym} 250 640 0 0 {name=l33 sig_type=std_logic lab=pre_n}
+C {devices/lab_pin.sym} 550 -60 0 1 {name=l34 sig_type=std_logic lab=wbl}
+C {devices/lab_pin.sym} 550 -20 0 1 {name=l35 sig_type=std_logic lab=wblb}
+C {devices/lab_pin.sym} 550 20 0 1 {name=l36 sig_type=std_logic lab=rbl}
+C {devices/lab_pin.sym} 550 60 0 1 {name=l37 sig_type=std_logic lab=q}
+C {devices/lab_pin.sym} 400 -680 0 0 {name=l38 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 400 680 0 0 {name=l39 sig_type=std_logic lab=0}
 C {devices/vsource.sym} -600 -200 0 0 {name=vvdd value="\{vdd\}"}
 C {devices/lab_pin.sym} -600 -230 0 0 {name=l40 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -600 -170 0 0 {name=l41 sig_type=std_logic lab=0}

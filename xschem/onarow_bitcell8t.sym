@@ -1,4 +1,6 @@
-v {xschem version=3.4.7 file_version=1.2}
+v {xschem version=3.4.7 file_version=1.2
+* written by onarow/views/symbol.py from the .subckt ports of onarow_bitcell8t
+}
 G {}
 K {type=subcircuit
 format="@name @pinlist @symname"

@@ -90,4 +90,5 @@ def build(library, pair=None, gate=None, stack=None):
     sheet.label(MET2, "RBL", plan.X_RBL, 2.5)
     sheet.label(MET2, "WBL", plan.X_WBL, 2.5)
     sheet.label(MET2, "WBLB", plan.X_WBLB, 2.5)
+    sheet.outline(0, 0, plan.WIDTH, plan.HEIGHT)
     return sheet

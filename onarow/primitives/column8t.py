@@ -67,4 +67,8 @@ def build(library, bitcell, inverter, foot, words=WORDS):
     sheet.label(MET1, "PRE_N", 1.5, y_precharge + sum(precharge.PRE_N_TRACK) / 2)
     sheet.label(MET2, "VDD", X_VDD_STRAP, height)
     sheet.label(MET2, "VSS", X_VSS_STRAP, height)
+
+    # Draw the outline and start the cell at (0, 0)
+    sheet.outline()
+    sheet.move_to_origin()
     return sheet

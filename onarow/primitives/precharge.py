@@ -92,4 +92,5 @@ def build(library):
     sheet.label(MET2, "Q", x_q, 0.2)
     sheet.label(MET2, "RBL", plan.X_RBL, 1.9)
     sheet.label(MET1, "VDD", 1.5, Y_VDD_MCON)
+    sheet.outline(0, 0, plan.WIDTH, HEIGHT)
     return sheet

@@ -97,4 +97,5 @@ def build(library):
     sheet.label(MET2, "Q", X_Q, 0.4)
     sheet.label(MET1, "VDD", 3.0, Y_VDD_MCON)
     sheet.label(MET1, "VSS", 3.0, Y_VSS_MCON)
+    sheet.outline(0, 0, plan.WIDTH, HEIGHT)
     return sheet

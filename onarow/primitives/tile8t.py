@@ -35,4 +35,5 @@ def build(library, bitcell, words=2, bits=2):
         for port, x in (("RBL", plan.X_RBL), ("WBL", plan.X_WBL), ("WBLB", plan.X_WBLB)):
             x_bit = (bit + 1) * width - x if bit % 2 else bit * width + x
             sheet.label(MET2, f"{port}{bit}", x_bit, 0.5)
+    sheet.outline(0, 0, bits * width, words * plan.HEIGHT)
     return sheet

@@ -115,4 +115,5 @@ def build(library, width=WIDTH):
     # Label the ports
     sheet.label(MET1, "VDD", x_tap, HEIGHT)
     sheet.label(MET1, "VSS", x_tap, 0)
+    sheet.outline(0, 0, width, HEIGHT)
     return sheet

@@ -1,0 +1,1 @@
+"""Hand-over views of the cells and arrays"""

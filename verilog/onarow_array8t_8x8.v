@@ -1,0 +1,85 @@
+// onarow_array8t_8x8 behavioural model
+// Written by onarow/views/verilog.py from the .subckt ports of the array. Edit the generator, not this file.
+
+`timescale 1ns/1ps
+
+module onarow_array8t_8x8 (
+    input  WE0, WE1, WE2, WE3, WE4, WE5, WE6, WE7,
+    input  RE0, RE1, RE2, RE3, RE4, RE5, RE6, RE7,
+    input  D0, D1, D2, D3, D4, D5, D6, D7,
+    output Q0, Q1, Q2, Q3, Q4, Q5, Q6, Q7,
+    input  PRE_N
+`ifdef USE_POWER_PINS
+  , inout  VDD
+  , inout  VSS
+`endif
+);
+
+    localparam WORDS = 8;
+    localparam BITS = 8;
+
+    // Gather the scalar pins into buses
+    wire [WORDS-1:0] write_enable = {WE7, WE6, WE5, WE4, WE3, WE2, WE1, WE0};
+    wire [WORDS-1:0] read_enable = {RE7, RE6, RE5, RE4, RE3, RE2, RE1, RE0};
+    wire [BITS-1:0] data = {D7, D6, D5, D4, D3, D2, D1, D0};
+    reg [BITS-1:0] out;
+    assign {Q7, Q6, Q5, Q4, Q3, Q2, Q1, Q0} = out;
+
+    // Stored words, X until written
+    reg [WORDS*BITS-1:0] contents;
+
+    // Words whose WE and RE were seen in this read phase, and words whose RE was seen while PRE_N was low
+    reg [WORDS-1:0] written = {WORDS{1'b0}};
+    reg [WORDS-1:0] selected = {WORDS{1'b0}};
+    reg [WORDS-1:0] early = {WORDS{1'b0}};
+    reg uncertain;
+    integer word;
+
+    always @(PRE_N or write_enable or read_enable or data) begin
+        for (word = 0; word < WORDS; word = word + 1) begin
+            // Follow D while WE is high
+            if (write_enable[word] === 1'b1)
+                contents[word*BITS +: BITS] = data;
+            else if (write_enable[word] !== 1'b0)
+                contents[word*BITS +: BITS] = {BITS{1'bx}};
+
+            // Clear the read phase when PRE_N falls
+            if (PRE_N === 1'b0) begin
+                written[word] = 1'b0;
+                selected[word] = 1'b0;
+            end else begin
+                if (write_enable[word] !== 1'b0)
+                    written[word] = 1'b1;
+                if (read_enable[word] !== 1'b0)
+                    selected[word] = 1'b1;
+            end
+
+            // An RE that was high while PRE_N was low keeps Q at X until that RE falls, even after PRE_N
+            // rises. PRE_N must lead every RE by t_setup(PRE_N), so such a read is not trusted.
+            if (read_enable[word] === 1'b0)
+                early[word] = 1'b0;
+            else if (PRE_N !== 1'b1)
+                early[word] = 1'b1;
+        end
+
+        // Discharge RBL through every selected word, so several REs read the OR of their words
+        out = {BITS{1'b0}};
+        uncertain = 1'b0;
+        for (word = 0; word < WORDS; word = word + 1)
+            if (read_enable[word] === 1'b1)
+                out = out | contents[word*BITS +: BITS];
+            else if (read_enable[word] !== 1'b0)
+                uncertain = 1'b1;
+
+        // Return X for an unknown control, an early RE, or WE and RE of one word in one read phase
+        if (PRE_N !== 1'b0 && PRE_N !== 1'b1)
+            out = {BITS{1'bx}};
+        else if (uncertain || early != {WORDS{1'b0}})
+            out = {BITS{1'bx}};
+        else if (PRE_N === 1'b0)
+            out = {BITS{1'b0}};
+        else if ((written & selected) != {WORDS{1'b0}})
+            out = {BITS{1'bx}};
+    end
+
+endmodule

@@ -12,10 +12,13 @@ The build and the tests run these tools from your PATH:
 | Netgen | LVS |
 | KLayout, with its Python module `klayout.db` | cell placement and the GDS merge |
 | ngspice | simulation |
-| xschem 3.4 | schematics and netlists |
+| xschem 3.4 | schematics, symbols and netlists |
+| Icarus Verilog (iverilog, vvp) | simulation of the behavioural Verilog in the tests |
+| Yosys | reading the behavioural Verilog in the tests |
+| OpenROAD | reading the arrays' LEF, linking and pin access in the tests |
 | `signoff` | sign-off checks |
 
-Magic has no package in Debian 13, so it must come with the machine, as it does on the chip machine image. `.ci/run` installs the other tools from Debian (netgen-lvs, klayout, ngspice, xschem, make) when they are missing. The SKY130 process kit (sky130A) must be installed under `$PDK_ROOT`, with its device models and the sky130_fd_sc_hd standard cells, whose layouts the arrays place as they are. You also need Python 3.11 with NumPy and pytest, which you can install with `python3 -m pip install ".[test]"`. The pictures in `doc/` are drawn with Matplotlib (`python3 -m pip install ".[doc]"`), which the build and the tests do not need.
+Magic and OpenROAD have no package in Debian 13, so they must come with the machine, as they do on the chip machine image. `.ci/run` installs the other tools from Debian (netgen-lvs, klayout, ngspice, xschem, make, iverilog, yosys) when they are missing. The SKY130 process kit (sky130A) must be installed under `$PDK_ROOT`, with its device models and the sky130_fd_sc_hd standard cells, whose layouts the arrays place as they are. You also need Python 3.11 with NumPy and pytest, which you can install with `python3 -m pip install ".[test]"`. The pictures in `doc/` are drawn with Matplotlib (`python3 -m pip install ".[doc]"`), which the build and the tests do not need.
 
 The project needs the `signoff` command and does not ship it. A design is signed off only when the last line of `signoff run signoff/onarow.toml` is SIGNOFF PASS. A last line of SIGNOFF OPEN means that every check that failed is listed in `signoff/pending`.
 
@@ -28,9 +31,9 @@ make
 make test
 ```
 
-`make` netlists the schematics into `build/spice/` and the testbenches into `build/benches/`, writes every cell to `build/gds/` with `python3 -m onarow.build`, and merges the cells into `build/gds/onarow.gds`. The merge stops with an error when two files hold different cells of the same name. `make test` runs the pytest tests, the project's guard-ring check on every core and array that `make` built, and then the sign-off.
+`make` netlists the schematics into `build/spice/` and the testbenches into `build/benches/`, writes every cell to `build/gds/` with `python3 -m onarow.build`, and merges the cells into `build/gds/onarow.gds`. It then writes the hand-over views: a LEF abstract of every listed cell into `build/lef/` (`python3 -m onarow.views.lef`), an xschem symbol of every listed cell and of every array size into `build/symbols/` (`python3 -m onarow.views.symbol`), and the behavioural Verilog of every array size into `build/verilog/` (`python3 -m onarow.views.verilog`). The LEF files are for a digital flow such as OpenROAD, the symbols for xschem, and the Verilog for Icarus Verilog or another four-state simulator and, as a black box, for Yosys. Copies are committed in `lef/`, `verilog/` (the 8x8, 9x15 and 16x16 arrays) and `xschem/`, and the sign-off fails when they differ from the files just built. `doc/array.md` (Views) describes them. The merge stops with an error when two files hold different cells of the same name. `make test` runs the pytest tests, the project's guard-ring check on every core and array that `make` built, and then the sign-off.
 
-The signed-off arrays are onarow_array8t_8x8, onarow_array8t_9x15 and onarow_array8t_16x16, and the signed-off core is onarow_core8t_9x15. You can build an array of any other size from 8 to 16 words and 8 to 16 bits with `python3 -m onarow.tiler WORDS BITS`, which writes `build/arrays/onarow_array8t_WORDSxBITS.gds` and its core `build/arrays/onarow_core8t_WORDSxBITS.gds` (apart from `build/gds/`, so that the merge never meets a cell built from older cells). `python3 xschem/array.py WORDS BITS` types out the array's netlist and `python3 xschem/core.py WORDS BITS` the core's. A count outside that range, or one that is not an integer, stops each of them with a message and writes no file. `python3 xschem/smoke.py`, `python3 xschem/leak.py`, `python3 xschem/read.py` and `python3 xschem/wtrip.py` type out the smoke, leak, read and write trip testbenches of the 16x16 array (`xschem/*_bench.spice`), which are committed beside their scripts. The pattern bench takes its edges from the corner and supply of each run, so `python3 -m onarow.measure.pattern` types out its deck in signoff's run folder from the committed data of `xschem/pattern_data.txt` (written by `python3 xschem/pattern_data.py` from a fixed seed) and the write timing table `doc/write_timing.csv`. `python3 xschem/column.py` types out the column's netlist and the symbol that its testbench places. `python3 -m onarow.checks.guard_ring GDS` checks that every bitcell of a core or an array lies inside a closed p-tap ring contacted to a VSS met1 ring. You can choose another interpreter with `make PYTHON=python3.11`, and `make clean` removes `build/`.
+The signed-off arrays are onarow_array8t_8x8, onarow_array8t_9x15 and onarow_array8t_16x16, and the signed-off core is onarow_core8t_9x15. You can build an array of any other size from 8 to 16 words and 8 to 16 bits with `python3 -m onarow.tiler WORDS BITS`, which writes `build/arrays/onarow_array8t_WORDSxBITS.gds`, its netlist, LEF, Verilog and symbol beside it, and its core `build/arrays/onarow_core8t_WORDSxBITS.gds` (apart from `build/gds/`, so that the merge never meets a cell built from older cells). `python3 xschem/array.py WORDS BITS` types out the array's netlist and `python3 xschem/core.py WORDS BITS` the core's. A count outside that range, or one that is not an integer, stops each of them with a message and writes no file. `python3 xschem/smoke.py`, `python3 xschem/leak.py`, `python3 xschem/read.py` and `python3 xschem/wtrip.py` type out the smoke, leak, read and write trip testbenches of the 16x16 array (`xschem/*_bench.spice`), which are committed beside their scripts. The pattern bench takes its edges from the corner and supply of each run, so `python3 -m onarow.measure.pattern` types out its deck in signoff's run folder from the committed data of `xschem/pattern_data.txt` (written by `python3 xschem/pattern_data.py` from a fixed seed) and the write timing table `doc/write_timing.csv`. `python3 xschem/column.py` types out the column's netlist and the symbol that its testbench places. `python3 -m onarow.checks.guard_ring GDS` checks that every bitcell of a core or an array lies inside a closed p-tap ring contacted to a VSS met1 ring. You can choose another interpreter with `make PYTHON=python3.11`, and `make clean` removes `build/`.
 
 `make characterise` reruns the device characterisation study, which sweeps the channel length of nfet_01v8 and nfet_01v8_lvt at every corner and chooses the read-stack length (`doc/characterisation.md`). It is not part of `make test`, which runs a short form of it (two corners, three lengths) among the pytest tests. Its pictures need Matplotlib.
 
@@ -42,8 +45,10 @@ The signed-off arrays are onarow_array8t_8x8, onarow_array8t_9x15 and onarow_arr
 
 | Folder | Contents |
 |---|---|
-| `onarow/` | the Python package, which generates the devices with Magic, places the cells with klayout.db, tiles the cores and the arrays (`tiler.py`) and merges the GDS, whose `measure/` folder turns the bench data into figures, whose `checks/` folder holds the guard-ring layout check, and whose `characterise/` folder holds the device study and the write timing search, with `timing.py` reading the write timing table |
+| `onarow/` | the Python package, which generates the devices with Magic, places the cells with klayout.db, tiles the cores and the arrays (`tiler.py`) and merges the GDS, whose `measure/` folder turns the bench data into figures, whose `checks/` folder holds the guard-ring layout check, whose `views/` folder writes the LEF, Verilog and symbols, and whose `characterise/` folder holds the device study and the write timing search, with `timing.py` reading the write timing table |
 | `xschem/` | schematics, symbols, the testbenches (`*_bench.sch`), the scripts that type out the tile, core, column and array netlists and the smoke testbench with their outputs, and the xschem set-up |
+| `lef/` | the committed LEF abstracts of the listed cells, written by `onarow/views/lef.py` |
+| `verilog/` | the committed behavioural Verilog of the 8x8, 9x15 and 16x16 arrays, written by `onarow/views/verilog.py` |
 | `signoff/` | the sign-off configuration, the specification, the pending list and `timing.toml`, which `make timing` runs through `signoff sim` |
 | `benches/` | studies that are not sign-off rows, such as the review cases in `benches/review/` and the bitcell sizing study in `benches/sizing/` |
 | `tests/` | pytest tests, with the inputs that the project writes in `tests/cases/` and the planted-fault patches in `tests/faults/` |

@@ -51,7 +51,7 @@ Every pin is labelled on metal in the top cell.
 | WE0 to WE(R-1), RE0 to RE(R-1) | met2 | left edge, in the row of their word |
 | D0 to D(C-1), Q0 to Q(C-1) | met2 | bottom edge, in the column of their bit |
 | PRE_N | met2 | bottom edge, left of bit 0 |
-| VDD, VSS | met3 | the left straps, which run the height of the array |
+| VDD, VSS | met3 | all four straps, which run from the write drivers' bottom rail to the top edge |
 
 ## Area
 
@@ -393,3 +393,81 @@ You must keep the rules below. The figures are the largest of `doc/write_timing.
 t_hold(D) is the shortest hold after which the stored node moves by less than 10% of VDD. The D hold time is needed because, when D changes as WE falls, the write driver moves WBLB through a single inverter stage while WWL falls later through the wordline buffer, and the cell that was just written can take the new value of D. This is worst at ss_n40, where a schematic study with estimated loads (`benches/review/d_hold.sp`) needed 850 ps at 1.2 V. A hold 25 ps shorter than t_hold(D) can leave the cell metastable, so the pattern bench changes D at t_hold(D) plus 20%. On the extracted array ss_n40 needs 1.3 ns at 1.2 V. At 1.0 V and ss_n40 the hvt pull-ups of the hd buffers are so slow that WWL fell 21.5 ns after WE, D had to be held 18 ns, and a WE pulse of 3.5 ns wrote nothing, so both limits are given per supply.
 
 WE and RE of one word must never be asserted in the same read phase. Depending on the skew between the wordlines, a word that is read while it is written can return neither the old nor the new word, so the behavioural Verilog returns X on Q in that case. Writing one word while reading another is allowed.
+
+## Views
+
+Every cell that `signoff/onarow.toml` lists comes with the views that a digital flow and a schematic need. `make` writes them from the layouts and the `.subckt` lines, and copies of the files that you hand over are committed.
+
+| View | Written by | `make` writes | Committed copy |
+|---|---|---|---|
+| Outline | the cell's own build | the boundary layer 235/4 in every listed cell's GDS under `build/gds/` | none (GDS) |
+| LEF | `onarow/views/lef.py` | `build/lef/CELL.lef` for every listed cell | `lef/CELL.lef` |
+| Behavioural Verilog | `onarow/views/verilog.py` | `build/verilog/onarow_array8t_RxC.v` for all 81 sizes | `verilog/` for the 8x8, 9x15 and 16x16 arrays |
+| xschem symbol | `onarow/views/symbol.py` | `build/symbols/CELL.sym` for every listed cell and all 81 array sizes | `xschem/CELL.sym` for every listed cell |
+
+`signoff run` compares the committed LEF and Verilog files with the ones that `make` has just written (its rebuilt check), and `tests/test_symbol.py` does the same for the committed symbols, so a change to a cell that is not carried into the committed views fails CI. `python3 -m onarow.tiler WORDS BITS` writes the netlist, the LEF, the Verilog and the symbol of any other size beside its GDS in `build/arrays/`.
+
+### Outline
+
+Each listed cell carries one box on the kit's place-and-route boundary layer (prBoundary, GDS 235/4), and the LEF's SIZE is that box. The cells that abut on a pitch take their pitch as their outline: the bitcell 3.76 um by 2.97 um, a tile R x 2.97 um high and C x 3.76 um wide, the read inverter and the precharge 3.76 um wide and 2.90 um and 2.20 um high, and the well-tap strip 0.92 um by 2.72 um, whose rails and wells reach past it into the next row as those of the hd cells do. The blocks (the core, the column and every array) take the rectangle that holds every shape. A block is moved so that its outline starts at (0, 0), because a digital flow places a macro's GDS by its origin, and its LEF then needs no ORIGIN offset.
+
+### LEF
+
+The LEF abstract of a cell is a MACRO of CLASS BLOCK with FOREIGN and ORIGIN at (0, 0). Each port of the cell's `.subckt` line is a PIN of the same name, in the same order, with its direction and use. Its shapes are the metal under each label of the port in the top cell, on the layer of that label. Every other piece of li1, met1, met2 and met3 lies under OBS, which covers the whole outline on those layers and keeps clear of each pin by the kit's spacing to metal wider than 3 um (0.17 um on li1, 0.28 um on met1 and met2, 0.40 um on met3), so that a router can reach the pin from the edge. Drawn metal of other nets inside that clearance is kept in the OBS as drawn. The clearance must be the wide-metal one, because the OBS is one wide piece: with 0.14 um on met2 the router found no access point on four or five signal pins of each array (WE0, D0, PRE_N and an outer D or Q), which stand between two pieces of OBS wider than 3 um. signoff counts li1 as a routing metal, so the OBS must cover it too. Nothing of a cell is drawn on met4 or met5, which stay free for your power grid, and the writer stops if a cell draws on them.
+
+| Pin | Direction | Use | Layer | Shape |
+|---|---|---|---|---|
+| WE0 to WE(R-1), RE0 to RE(R-1) | INPUT | SIGNAL | met2 | from the left edge to the wordline driver's input |
+| D0 to D(C-1) | INPUT | SIGNAL | met2 | from the bottom edge to the write drivers' input |
+| Q0 to Q(C-1) | OUTPUT | SIGNAL | met2 | from the bottom edge to the read inverter's output |
+| PRE_N | INPUT | SIGNAL | met2 | from the bottom edge to the PRE_N buffer's input |
+| VDD | INOUT | POWER | met3 | two straps, from 0.31 um above the bottom edge to the top edge |
+| VSS | INOUT | GROUND | met3 | two straps, from 0.31 um above the bottom edge to the top edge |
+
+The table is for the arrays. In the bitcell, the tiles, the core and the column, WWL and RWL are inputs, RBL is an output, and WBL and WBLB are inouts, because the cell pulls on them during a write. In onarow_precharge, Q is the keeper's gate and so an input, and RBL is an inout that it shares with the read stacks. In onarow_read_inverter RBL is the input.
+
+`tests/test_openroad.py` reads the kit's hd technology LEF and each array's LEF in OpenROAD 26Q2, links a top module that instances the array by its scalar pins, places the macro FIRM in a die about three times its size and runs the detailed router's pin access. The LEF files read with no warning about the macro, every pin of the instance is connected, and every signal pin has an access point (307 on the 33 signal pins of the 8x8 array, 470 on 49 of the 9x15 and 612 on 65 of the 16x16, at least 5 on each pin). Only the R0 orientation is placed, and no global or detailed route is run. A bus port (`.WE(we)`) or a wrong pin name only warns in `link_design` and leaves OpenROAD's exit status at 0, so check your flow's log for STA-0201.
+
+The writer stops with a message and writes no file when the GDS or the netlist is missing, when the cell carries no outline or more than one, when the outline does not start at (0, 0), when a label names no port or lies on no metal, when a port has no label, or when a port's name gives no direction.
+
+### Schematic symbols
+
+Each listed cell and each array size has an xschem symbol whose pins are the ports of the cell's `.subckt` line, in the same order, so the instance line that xschem writes matches the netlist. `onarow/views/symbol.py` draws every symbol by one rule, the one of the bitcell's symbol that the hold, write and retention testbenches place. Inputs are on the left, outputs and inouts on the right, VDD at the top and VSS at the bottom. The pins lie on a 40-unit grid centred on a body 260 units wide, and the body is 40 units high per pin of the longer side, at least 80.
+
+| Cells | Type | What xschem writes for an instance |
+|---|---|---|
+| onarow_bitcell8t, onarow_precharge, onarow_read_inverter | subcircuit | the instance line, and the subcircuit from the schematic beside the symbol |
+| every other cell and every array size | primitive | the instance line only, so you include the cell's netlist in your deck |
+
+To place the symbols, add both folders to `XSCHEM_LIBRARY_PATH` in your xschemrc, with `xschem/` first:
+
+```
+append XSCHEM_LIBRARY_PATH :/path/to/onarow/xschem:/path/to/onarow/build/symbols
+```
+
+The order matters because xschem looks for a subcircuit's schematic in the folder of its symbol. The copies of the three subcircuit symbols in `build/symbols/` have no schematic beside them, and if xschem finds them first, it writes an empty subcircuit and reports no error. For a primitive, include its netlist, for example `xschem/onarow_array8t_16x16.spice`, or `build/arrays/CELL.spice` for a size that `python3 -m onarow.tiler` built.
+
+The testbench `xschem/views_bench.sch` (written by `xschem/views_bench.py`) places the 16x16 array's symbol once, with a pin on each of its pins named after the port. `make` netlists it into `build/benches/views.spice`, and `tests/test_symbol.py` requires its instance line to list the `.subckt` ports of `xschem/onarow_array8t_16x16.spice` in order. The same file holds every committed symbol equal to the writer's output and netlists each one alone.
+
+### Behavioural Verilog
+
+The model of each size is a module of the array's name whose ports are scalars, named and ordered exactly as on the array's `.subckt` line (WE0, not WE[0]), so that a netlist that instances it links against the LEF. VDD and VSS are ports only when `USE_POWER_PINS` is defined, as in the kit's cell models, and the model does not use them. `python3 -m onarow.views.verilog --out DIR WORDS BITS` writes one size, and with `--netlist FILE` it takes the ports from that netlist's `.subckt` line of the array. The generator stops without writing a file when the ports differ from those of the size in the cell's name. The model is meant for simulation and holds no timing checks, so the timing rules above are yours to keep.
+
+A word follows D while its WE is high, and several WE can be high at once. A read phase is the time that PRE_N is high.
+
+| Condition | Q |
+|---|---|
+| PRE_N low, every RE low | 0 |
+| PRE_N high, every RE low | 0 (the keeper holds RBL) |
+| PRE_N high, RE of word r high | word r |
+| PRE_N high, several RE high | the bitwise OR of the words read; an X bit gives X only where no other word read has a 1 |
+| WE and RE of one word both high in one read phase, in either order | X on every bit until PRE_N falls |
+| RE high while PRE_N is low | X on every bit until that RE falls, also after PRE_N rises |
+| a word that was never written is read | X |
+| WE, RE or PRE_N is X or Z | X on every bit; an unknown WE also makes its word X |
+
+D that is X when written gives X in those bits. WE high in the precharge or in an earlier read phase does not make the read X, and you can write one word while you read another. The X rules need a four-state simulator such as Icarus Verilog.
+
+If you assert RE of two words in the same read phase, the array returns the bitwise OR of the two words, because the read stack of every selected cell that holds 1 discharges the shared RBL. `tests/test_two_reads.py` shows this on the extracted read column at tt_27 and 1.2 V, with words 3 and 12 read together in all four combinations of their bits while every other cell holds 0 and then 1. With both stacks conducting, RBL fell 150 mV in 53 ps, against 91 ps with one.
+
+`tests/test_verilog.py` checks the model. Icarus Verilog replays the pattern bench's committed cycles (`xschem/pattern_data.txt`) on the 16x16 model and expects each of the 24 counted cycles to return the word that the pattern bench expects. `tests/cases/verilog_rules.v` drives each X case, two RE in both orders, and the edges of the read phase. Yosys reads every file with `read_verilog` and `hierarchy -top`, with and without `USE_POWER_PINS`, so a synthesis flow can take the module as a black box, and its ports are compared with the `.subckt` ports of each size. `tests/test_views_names.py` holds the Verilog's ports, the `.subckt` ports, the LEF's pins and the symbol's pins equal for the listed arrays, and the Verilog's ports equal to the `.subckt` ports for all 81 sizes.

@@ -2,7 +2,7 @@
 
 CI runs `signoff run signoff/onarow.toml` on 2 cores and must finish within 60 minutes. The budget aims at 45 minutes for sign-off. Nearly all of the time goes to ngspice on the extracted 16x16 array (3,274 devices, Magic's "c" extraction), one thread per run.
 
-An array run costs a fixed start and then a rate for each simulated nanosecond. The start is about 69 s. Reading the kit's models and the netlist takes about 11 to 18 s of it, and the initial point with every stored node set by `.ic` takes 52 to 70 s. The transient then costs about 2.8 s per simulated ns at a 25 ps maximum step. Every bench of the array is now built and measured: the leak and read benches in M14, and the wtrip and pattern benches in M15. With the deck settings of "Bringing the budget back" the locked rows need 4,975 s on one thread, or 41.5 minutes on 2 cores, without dropping a row.
+An array run costs a fixed start and then a rate for each simulated nanosecond. The start is about 69 s. Reading the kit's models and the netlist takes about 11 to 18 s of it, and the initial point with every stored node set by `.ic` takes 52 to 70 s. The transient then costs about 2.8 s per simulated ns at a 25 ps maximum step. Every bench of the array is now built and measured: the leak and read benches in M14, and the wtrip and pattern benches in M15. With the deck settings of "Bringing the budget back" the locked rows and the views' checks need 5,013 s on one thread, or 41.8 minutes on 2 cores, without dropping a row.
 
 ## Measured runs
 
@@ -25,6 +25,7 @@ Every run was made on 2026-12-25 on the 8-core machine that builds the project, 
 | M13 | `signoff run signoff/onarow.toml`, 11:15 to 11:20, all 8 cores | 2.87 during the run | 262.4 | 829.2 | | SIGNOFF OPEN, the array benches pending |
 | M14 | `signoff run signoff/onarow.toml` at commit fbc9949 with the leak and read benches, 13:43 to 13:51, all 8 cores | not noted | 444.5 | | | every leak and read row measured and the read_stack_bypassed fault caught. SIGNOFF FAIL, because `signoff/pending` still listed the leak and read rows and the pullup_widened patch no longer applied to the moved floor plan, both mended after the run |
 | M15 | `signoff run signoff/onarow.toml -j 6` with the wtrip and pattern benches, on the files of commit 4cbafe4, 16:49 to 17:06, while two scratch pattern runs shared the machine | not noted | 1009.5 | 4528 (user) | | every row of the array measured, every pattern cycle good at all six corners and supplies. SIGNOFF OPEN, with only the well-tap's lvs (a tool: row) open. spec took 905.8 s and faults 102.2 s |
+| M16 | `signoff run signoff/onarow.toml -j 6` with the views (lef and rebuilt checks and three more faults), on the files of commit ce7fc43 with the views added, 20:54 to 21:11, while pytest shared the machine | not noted | 984.8 | 4207 (user) | | SIGNOFF OPEN, with only the well-tap's lvs open. lef took 3 s, rebuilt 3 s, spec 862 s and faults 122.4 s |
 
 In M10, each of the 512 `.ic` lines becomes a switch (`sw`, 10 Ohm on, 1e15 Ohm off) from the stored node to VDD or ground, and every switch opens between 0.5 and 0.6 ns. The initial point is then an ordinary operating point, and the cells run free from 0.6 ns on.
 
@@ -63,7 +64,7 @@ The transient of M2 took 94.5 s in one run and 81.9 s in the other, and M6 took 
 
 ## Budget
 
-The bitcell, column and smoke rows give the seconds of M13's runs from their folders under `build/signoff/onarow/spec/`, including the post script. The leak and read rows give the sum of M14's nine runs of each, printed by `python3 doc/run_seconds.py leak read`, with their mean as the seconds per run. M14 ran up to eight runs at a time on 8 cores. The pattern and wtrip rows give the mean of M15's runs, printed by `python3 doc/run_seconds.py pattern wtrip`, which reads a command bench's start from the header that signoff writes into its folder. M15 ran up to six runs at a time, beside two scratch runs. The drc, lvs and pex rows give the seconds of the check in M13's `report.json`. These checks ran their cells side by side, and on one thread their logs add up to 35 s for drc and 27 s for extraction and netgen. A fault row gives the seconds from the patch to its last log, including the make of the patched copy. The fault with the read stack bypassed reruns the leak bench at nine corners, and the build of its copy is not counted. The read stack shortened until the ratio fails stays pending as out of reach, so it runs nothing.
+The bitcell, column and smoke rows give the seconds of M13's runs from their folders under `build/signoff/onarow/spec/`, including the post script. The leak and read rows give the sum of M14's nine runs of each, printed by `python3 doc/run_seconds.py leak read`, with their mean as the seconds per run. M14 ran up to eight runs at a time on 8 cores. The pattern and wtrip rows give the mean of M15's runs, printed by `python3 doc/run_seconds.py pattern wtrip`, which reads a command bench's start from the header that signoff writes into its folder. M15 ran up to six runs at a time, beside two scratch runs. The drc, lvs and pex rows give the seconds of the check in M13's `report.json`. These checks ran their cells side by side, and on one thread their logs add up to 35 s for drc and 27 s for extraction and netgen. A fault row gives the seconds from the patch to its last log, including the make of the patched copy. The lef and rebuilt rows and the three fault rows of the views come from M16's `report.json` and fault folders. The fault with the read stack bypassed reruns the leak bench at nine corners, and the build of its copy is not counted. The read stack shortened until the ratio fails stays pending as out of reach, so it runs nothing.
 
 | Item | Runs | Simulated length | Step | Seconds per run | Seconds | Basis |
 |---|---|---|---|---|---|---|
@@ -91,8 +92,13 @@ The bitcell, column and smoke rows give the seconds of M13's runs from their fol
 | fault rbl_via_removed | 1 | none | none | 20.4 | 20 | M13 |
 | fault read stack bypassed | 9 | two operating points, twice | none | 17.7 | 159.3 | M14, the leak's own runs |
 | fault read stack shortened | 0 | none | none | 0 | 0 | out of reach |
-| Total on one thread | | | | | 4974.8 | |
-| On 2 cores | | | | | 2487.4 | |
+| lef | 1 | none | none | 3 | 3 | M16 |
+| rebuilt | 1 | none | none | 3 | 3 | M16 |
+| fault lef_li1_uncovered | 1 | none | none | 13 | 13 | M16 |
+| fault lef_obs_too_close | 1 | none | none | 15 | 15 | M16 |
+| fault verilog_read_during_write | 1 | none | none | 4 | 4 | M16 |
+| Total on one thread | | | | | 5012.8 | |
+| On 2 cores | | | | | 2506.4 | |
 
 The `.ci/run` of a clean clone at commit 22a4331, with an empty HOME and held to two cores by `taskset -c 0,1` on 2026-12-25, took 579 s in all. pytest took 191 s, and signoff reported drc 17 s, lvs 32 s, pex 32 s, spec 329 s and faults 37 s, with the array benches other than the smoke still pending. Some of signoff's checks run side by side, so their seconds add up to more than their share of the 579 s. With the leak and read benches and the bypassed read stack fault, the same kind of run at commit eea632f took 1,426 s in all. pytest took 232 s, and signoff reported drc 12 s, lvs 20 s, pex 20 s, spec 879 s and faults 126 s. The leak runs took 211 s and the read runs 1,005 s there, two at a time, against 269 s and 1,101 s in M14. With the wtrip and pattern benches, the same kind of run at commit ab17b8d took 2,747 s in all. pytest took 444 s, and signoff reported drc 14 s, lvs 24 s, pex 24 s, spec 2,166 s and faults 120 s. Its six pattern runs took 221 to 233 s at 1.2 V and 423 and 469 s at 1.0 V, and its eleven wtrip runs 42 to 60 s, two at a time.
 
