@@ -413,7 +413,7 @@ Each listed cell carries one box on the kit's place-and-route boundary layer (pr
 
 ### LEF
 
-The LEF abstract of a cell is a MACRO of CLASS BLOCK with FOREIGN and ORIGIN at (0, 0). Each port of the cell's `.subckt` line is a PIN of the same name, in the same order, with its direction and use. Its shapes are the metal under each label of the port in the top cell, on the layer of that label. Every other piece of li1, met1, met2 and met3 lies under OBS, which covers the whole outline on those layers and keeps clear of each pin by the kit's spacing to metal wider than 3 um (0.17 um on li1, 0.28 um on met1 and met2, 0.40 um on met3), so that a router can reach the pin from the edge. Drawn metal of other nets inside that clearance is kept in the OBS as drawn. The clearance must be the wide-metal one, because the OBS is one wide piece: with 0.14 um on met2 the router found no access point on four or five signal pins of each array (WE0, D0, PRE_N and an outer D or Q), which stand between two pieces of OBS wider than 3 um. signoff counts li1 as a routing metal, so the OBS must cover it too. Nothing of a cell is drawn on met4 or met5, which stay free for your power grid, and the writer stops if a cell draws on them.
+The LEF abstract of a cell is a MACRO of CLASS BLOCK with FOREIGN and ORIGIN at (0, 0). Each port of the cell's `.subckt` line is a PIN of the same name, in the same order, with its direction and use. Its shapes are the metal under each label of the port in the top cell, on the layer of that label. Every other piece of li1, met1, met2 and met3 lies under OBS, which covers the whole outline on those layers and keeps clear of each pin by the kit's spacing to metal wider than 3 um (0.17 um on li1, 0.28 um on met1 and met2, 0.40 um on met3), so that a router can reach the pin from the edge. Drawn metal of other nets inside that clearance is kept in the OBS as drawn. The clearance must be the wide-metal one, because the OBS is one wide piece: with 0.14 um on met2 the router found no access point on four or five signal pins of each array (WE0, D0, PRE_N and an outer D or Q), which stand between two pieces of OBS wider than 3 um (`tests/test_openroad.py::test_narrow_clearance_copy_loses_access`, and the planted fault lef_obs_too_close in the `signoff run` M16 of `doc/ci_budget.md`). signoff counts li1 as a routing metal, so the OBS must cover it too. Nothing of a cell is drawn on met4 or met5, which stay free for your power grid, and the writer stops if a cell draws on them.
 
 | Pin | Direction | Use | Layer | Shape |
 |---|---|---|---|---|
@@ -426,7 +426,7 @@ The LEF abstract of a cell is a MACRO of CLASS BLOCK with FOREIGN and ORIGIN at 
 
 The table is for the arrays. In the bitcell, the tiles, the core and the column, WWL and RWL are inputs, RBL is an output, and WBL and WBLB are inouts, because the cell pulls on them during a write. In onarow_precharge, Q is the keeper's gate and so an input, and RBL is an inout that it shares with the read stacks. In onarow_read_inverter RBL is the input.
 
-`tests/test_openroad.py` reads the kit's hd technology LEF and each array's LEF in OpenROAD 26Q2, links a top module that instances the array by its scalar pins, places the macro FIRM in a die about three times its size and runs the detailed router's pin access. The LEF files read with no warning about the macro, every pin of the instance is connected, and every signal pin has an access point (307 on the 33 signal pins of the 8x8 array, 470 on 49 of the 9x15 and 612 on 65 of the 16x16, at least 5 on each pin). Only the R0 orientation is placed, and no global or detailed route is run. A bus port (`.WE(we)`) or a wrong pin name only warns in `link_design` and leaves OpenROAD's exit status at 0, so check your flow's log for STA-0201.
+`tests/test_openroad.py` reads the kit's hd technology LEF and each array's LEF in OpenROAD 26Q2, links a top module that instances the array by its scalar pins, places the macro FIRM in a die about three times its size and runs the detailed router's pin access. The LEF files read with no warning about the macro, every pin of the instance is connected, and every signal pin has an access point (307 on the 33 signal pins of the 8x8 array, 470 on 49 of the 9x15 and 612 on 65 of the 16x16, at least 5 on each pin, in a run of `python3 -m pytest -s tests/test_openroad.py -k every_signal_pin` on 2026-12-25). Only the R0 orientation is placed, and no global or detailed route is run. A bus port (`.WE(we)`) or a wrong pin name only warns in `link_design` and leaves OpenROAD's exit status at 0, so check your flow's log for STA-0201.
 
 The writer stops with a message and writes no file when the GDS or the netlist is missing, when the cell carries no outline or more than one, when the outline does not start at (0, 0), when a label names no port or lies on no metal, when a port has no label, or when a port's name gives no direction.
 
@@ -468,6 +468,6 @@ A word follows D while its WE is high, and several WE can be high at once. A rea
 
 D that is X when written gives X in those bits. WE high in the precharge or in an earlier read phase does not make the read X, and you can write one word while you read another. The X rules need a four-state simulator such as Icarus Verilog.
 
-If you assert RE of two words in the same read phase, the array returns the bitwise OR of the two words, because the read stack of every selected cell that holds 1 discharges the shared RBL. `tests/test_two_reads.py` shows this on the extracted read column at tt_27 and 1.2 V, with words 3 and 12 read together in all four combinations of their bits while every other cell holds 0 and then 1. With both stacks conducting, RBL fell 150 mV in 53 ps, against 91 ps with one.
+If you assert RE of two words in the same read phase, the array returns the bitwise OR of the two words, because the read stack of every selected cell that holds 1 discharges the shared RBL. `tests/test_two_reads.py` shows this on the extracted read column at tt_27 and 1.2 V, with words 3 and 12 read together in all four combinations of their bits while every other cell holds 0 and then 1. With both stacks conducting, RBL fell 150 mV in 53 ps, against 91 ps with one (a run of that test on 2026-12-25).
 
 `tests/test_verilog.py` checks the model. Icarus Verilog replays the pattern bench's committed cycles (`xschem/pattern_data.txt`) on the 16x16 model and expects each of the 24 counted cycles to return the word that the pattern bench expects. `tests/cases/verilog_rules.v` drives each X case, two RE in both orders, and the edges of the read phase. Yosys reads every file with `read_verilog` and `hierarchy -top`, with and without `USE_POWER_PINS`, so a synthesis flow can take the module as a black box, and its ports are compared with the `.subckt` ports of each size. `tests/test_views_names.py` holds the Verilog's ports, the `.subckt` ports, the LEF's pins and the symbol's pins equal for the listed arrays, and the Verilog's ports equal to the `.subckt` ports for all 81 sizes.

@@ -25,7 +25,7 @@ Every run was made on 2026-12-25 on the 8-core machine that builds the project, 
 | M13 | `signoff run signoff/onarow.toml`, 11:15 to 11:20, all 8 cores | 2.87 during the run | 262.4 | 829.2 | | SIGNOFF OPEN, the array benches pending |
 | M14 | `signoff run signoff/onarow.toml` at commit fbc9949 with the leak and read benches, 13:43 to 13:51, all 8 cores | not noted | 444.5 | | | every leak and read row measured and the read_stack_bypassed fault caught. SIGNOFF FAIL, because `signoff/pending` still listed the leak and read rows and the pullup_widened patch no longer applied to the moved floor plan, both mended after the run |
 | M15 | `signoff run signoff/onarow.toml -j 6` with the wtrip and pattern benches, on the files of commit 4cbafe4, 16:49 to 17:06, while two scratch pattern runs shared the machine | not noted | 1009.5 | 4528 (user) | | every row of the array measured, every pattern cycle good at all six corners and supplies. SIGNOFF OPEN, with only the well-tap's lvs (a tool: row) open. spec took 905.8 s and faults 102.2 s |
-| M16 | `signoff run signoff/onarow.toml -j 6` with the views (lef and rebuilt checks and three more faults), on the files of commit ce7fc43 with the views added, 20:54 to 21:11, while pytest shared the machine | not noted | 984.8 | 4207 (user) | | SIGNOFF OPEN, with only the well-tap's lvs open. lef took 3 s, rebuilt 3 s, spec 862 s and faults 122.4 s |
+| M16 | `signoff run signoff/onarow.toml -j 6` with the views (lef and rebuilt checks and three more faults), on the files of commit b55cc5e, 20:54 to 21:11, while pytest shared the machine | not noted | 984.8 | 4207 (user) | | SIGNOFF OPEN, with only the well-tap's lvs open. lef took 3 s, rebuilt 3 s, spec 862 s and faults 122.4 s |
 
 In M10, each of the 512 `.ic` lines becomes a switch (`sw`, 10 Ohm on, 1e15 Ohm off) from the stored node to VDD or ground, and every switch opens between 0.5 and 0.6 ns. The initial point is then an ordinary operating point, and the cells run free from 0.6 ns on.
 
@@ -100,7 +100,7 @@ The bitcell, column and smoke rows give the seconds of M13's runs from their fol
 | Total on one thread | | | | | 5012.8 | |
 | On 2 cores | | | | | 2506.4 | |
 
-The `.ci/run` of a clean clone at commit 22a4331, with an empty HOME and held to two cores by `taskset -c 0,1` on 2026-12-25, took 579 s in all. pytest took 191 s, and signoff reported drc 17 s, lvs 32 s, pex 32 s, spec 329 s and faults 37 s, with the array benches other than the smoke still pending. Some of signoff's checks run side by side, so their seconds add up to more than their share of the 579 s. With the leak and read benches and the bypassed read stack fault, the same kind of run at commit eea632f took 1,426 s in all. pytest took 232 s, and signoff reported drc 12 s, lvs 20 s, pex 20 s, spec 879 s and faults 126 s. The leak runs took 211 s and the read runs 1,005 s there, two at a time, against 269 s and 1,101 s in M14. With the wtrip and pattern benches, the same kind of run at commit ab17b8d took 2,747 s in all. pytest took 444 s, and signoff reported drc 14 s, lvs 24 s, pex 24 s, spec 2,166 s and faults 120 s. Its six pattern runs took 221 to 233 s at 1.2 V and 423 and 469 s at 1.0 V, and its eleven wtrip runs 42 to 60 s, two at a time.
+The `.ci/run` of a clean clone at commit 22a4331, with an empty HOME and held to two cores by `taskset -c 0,1` on 2026-12-25, took 579 s in all. pytest took 191 s, and signoff reported drc 17 s, lvs 32 s, pex 32 s, spec 329 s and faults 37 s, with the array benches other than the smoke still pending. Some of signoff's checks run side by side, so their seconds add up to more than their share of the 579 s. With the leak and read benches and the bypassed read stack fault, the same kind of run at commit eea632f took 1,426 s in all. pytest took 232 s, and signoff reported drc 12 s, lvs 20 s, pex 20 s, spec 879 s and faults 126 s. The leak runs took 211 s and the read runs 1,005 s there, two at a time, against 269 s and 1,101 s in M14. With the wtrip and pattern benches, the same kind of run at commit ab17b8d took 2,747 s in all. pytest took 444 s, and signoff reported drc 14 s, lvs 24 s, pex 24 s, spec 2,166 s and faults 120 s. Its six pattern runs took 221 to 233 s at 1.2 V and 423 and 469 s at 1.0 V, and its eleven wtrip runs 42 to 60 s, two at a time. With the views, the `.ci/run` of a clean clone at commit b55cc5e, with an empty HOME, CI=true, no `../shared` beside it and all 8 cores, took 1,299 s. pytest took 441 s, and signoff reported lef 3 s, rebuilt 3 s, drc 13 s, lvs 9 s, pex 9 s, spec 735 s and faults 105 s.
 
 The sum on 2 cores is the sum on one thread divided by 2. Signoff keeps both cores busy with runs of one thread, and the longest run (pattern_1v0, 2,811 s) is shorter than half the sum. The build and pytest come on top of the table (pytest took 191 s in the CI run above). `tests/test_ci_budget.py` checks that the rows add up.
 
