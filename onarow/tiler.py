@@ -247,8 +247,7 @@ def main(argv=None):
 
         # Write the array's netlist and views beside its GDS
         cell, port_list = ports.array_ports(words, bits)
-        netlist = Path(args.out) / f"{cell}.spice"
-        netlist.write_text(ports.array_script().array_netlist(words, bits))
+        netlist = ports.array_script().write_array(words, bits, args.out)
         print(f"tiler: wrote {netlist}")
         print(f"tiler: wrote {lef.write(cell, Path(args.out) / f'{cell}.gds', port_list, args.out)}")
         print(f"tiler: wrote {verilog.write(words, bits, args.out, netlist=netlist)}")

@@ -240,7 +240,7 @@ def test_failed_rename_leaves_no_file(tmp_path, monkeypatch):
     def refuse(source, target):
         raise OSError("disk full")
 
-    monkeypatch.setattr(symbol.os, "replace", refuse)
+    monkeypatch.setattr(os, "replace", refuse)
     print("writing a symbol whose rename fails", flush=True)
     with pytest.raises(OSError):
         symbol.write("onarow_welltap", ["VDD", "VSS"], tmp_path)

@@ -378,7 +378,7 @@ def test_failed_rename_leaves_no_file(tmp_path, capsys, monkeypatch):
     def refuse(source, target):
         raise OSError("rename refused")
 
-    monkeypatch.setattr(verilog.os, "replace", refuse)
+    monkeypatch.setattr(os, "replace", refuse)
     out = tmp_path / "out"
     assert_refused(capsys, ["--out", str(out), "16", "16"], out, "rename refused")
 

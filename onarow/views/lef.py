@@ -167,14 +167,7 @@ def write(cell, gds, port_list, folder):
     """Write FOLDER/CELL.lef, and leave no file behind when the cell cannot be abstracted."""
     for port in port_list:
         ports.kind(cell, port)
-    text = abstract(cell, gds, port_list)
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    path = folder / f"{cell}.lef"
-    partial = path.with_suffix(".lef.part")
-    partial.write_text(text)
-    partial.replace(path)
-    return path
+    return ports.save(abstract(cell, gds, port_list), Path(folder) / f"{cell}.lef")
 
 
 def main(argv=None):

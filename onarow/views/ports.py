@@ -2,6 +2,7 @@
 
 import functools
 import importlib.util
+import os
 import re
 import tomllib
 from pathlib import Path
@@ -116,3 +117,16 @@ def array_ports(words, bits):
 
     cell = tiler.array_name(words, bits)
     return cell, subckt_ports(array_script().array_netlist(words, bits), cell)
+
+
+def save(text, path):
+    """Write text under a temporary name and rename it, so that no partial view is left."""
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    temporary = path.with_name(f".{path.name}.{os.getpid()}.tmp")
+    try:
+        temporary.write_text(text)
+        os.replace(temporary, path)
+    finally:
+        temporary.unlink(missing_ok=True)
+    return path

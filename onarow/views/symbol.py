@@ -1,9 +1,7 @@
 """xschem symbols of the cells and arrays"""
 
 import argparse
-import os
 import sys
-import tempfile
 from pathlib import Path
 
 from onarow.primitives.plan import COUNTS
@@ -133,21 +131,7 @@ def symbol_text(cell, ports, schematics=SCHEMATICS):
 
 
 def write(cell, ports, folder, schematics=SCHEMATICS):
-    """Write folder/CELL.sym under a temporary name and rename it, so that a failed run leaves no part file."""
-    folder = Path(folder)
-    text = symbol_text(cell, ports, schematics)
-    folder.mkdir(parents=True, exist_ok=True)
-    handle, temporary = tempfile.mkstemp(prefix=f".{cell}.", suffix=".sym", dir=folder)
-    try:
-        with os.fdopen(handle, "w") as stream:
-            stream.write(text)
-        os.chmod(temporary, 0o644)
-        target = folder / f"{cell}.sym"
-        os.replace(temporary, target)
-    except BaseException:
-        Path(temporary).unlink(missing_ok=True)
-        raise
-    return target
+    return cell_ports.save(symbol_text(cell, ports, schematics), Path(folder) / f"{cell}.sym")
 
 
 def every_symbol(config=cell_ports.CONFIG, root=cell_ports.ROOT):

@@ -1,7 +1,6 @@
 """Behavioural Verilog of the arrays"""
 
 import argparse
-import os
 import re
 import sys
 from pathlib import Path
@@ -26,12 +25,6 @@ class Arguments(argparse.ArgumentParser):
         raise UsageError(message)
 
 
-def port_pattern(words, bits):
-    return ([f"WE{word}" for word in range(words)] + [f"RE{word}" for word in range(words)]
-            + [f"D{bit}" for bit in range(bits)] + [f"Q{bit}" for bit in range(bits)]
-            + ["PRE_N", *SUPPLIES])
-
-
 def listing(names, shown=4):
     if len(names) <= shown:
         return ", ".join(names)
@@ -49,7 +42,7 @@ def check_ports(cell, ports):
         raise PortError(f"{cell} is not spelled as {tiler.array_name(words, bits)}")
 
     # compare with the ports of the size in the name
-    expected = port_pattern(words, bits)
+    expected = cell_ports.array_script().port_list(words, bits)
     ports = list(ports)
     missing = [port for port in expected if port not in ports]
     extra = [port for port in ports if port not in expected]
@@ -194,22 +187,9 @@ def module_of(words, bits, netlist=None):
     return cell, module_text(cell, found)
 
 
-def save(text, path):
-    """Write text under a temporary name and rename it, so that no partial file is left."""
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    temporary = path.with_name(f".{path.name}.{os.getpid()}.tmp")
-    try:
-        temporary.write_text(text)
-        os.replace(temporary, path)
-    finally:
-        temporary.unlink(missing_ok=True)
-    return path
-
-
 def write(words, bits, folder, netlist=None):
     cell, text = module_of(words, bits, netlist)
-    return save(text, Path(folder) / f"{cell}.v")
+    return cell_ports.save(text, Path(folder) / f"{cell}.v")
 
 
 def main(argv=None):
@@ -232,7 +212,7 @@ def main(argv=None):
 
         # make every module before writing any, so that a bad size leaves no file
         modules = [module_of(words, bits, options.netlist) for words, bits in sizes]
-        written = [save(text, options.out / f"{cell}.v") for cell, text in modules]
+        written = [cell_ports.save(text, options.out / f"{cell}.v") for cell, text in modules]
     except (UsageError, SizeError, PortError, OSError) as error:
         print(f"verilog: {' '.join(str(error).split())}", file=sys.stderr)
         return 1
