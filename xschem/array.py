@@ -8,11 +8,12 @@ FOLDER = Path(__file__).resolve().parent
 sys.path[:0] = [str(FOLDER.parent), str(FOLDER)]
 
 from onarow import tiler  # noqa: E402
-from onarow.primitives import precharge, read_inverter  # noqa: E402
+from onarow.primitives import precharge, read_inverter, wordline  # noqa: E402
 from core import core_instances, dummy_netlist, write_netlist  # noqa: E402
 
 BUFFER = "sky130_fd_sc_hd__buf_4"
 INVERTER = "sky130_fd_sc_hd__inv_4"
+READ_DRIVER = wordline.READ_DRIVER.name
 
 # Pin order of the kit's cells: A VGND VNB VPB VPWR, then the output
 KIT_SUPPLIES = "VSS VSS VDD VDD"
@@ -44,14 +45,14 @@ def array_netlist(words, bits):
     for word in range(words):
         lines.append(f"XW{word} WE{word} {KIT_SUPPLIES} WWL{word} {BUFFER}")
     for word in range(words):
-        lines.append(f"XR{word} RE{word} {KIT_SUPPLIES} RWL{word} {BUFFER}")
+        lines.append(f"XR{word} RE{word} {KIT_SUPPLIES} RWL{word} {READ_DRIVER}")
 
     # drive the write bitlines and buffer PRE_N
     for bit in range(bits):
         lines.append(f"XB{bit} D{bit} {KIT_SUPPLIES} WBL{bit} {BUFFER}")
     for bit in range(bits):
         lines.append(f"XN{bit} D{bit} {KIT_SUPPLIES} WBLB{bit} {INVERTER}")
-    lines.append(f"XPRE PRE_N {KIT_SUPPLIES} PRE_NB {BUFFER}")
+    lines.append(f"XPRE PRE_N {KIT_SUPPLIES} PRE_NB {READ_DRIVER}")
     lines.append(".ends")
     return "\n".join(lines) + "\n"
 

@@ -49,3 +49,25 @@ def kit_cell(library, name):
     target = layout.create_cell(name)
     target.copy_tree(found)
     return target
+
+
+class Driver:
+    """A kit buffer with the li spots where the array contacts its input A and its output X, in the cell's
+    own frame. Each spot is clear of the pin's edges for an mcon at both heights that the array uses, the
+    RWL track (1.34 um above VGND) and the write drivers' pin row (1.19 um)."""
+
+    def __init__(self, name, width, a_pin, x_out):
+        self.name = f"{LIBRARY}__{name}"
+        self.width = width
+        self.a_pin = a_pin
+        self.x_out = x_out
+
+
+# Buffers that can drive RWL and PRE_N, with their li spots read off the kit's LEF
+DRIVERS = {driver.name: driver for driver in (
+    Driver("buf_4", 2.76, (0.28, 1.195), 1.78),
+    Driver("buf_8", 5.52, (0.28, 1.175), 4.42),
+    Driver("buf_12", 7.36, (0.28, 1.175), 6.0),
+    Driver("clkbuf_16", 9.20, (0.245, 1.175), 8.5),
+    Driver("buf_16", 10.12, (0.28, 1.175), 9.845),
+)}

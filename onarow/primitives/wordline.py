@@ -6,20 +6,25 @@ from onarow.primitives import kit, plan, welltap
 BUFFER = "sky130_fd_sc_hd__buf_4"
 BUFFER_WIDTH = 2.76
 
-# Row, from the right: the RWL buffer at the core side, the WWL buffer, the welltap (um)
+# The RWL driver, which also buffers PRE_N, because both drive a wordline's worth of gates
+READ_DRIVER = kit.DRIVERS["sky130_fd_sc_hd__buf_16"]
+
+# Row, from the right: the RWL buffer at the core side, the WWL buffer, the welltap (um). Everything left
+# of the RWL buffer moves out by the RWL buffer's width beyond a buf_4.
 X_RIGHT = -6.20
-X_RWL = X_RIGHT - BUFFER_WIDTH
+X_RWL = X_RIGHT - READ_DRIVER.width
 X_WWL = X_RWL - BUFFER_WIDTH
 X_TAP = X_WWL - welltap.WIDTH
-X_LEFT = -13.0
+SHIFT = round(READ_DRIVER.width - BUFFER_WIDTH, 3)
+X_LEFT = -13.0 - SHIFT
 
 # Rows abut in pairs on their shared VPWR rail and leave 0.50 um between VGND rails. Rows centred
 # in the pitch would put the kit's rail mcons of two rows 0.08 um apart, under the 0.19 um spacing.
 INSET = plan.HEIGHT - welltap.HEIGHT
 
 # met3 straps, over the whole column (x from, to)
-VDD_STRAP = (-12.0, -11.2)
-VSS_STRAP = (-9.6, -8.8)
+VDD_STRAP = (-12.0 - SHIFT, -11.2 - SHIFT)
+VSS_STRAP = (-9.6 - SHIFT, -8.8 - SHIFT)
 STRAP_REACH = 0.2
 
 # Contact spots on the li pins A and X of buf_4, in the kit cell's frame
@@ -87,6 +92,7 @@ def build(library, words):
     sheet = library.cell(name(words))
     tap = tap_cell(library)
     buffer = kit.kit_cell(library, BUFFER)
+    driver = kit.kit_cell(library, READ_DRIVER.name)
     height = plan.HEIGHT
 
     for word in range(words):
@@ -95,12 +101,12 @@ def build(library, words):
         # Place the tap and the two buffers
         row.place(tap, X_TAP)
         row.place(buffer, X_WWL)
-        row.place(buffer, X_RWL)
+        row.place(driver, X_RWL)
 
         # Take each input from the left edge to its buffer's A
-        for port, x_buffer, local in (("WE", X_WWL, A_PIN[1]), ("RE", X_RWL, Y_RE)):
-            x_pin = x_buffer + A_PIN[0]
-            y_pin = row.y(A_PIN[1])
+        for port, x_buffer, pin, local in (("WE", X_WWL, A_PIN, A_PIN[1]), ("RE", X_RWL, READ_DRIVER.a_pin, Y_RE)):
+            x_pin = x_buffer + pin[0]
+            y_pin = row.y(pin[1])
             y_track = row.y(local)
             sheet.mcon(x_pin, y_pin)
             sheet.box(MET1, x_pin - 0.13, min(y_pin, y_track) - 0.16, x_pin + 0.13, max(y_pin, y_track) + 0.16)
@@ -109,9 +115,8 @@ def build(library, words):
             sheet.label(MET2, f"{port}{word}", X_LEFT + 0.1, y_track)
 
         # Bring each output to the core's track at the right edge
-        for port, x_buffer, local, track in (("WWL", X_WWL, Y_WWL_VIA, plan.WWL_TRACK),
-                                             ("RWL", X_RWL, None, plan.RWL_TRACK)):
-            x_pin = x_buffer + X_PIN_X
+        for port, x_pin, local, track in (("WWL", X_WWL + X_PIN_X, Y_WWL_VIA, plan.WWL_TRACK),
+                                          ("RWL", X_RWL + READ_DRIVER.x_out, None, plan.RWL_TRACK)):
             y_track = track_centre(word, track)
             y_via = row.y(local) if local is not None else y_track
             sheet.mcon(x_pin, y_via)

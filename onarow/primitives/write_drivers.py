@@ -1,7 +1,7 @@
 """Write drivers and PRE_N buffer"""
 
 from onarow.layout import LI, MCON_SIZE, MET1, MET2, NSDM, NWELL, PSDM, VIA1, VIA1_SIZE
-from onarow.primitives import plan, read_inverter, welltap
+from onarow.primitives import plan, read_inverter, welltap, wordline
 from onarow.primitives.kit import kit_cell
 
 BUFFER = "sky130_fd_sc_hd__buf_4"
@@ -15,7 +15,7 @@ Y_VPWR_A = -9.85
 Y_VGND = -12.57
 Y_VPWR_B = -15.29
 BOTTOM = -15.90
-LEFT = -13.0
+LEFT = wordline.X_LEFT
 RIGHT_MARGIN = 2.0
 
 # PRE_N track of the precharge cells, which starts at x = 0
@@ -35,10 +35,12 @@ X_BUFFER = 0.5
 X_INVERTER = X_BUFFER
 X_D = X_BUFFER + X_A
 
-# PRE_N buffer, as a mirrored bit -1 would sit, and its input and output columns
-X_PRE_N_BUFFER = -X_BUFFER - BUFFER_WIDTH
-X_PRE_N_IN = X_PRE_N_BUFFER + X_A
-X_PRE_N_OUT = X_PRE_N_BUFFER + X_BUFFER_OUT
+# PRE_N buffer, the RWL driver's cell ending where a mirrored bit -1's buffer would, and its input and
+# output columns
+PRE_N_DRIVER = wordline.READ_DRIVER
+X_PRE_N_BUFFER = -X_BUFFER - PRE_N_DRIVER.width
+X_PRE_N_IN = X_PRE_N_BUFFER + PRE_N_DRIVER.a_pin[0]
+X_PRE_N_OUT = X_PRE_N_BUFFER + PRE_N_DRIVER.x_out
 
 # Wiring
 PIN_HALF = 0.13
@@ -112,16 +114,17 @@ def _strips(sheet, left, right_end):
 def build(library, bits):
     bits = plan.count(bits, "the bit count")
     sheet = library.cell(name(bits))
-    kit = {cell: kit_cell(library, cell) for cell in (BUFFER, INVERTER)}
+    kit = {cell: kit_cell(library, cell) for cell in (BUFFER, INVERTER, PRE_N_DRIVER.name)}
     y_row_a = Y_VGND + Y_PIN
     y_row_b = Y_VGND - Y_PIN
     row_a, row_b = [], []
 
     # Buffer PRE_N left of bit 0
-    sheet.place(kit[BUFFER], X_PRE_N_BUFFER, Y_VGND)
-    row_a.append((X_PRE_N_BUFFER, X_PRE_N_BUFFER + BUFFER_WIDTH))
-    _stack(sheet, X_PRE_N_IN, y_row_a)
-    _column(sheet, X_PRE_N_IN, BOTTOM, y_row_a + 0.16)
+    sheet.place(kit[PRE_N_DRIVER.name], X_PRE_N_BUFFER, Y_VGND)
+    row_a.append((X_PRE_N_BUFFER, X_PRE_N_BUFFER + PRE_N_DRIVER.width))
+    y_pre_n = Y_VGND + PRE_N_DRIVER.a_pin[1]
+    _stack(sheet, X_PRE_N_IN, y_pre_n)
+    _column(sheet, X_PRE_N_IN, BOTTOM, y_pre_n + 0.16)
     sheet.label(MET2, "PRE_N", X_PRE_N_IN, BOTTOM + LABEL_INSET)
 
     # Lift the buffered PRE_N over row A's VPWR rail and run it to the precharge track. The via's met1
