@@ -26,11 +26,13 @@ COMMITTED = ROOT / "xschem" / "onarow_array8t_16x16.spice"
 SIZES = [(words, bits) for words in COUNTS for bits in COUNTS]
 TIMEOUT = 60
 
-X_CASES = ["read_during_write", "early_re", "never_written", "we_x", "we_z", "re_x", "re_z", "pre_n_x", "pre_n_z",
-           "d_x", "d_z"]
+X_CASES = ["read_during_write", "early_re", "early_re_in_precharge", "never_written", "we_x", "we_z", "re_x", "re_z",
+           "pre_n_x", "pre_n_z", "pre_n_x_after_read", "d_x", "d_z"]
 OR_CASES = ["or_high_first", "or_low_first", "or_unknown_high", "or_unknown_low"]
+HOLD_CASES = ["hold_ones", "hold_zeros", "hold_word", "hold_unknown"]
+TURN_CASES = ["turns_high_first", "turns_low_first", "turns_unknown"]
 EDGE_CASES = ["re_before_pre_n", "re_after_pre_n", "we_earlier_in_phase", "we_previous_phase", "we_in_precharge",
-              "we_other_word", "pre_n_x_in_phase"]
+              "we_other_word", "we_after_read", "pre_n_x_in_phase"]
 CHECK = re.compile(r"check (.+) (pass|FAIL) q ([0-9a-fxzXZ]{4})(?: want ([0-9a-fxzXZ]{4}))?")
 CYCLE = re.compile(r"cycle (\d+) wrote (\d+) ([0-9a-fxzXZ]{4}) read (?:none|(\d+) q ([0-9a-fxzXZ]{4}))")
 PORT = re.compile(r"\s*wire (?:width (\d+) )?(input|output|inout) (\d+) \\(\S+)")
@@ -187,7 +189,7 @@ def test_x_case(rules, name):
     checks, lines = run_case(rules, name)
     assert all(passed for _, passed, _ in checks), f"{name}: {failed(lines)}"
     assert any(q == "xxxx" for _, _, q in checks), f"{name}: Q never went X on all 16 bits"
-    assert checks[-1][0] == "next read phase"
+    assert [label for label, _, _ in checks[-2:]] == ["next read phase", "next read phase held"]
 
 
 @pytest.mark.parametrize("name", OR_CASES)
@@ -195,6 +197,23 @@ def test_two_words_read_the_or(rules, name):
     print("running case", name, flush=True)
     checks, lines = run_case(rules, name)
     assert all(passed for _, passed, _ in checks), f"{name}: {failed(lines)}"
+
+
+@pytest.mark.parametrize("name", HOLD_CASES)
+def test_q_holds_until_pre_n_falls(rules, name):
+    print("running case", name, flush=True)
+    checks, lines = run_case(rules, name)
+    assert all(passed for _, passed, _ in checks), f"{name}: {failed(lines)}"
+    assert [label for label, _, _ in checks] == ["RE high", "RE fell", "20 ns after RE fell", "PRE_N fell",
+                                                 "next read phase without RE"]
+
+
+@pytest.mark.parametrize("name", TURN_CASES)
+def test_second_re_ors_its_word_in(rules, name):
+    print("running case", name, flush=True)
+    checks, lines = run_case(rules, name)
+    assert all(passed for _, passed, _ in checks), f"{name}: {failed(lines)}"
+    assert len(checks) == 12
 
 
 @pytest.mark.parametrize("name", EDGE_CASES)

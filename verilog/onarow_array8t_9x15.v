@@ -32,7 +32,10 @@ module onarow_array8t_9x15 (
     reg [WORDS-1:0] written = {WORDS{1'b0}};
     reg [WORDS-1:0] selected = {WORDS{1'b0}};
     reg [WORDS-1:0] early = {WORDS{1'b0}};
-    reg uncertain;
+
+    // Bits discharged in this read phase, and a read phase whose result is unknown
+    reg [BITS-1:0] held = {BITS{1'b0}};
+    reg lost = 1'b0;
     integer word;
 
     always @(PRE_N or write_enable or read_enable or data) begin
@@ -54,32 +57,45 @@ module onarow_array8t_9x15 (
                     selected[word] = 1'b1;
             end
 
-            // An RE that was high while PRE_N was low keeps Q at X until that RE falls, even after PRE_N
-            // rises. PRE_N must lead every RE by t_setup(PRE_N), so such a read is not trusted.
+            // An RE that was high while PRE_N was low keeps Q at X until that RE falls. PRE_N must lead
+            // every RE by t_setup(PRE_N), so such a read is not trusted. If PRE_N rises under it, Q stays X
+            // until PRE_N falls, because the bits it discharged are unknown.
             if (read_enable[word] === 1'b0)
                 early[word] = 1'b0;
             else if (PRE_N !== 1'b1)
                 early[word] = 1'b1;
+
+            // Lose the read phase to an unknown RE or an early RE
+            if (PRE_N === 1'b1 && read_enable[word] !== 1'b0 && (read_enable[word] !== 1'b1 || early[word]))
+                lost = 1'b1;
+
+            // Discharge RBL through every selected word, so several REs read the OR of their words. An
+            // unknown RE may discharge, which gives X where its word holds 1.
+            if (PRE_N !== 1'b0)
+                held = held | (contents[word*BITS +: BITS] & {BITS{read_enable[word]}});
         end
 
-        // Discharge RBL through every selected word, so several REs read the OR of their words
-        out = {BITS{1'b0}};
-        uncertain = 1'b0;
-        for (word = 0; word < WORDS; word = word + 1)
-            if (read_enable[word] === 1'b1)
-                out = out | contents[word*BITS +: BITS];
-            else if (read_enable[word] !== 1'b0)
-                uncertain = 1'b1;
+        // Hold the discharged bits until PRE_N falls. With the precharge device off, nothing pulls a
+        // discharged RBL up again, and the keeper is off because its gate is Q. An unknown PRE_N may
+        // precharge, so it makes every held 1 unknown and leaves every held 0.
+        if (PRE_N === 1'b0) begin
+            held = {BITS{1'b0}};
+            lost = 1'b0;
+        end else if (PRE_N !== 1'b1)
+            held = held & {BITS{1'bx}};
 
-        // Return X for an unknown control, an early RE, or WE and RE of one word in one read phase
+        // Return X for an unknown PRE_N, an early RE, a lost read phase, or WE and RE of one word in one
+        // read phase
         if (PRE_N !== 1'b0 && PRE_N !== 1'b1)
             out = {BITS{1'bx}};
-        else if (uncertain || early != {WORDS{1'b0}})
+        else if (early != {WORDS{1'b0}})
             out = {BITS{1'bx}};
-        else if (PRE_N === 1'b0)
-            out = {BITS{1'b0}};
+        else if (lost)
+            out = {BITS{1'bx}};
         else if ((written & selected) != {WORDS{1'b0}})
             out = {BITS{1'bx}};
+        else
+            out = held;
     end
 
 endmodule

@@ -56,7 +56,7 @@ module verilog_rules;
         end
     endtask
 
-    // Read one word in a read phase of its own
+    // Read one word in a read phase of its own, and check Q again after RE falls
     task read_word(input integer word, input [15:0] want, input [8*48-1:0] label);
         begin
             precharge;
@@ -64,7 +64,8 @@ module verilog_rules;
             re[word] = 1'b1;
             #1 check(label, want);
             re[word] = 1'b0;
-            #1 precharge;
+            #2 check({label, " held"}, want);
+            precharge;
         end
     endtask
 
@@ -78,7 +79,46 @@ module verilog_rules;
             #1 check(label, want);
             re[first] = 1'b0;
             re[second] = 1'b0;
-            #1 precharge;
+            #2 check({label, " held"}, want);
+            precharge;
+        end
+    endtask
+
+    // Read one word, then hold it with every RE low until PRE_N falls
+    task hold_word(input integer word, input [15:0] want);
+        begin
+            precharge;
+            release_rbl;
+            re[word] = 1'b1;
+            #1 check("RE high", want);
+            re[word] = 1'b0;
+            #1 check("RE fell", want);
+            #20 check("20 ns after RE fell", want);
+            precharge;
+            check("PRE_N fell", 16'h0000);
+            release_rbl;
+            #5 check("next read phase without RE", 16'h0000);
+            precharge;
+        end
+    endtask
+
+    // Read two words one after the other in one read phase, with RE of first low again before RE of second
+    task read_in_turn(input integer first, input integer second, input [15:0] first_word, input [15:0] want,
+                      input [8*48-1:0] label);
+        begin
+            precharge;
+            release_rbl;
+            re[first] = 1'b1;
+            #1 check({label, ", first RE high"}, first_word);
+            re[first] = 1'b0;
+            #1 check({label, ", first RE fell"}, first_word);
+            re[second] = 1'b1;
+            #1 check({label, ", second RE high"}, want);
+            re[second] = 1'b0;
+            #1 check({label, ", second RE fell"}, want);
+            #20 check({label, ", 20 ns later"}, want);
+            precharge;
+            check({label, ", PRE_N fell"}, 16'h0000);
         end
     endtask
 
@@ -127,7 +167,21 @@ module verilog_rules;
                 pre_n = 1'b1;
                 #1 check("PRE_N rose under RE", UNKNOWN);
                 re[5] = 1'b0;
-                #1 check("RE fell", 16'h0000);
+                #1 check("RE fell", UNKNOWN);
+                #10 check("10 ns after RE fell", UNKNOWN);
+                precharge;
+                check("PRE_N fell", 16'h0000);
+                read_word(5, FIRST, "next read phase");
+            end
+            "early_re_in_precharge": begin
+                write_word(5, FIRST);
+                precharge;
+                re[5] = 1'b1;
+                #1 check("RE high in precharge", UNKNOWN);
+                re[5] = 1'b0;
+                #1 check("RE fell in precharge", 16'h0000);
+                release_rbl;
+                #5 check("PRE_N rose after RE fell", 16'h0000);
                 precharge;
                 read_word(5, FIRST, "next read phase");
             end
@@ -151,7 +205,9 @@ module verilog_rules;
                 #1 check("unknown WE under RE", UNKNOWN);
                 we[6] = 1'b0;
                 re[6] = 1'b0;
-                #1 precharge;
+                #1 check("WE and RE fell", UNKNOWN);
+                precharge;
+                check("PRE_N fell", 16'h0000);
                 write_word(6, FIRST);
                 read_word(6, FIRST, "next read phase");
             end
@@ -162,7 +218,9 @@ module verilog_rules;
                 re[2] = name == "re_x" ? 1'bx : 1'bz;
                 #1 check("unknown RE", UNKNOWN);
                 re[2] = 1'b0;
-                #1 precharge;
+                #1 check("RE back low", UNKNOWN);
+                precharge;
+                check("PRE_N fell", 16'h0000);
                 read_word(2, FIRST, "next read phase");
             end
             "pre_n_x", "pre_n_z": begin
@@ -178,8 +236,24 @@ module verilog_rules;
                 pre_n = 1'b1;
                 #1 check("PRE_N back high under RE", UNKNOWN);
                 re[4] = 1'b0;
-                #1 check("RE fell", 16'h0000);
+                #1 check("RE fell", UNKNOWN);
                 precharge;
+                check("PRE_N fell", 16'h0000);
+                read_word(4, FIRST, "next read phase");
+            end
+            "pre_n_x_after_read": begin
+                write_word(4, FIRST);
+                precharge;
+                release_rbl;
+                re[4] = 1'b1;
+                #1 re[4] = 1'b0;
+                #1 check("RE fell", FIRST);
+                pre_n = 1'bx;
+                #1 check("unknown PRE_N", UNKNOWN);
+                pre_n = 1'b1;
+                #1 check("PRE_N back high", 16'b000x_00x0_00xx_0x00);
+                precharge;
+                check("PRE_N fell", 16'h0000);
                 read_word(4, FIRST, "next read phase");
             end
             "d_x", "d_z": begin
@@ -217,6 +291,43 @@ module verilog_rules;
                 read_pair(12, 3, 16'h0fxf, "unknown word 3");
             end
 
+            // Q holds the words read until PRE_N falls
+            "hold_ones": begin
+                write_word(0, 16'hffff);
+                hold_word(0, 16'hffff);
+            end
+            "hold_zeros": begin
+                write_word(0, 16'hffff);
+                write_word(1, 16'h0000);
+                hold_word(1, 16'h0000);
+            end
+            "hold_word": begin
+                write_word(0, FIRST);
+                hold_word(0, FIRST);
+            end
+            "hold_unknown": begin
+                write_word(0, 16'h0fxf);
+                hold_word(0, 16'h0fxf);
+            end
+            "turns_high_first": begin
+                write_word(12, FIRST);
+                write_word(3, SECOND);
+                read_in_turn(12, 3, FIRST, FIRST | SECOND, "RE12 then RE3");
+                read_in_turn(3, 12, SECOND, FIRST | SECOND, "RE3 then RE12");
+            end
+            "turns_low_first": begin
+                write_word(3, FIRST);
+                write_word(12, SECOND);
+                read_in_turn(12, 3, SECOND, FIRST | SECOND, "RE12 then RE3");
+                read_in_turn(3, 12, FIRST, FIRST | SECOND, "RE3 then RE12");
+            end
+            "turns_unknown": begin
+                write_word(12, 16'h00xx);
+                write_word(3, 16'h0f0f);
+                read_in_turn(12, 3, 16'h00xx, 16'h0fxf, "RE12 then RE3");
+                read_in_turn(3, 12, 16'h0f0f, 16'h0fxf, "RE3 then RE12");
+            end
+
             // Edges of the read phase
             "re_before_pre_n": begin
                 write_word(1, FIRST);
@@ -225,7 +336,9 @@ module verilog_rules;
                 #0.001 pre_n = 1'b1;
                 #1 check("RE 1 ps ahead of PRE_N", UNKNOWN);
                 re[1] = 1'b0;
-                #1 precharge;
+                #1 check("RE fell", UNKNOWN);
+                precharge;
+                check("PRE_N fell", 16'h0000);
                 read_word(1, FIRST, "next read phase");
             end
             "re_after_pre_n": begin
@@ -235,7 +348,9 @@ module verilog_rules;
                 #0.001 re[1] = 1'b1;
                 #1 check("RE 1 ps after PRE_N", FIRST);
                 re[1] = 1'b0;
-                #1 precharge;
+                #1 check("RE fell", FIRST);
+                precharge;
+                check("PRE_N fell", 16'h0000);
             end
             "we_earlier_in_phase": begin
                 write_word(8, FIRST);
@@ -245,7 +360,8 @@ module verilog_rules;
                 re[8] = 1'b1;
                 #1 check("RE after WE in one read phase", UNKNOWN);
                 re[8] = 1'b0;
-                #1 precharge;
+                #1 check("RE fell", UNKNOWN);
+                precharge;
                 read_word(8, SECOND, "next read phase");
             end
             "we_previous_phase": begin
@@ -263,7 +379,8 @@ module verilog_rules;
                 re[8] = 1'b1;
                 #1 check("WE in the precharge", SECOND);
                 re[8] = 1'b0;
-                #1 precharge;
+                #1 check("RE fell", SECOND);
+                precharge;
             end
             "pre_n_x_in_phase": begin
                 write_word(10, FIRST);
@@ -275,7 +392,8 @@ module verilog_rules;
                 #1 re[10] = 1'b1;
                 #1 check("RE after WE and unknown PRE_N", UNKNOWN);
                 re[10] = 1'b0;
-                #1 precharge;
+                #1 check("RE fell", UNKNOWN);
+                precharge;
                 read_word(10, SECOND, "next read phase");
             end
             "we_other_word": begin
@@ -292,8 +410,26 @@ module verilog_rules;
                 #1 check("WE of another word", FIRST);
                 we[9] = 1'b0;
                 re[8] = 1'b0;
-                #1 precharge;
+                #1 check("RE fell", FIRST);
+                write_word(10, SECOND);
+                check("WE of another word after RE fell", FIRST);
+                precharge;
                 read_word(9, SECOND, "the other word");
+            end
+            "we_after_read": begin
+                write_word(8, FIRST);
+                precharge;
+                release_rbl;
+                re[8] = 1'b1;
+                #1 check("read", FIRST);
+                re[8] = 1'b0;
+                #1 check("RE fell", FIRST);
+                write_word(8, SECOND);
+                check("WE after the read", UNKNOWN);
+                #10 check("10 ns after WE fell", UNKNOWN);
+                precharge;
+                check("PRE_N fell", 16'h0000);
+                read_word(8, SECOND, "next read phase");
             end
 
             default: begin

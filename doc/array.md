@@ -453,21 +453,25 @@ The testbench `xschem/views_bench.sch` (written by `xschem/views_bench.py`) plac
 
 The model of each size is a module of the array's name whose ports are scalars, named and ordered exactly as on the array's `.subckt` line (WE0, not WE[0]), so that a netlist that instances it links against the LEF. VDD and VSS are ports only when `USE_POWER_PINS` is defined, as in the kit's cell models, and the model does not use them. `python3 -m onarow.views.verilog --out DIR WORDS BITS` writes one size, and with `--netlist FILE` it takes the ports from that netlist's `.subckt` line of the array. The generator stops without writing a file when the ports differ from those of the size in the cell's name. The model is meant for simulation and holds no timing checks, so the timing rules above are yours to keep.
 
-A word follows D while its WE is high, and several WE can be high at once. A read phase is the time that PRE_N is high.
+A word follows D while its WE is high, and several WE can be high at once. A read phase is the time that PRE_N is high. Q does not return to 0 when RE falls. After a read of 1 the RBL floats low with the precharge device and the keeper both off, and after a read of 0 the keeper holds it high, so Q holds what was read until PRE_N falls. PRE_N must therefore fall after every RE.
 
 | Condition | Q |
 |---|---|
 | PRE_N low, every RE low | 0 |
-| PRE_N high, every RE low | 0 (the keeper holds RBL) |
-| PRE_N high, RE of word r high | word r |
-| PRE_N high, several RE high | the bitwise OR of the words read; an X bit gives X only where no other word read has a 1 |
+| PRE_N high, no RE high since PRE_N rose | 0 (the keeper holds RBL) |
+| PRE_N high, RE of word r high | word r, ORed with every word read earlier in the read phase |
+| PRE_N high, every RE low again | held, the bitwise OR of every word whose RE was high since PRE_N rose |
+| PRE_N falls | 0 |
+| several words read in one read phase, at once or one after the other | the bitwise OR of the words read, where an X bit gives X only if no other word read has a 1 there |
 | WE and RE of one word both high in one read phase, in either order | X on every bit until PRE_N falls |
-| RE high while PRE_N is low | X on every bit until that RE falls, also after PRE_N rises |
-| a word that was never written is read | X |
-| WE, RE or PRE_N is X or Z | X on every bit; an unknown WE also makes its word X |
+| RE high, X or Z while PRE_N is low | X on every bit until that RE is low, or until PRE_N falls if that RE is still not low when PRE_N rises |
+| a word that was never written is read | X, held until PRE_N falls |
+| RE is X or Z while PRE_N is high | X on every bit until PRE_N falls |
+| PRE_N is X or Z | X on every bit, and once PRE_N is high again every held 1 is X and every held 0 stays 0 |
+| WE is X or Z | its word becomes X, and a read of that word in the same read phase is X on every bit until PRE_N falls |
 
-D that is X when written gives X in those bits. WE high in the precharge or in an earlier read phase does not make the read X, and you can write one word while you read another. The X rules need a four-state simulator such as Icarus Verilog.
+D that is X when written gives X in those bits, and the X is held after RE falls like any other bit read. WE high in the precharge or in an earlier read phase does not make the read X, and you can write one word while you read another. A write of a word after its RE has fallen in the same read phase is still X, because the rule covers the whole read phase. The model holds a read of 1 for any length of read phase, whereas in the array leakage slowly lifts the floating RBL, so a long read phase after a read of 1 is not modelled. The X rules need a four-state simulator such as Icarus Verilog.
 
-If you assert RE of two words in the same read phase, the array returns the bitwise OR of the two words, because the read stack of every selected cell that holds 1 discharges the shared RBL. `tests/test_two_reads.py` shows this on the extracted read column at tt_27 and 1.2 V, with words 3 and 12 read together in all four combinations of their bits while every other cell holds 0 and then 1. With both stacks conducting, RBL fell 150 mV in 53 ps, against 91 ps with one (a run of that test on 2026-12-25).
+If you assert RE of two words in the same read phase, the array returns the bitwise OR of the two words, because the read stack of every selected cell that holds 1 discharges the shared RBL. `tests/test_two_reads.py` shows this on the extracted read column at tt_27 and 1.2 V, with words 3 and 12 read together in all four combinations of their bits while every other cell holds 0 and then 1. With both stacks conducting, RBL fell 150 mV in 53 ps, against 91 ps with one (a run of that test on 2026-12-25). Two REs high one after the other in one read phase give the same OR, because a discharged RBL stays low until PRE_N falls, but no bench simulates that order on the column.
 
-`tests/test_verilog.py` checks the model. Icarus Verilog replays the pattern bench's committed cycles (`xschem/pattern_data.txt`) on the 16x16 model and expects each of the 24 counted cycles to return the word that the pattern bench expects. `tests/cases/verilog_rules.v` drives each X case, two RE in both orders, and the edges of the read phase. Yosys reads every file with `read_verilog` and `hierarchy -top`, with and without `USE_POWER_PINS`, so a synthesis flow can take the module as a black box, and its ports are compared with the `.subckt` ports of each size. `tests/test_views_names.py` holds the Verilog's ports, the `.subckt` ports, the LEF's pins and the symbol's pins equal for the listed arrays, and the Verilog's ports equal to the `.subckt` ports for all 81 sizes.
+`tests/test_verilog.py` checks the model. Icarus Verilog replays the pattern bench's committed cycles (`xschem/pattern_data.txt`) on the 16x16 model and expects each of the 24 counted cycles to return the word that the pattern bench expects, sampling Q 0.1 ns before RE falls. `tests/cases/verilog_rules.v` drives each X case, the hold of Q after RE falls until PRE_N falls, two RE at once and one after the other in both orders, and the edges of the read phase. Every read in it checks Q again after RE has fallen. Yosys reads every file with `read_verilog` and `hierarchy -top`, with and without `USE_POWER_PINS`, so a synthesis flow can take the module as a black box, and its ports are compared with the `.subckt` ports of each size. `tests/test_views_names.py` holds the Verilog's ports, the `.subckt` ports, the LEF's pins and the symbol's pins equal for the listed arrays, and the Verilog's ports equal to the `.subckt` ports for all 81 sizes.
