@@ -12,10 +12,15 @@ ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "build" / "benches" / "column.spice"
 SUPPLY = 1.2
 
-# RWL15 crosses VDD/2 halfway up its 50 ps edge
+# RWL15 crosses VDD/2 halfway up its 50 ps edge, and in the hold part halfway down its falling edge
 RISE_S = 20.025e-9
+FALL_S = 30.025e-9
 KEEP_END_S = 20.4e-6
 SWING_END_S = 50e-9
+HOLD_END_S = 200.1e-6
+WINDOW_END_S = FALL_S + 200e-6
+# Q of the read of 1 falls this long after RWL15 does, unless a test says otherwise
+HOLD_S = 50e-6
 
 # Currents drawn from vforce: the leak at VDD, the same less the keeper 150 mV lower, and the read current
 LEAK_A = 4e-9
@@ -29,8 +34,11 @@ def ramp(time, start, end, low, high):
 
 
 def grid(end):
-    """25 ps steps up to 40 ns, so that every edge of the bench falls on a point, then coarse ones."""
-    return np.union1d(np.arange(1601) * 25e-12, np.linspace(40e-9, end, 2001))
+    """25 ps steps up to 40 ns, so that every edge of the bench falls on a point, then coarse ones, with 1 ns
+    steps for 20 ns either side of the end of the hold window."""
+    points = np.union1d(np.arange(1601) * 25e-12, np.linspace(40e-9, end, 2001))
+    points = np.union1d(points, WINDOW_END_S + np.arange(-20, 21) * 1e-9)
+    return points[points <= end]
 
 
 def keep_force(time, bitline, supply, leak=LEAK_A, keeper=KEEPER_A, offset=0.0):
@@ -49,8 +57,13 @@ def swing_force(time, bitline, supply, read=READ_A, offset=0.0):
     return np.where(tied, supply + offset, bitline), np.where(tied, read, 0.0)
 
 
+def hold_force(time, bitline, supply):
+    """RBL left floating for the whole hold part."""
+    return bitline, np.zeros(time.size)
+
+
 def write_part(path, bits, end, output=None, bitline=None, wordline=None, states=None, supply=SUPPLY,
-               columns=column.COLUMNS, force=None):
+               columns=column.COLUMNS, force=None, precharge=None):
     time = grid(end)
     output = np.full(time.size, 1e-3) if output is None else output(time)
     bitline = np.full(time.size, supply) if bitline is None else bitline(time)
@@ -58,10 +71,10 @@ def write_part(path, bits, end, output=None, bitline=None, wordline=None, states
         force = keep_force if bits == keep_bits() else swing_force
     bitline, drawn = force(time, bitline, supply)
     wordline = ramp(time, 20e-9, 20.05e-9, 0, supply) if wordline is None else wordline(time)
-    precharge = ramp(time, 19e-9, 19.1e-9, 0, supply)
+    precharge = ramp(time, 19e-9, 19.1e-9, 0, supply) if precharge is None else precharge(time)
     stored = [np.full(time.size, supply * bit) for bit in bits]
     for word, level in (states or {}).items():
-        stored[word] = np.full(time.size, level)
+        stored[word] = np.full(time.size, level) if np.isscalar(level) else level(time)
     rows = np.column_stack([time, output, bitline, wordline, precharge, *stored, np.full(time.size, supply), -drawn])
     lines = [" ".join(columns)] + [" ".join(f"{value:.10e}" for value in row) for row in rows]
     path.write_text("\n".join(lines) + "\n")
@@ -94,10 +107,23 @@ def rising_output(time):
     return ramp(time, RISE_S + 0.5e-9, RISE_S + 2.5e-9, 0, SUPPLY)
 
 
-def write_run(folder, keep=None, swing=None):
+def hold_wordline(time):
+    return ramp(time, 20e-9, 20.05e-9, 0, SUPPLY) - ramp(time, 30e-9, 30.05e-9, 0, SUPPLY)
+
+
+def hold_output(fall=HOLD_S, length=1e-6):
+    """Q rises in the read and falls through VDD/2 at fall after RWL15 does, over length."""
+    middle = FALL_S + fall
+    return lambda time: rising_output(time) - ramp(time, middle - length / 2, middle + length / 2, 0, SUPPLY)
+
+
+def write_run(folder, keep=None, swing=None, hold=None):
     write_part(folder / "column_keep.txt", keep_bits(), KEEP_END_S, **(keep or {}))
     options = {"bitline": falling(), "output": rising_output, **(swing or {})}
     write_part(folder / "column_swing.txt", swing_bits(), SWING_END_S, **options)
+    options = {"bitline": falling(SUPPLY), "output": hold_output(), "wordline": hold_wordline, "force": hold_force,
+               **(hold or {})}
+    write_part(folder / "column_hold.txt", swing_bits(), HOLD_END_S, **options)
 
 
 def figures(folder, capsys):
@@ -116,12 +142,13 @@ def assert_no_figure(status, printed, error):
 # Figures
 
 def test_figures_of_a_clean_run(tmp_path, capsys):
-    print("a clean run: swing 1 ns, access 1.5 ns, keeper 400 times the leak and 3.2% of the read", flush=True)
+    print("a clean run: swing 1 ns, access 1.5 ns, keeper 400 times the leak and 3.2% of the read, hold 50 us",
+          flush=True)
     write_run(tmp_path)
     status, printed, _ = figures(tmp_path, capsys)
     assert status == 0
     assert printed == {"keep_ok": "1", "swing_ns": "1.000", "access_ns": "1.500",
-                       "keeper_share": "0.032", "keeper_ratio": "400"}
+                       "keeper_share": "0.032", "keeper_ratio": "400", "hold1_us": "50"}
 
 
 def test_extracted_column_names_are_read(tmp_path, capsys):
@@ -129,9 +156,12 @@ def test_extracted_column_names_are_read(tmp_path, capsys):
     write_part(tmp_path / "column_keep.txt", keep_bits(), KEEP_END_S, columns=column.EXTRACTED_COLUMNS)
     write_part(tmp_path / "column_swing.txt", swing_bits(), SWING_END_S, bitline=falling(), output=rising_output,
                columns=column.EXTRACTED_COLUMNS)
+    write_part(tmp_path / "column_hold.txt", swing_bits(), HOLD_END_S, bitline=falling(SUPPLY),
+               output=hold_output(), wordline=hold_wordline, force=hold_force, columns=column.EXTRACTED_COLUMNS)
     status, printed, _ = figures(tmp_path, capsys)
     assert status == 0
     assert printed["swing_ns"] == "1.000"
+    assert printed["hold1_us"] == "50"
 
 
 # Keeper hold
@@ -291,9 +321,142 @@ def test_swing_fails_when_rbl_is_down_before_rwl_rises(tmp_path, capsys):
     assert_no_figure(*figures(tmp_path, capsys))
 
 
+# Hold of a read of 1
+
+def test_hold_runs_from_the_falling_edge_of_rwl15(tmp_path, capsys):
+    print("Q falls 1 us after RWL15 falls and 1.01 us after it rises", flush=True)
+    write_run(tmp_path, hold={"output": hold_output(1e-6)})
+    status, printed, _ = figures(tmp_path, capsys)
+    assert status == 0
+    assert printed["hold1_us"] == "1"
+
+
+@pytest.mark.parametrize("offset, held", [(-1e-9, True), (1e-9, False)])
+def test_hold_either_side_of_the_window_end(tmp_path, capsys, offset, held):
+    print(f"Q falls through VDD/2 {offset * 1e9:+.0f} ns from the end of the 200 us window", flush=True)
+    write_run(tmp_path, hold={"output": hold_output(column.HOLD_WINDOW_S + offset, length=2e-9)})
+    status, printed, error = figures(tmp_path, capsys)
+    assert status == 0
+    if held:
+        assert printed["hold1_us"] == "200" and "hold1_floor_us" not in printed
+    else:
+        assert printed["hold1_floor_us"] == "200" and "hold1_us" not in printed
+        assert "no hold1_us is printed" in error
+
+
+def test_hold_through_the_window_prints_only_the_floor(tmp_path, capsys):
+    print("Q stays high through the hold part", flush=True)
+    write_run(tmp_path, hold={"output": rising_output})
+    status, printed, error = figures(tmp_path, capsys)
+    assert status == 0
+    assert printed["hold1_floor_us"] == "200" and "hold1_us" not in printed
+    assert "through the 200 us window" in error
+
+
+@pytest.mark.parametrize("first, second, hold1_us", [
+    (SUPPLY / 2 - 1e-3, SUPPLY / 2 + 1e-3, "50"), (SUPPLY / 2 + 1e-3, SUPPLY / 2 - 1e-3, "100"),
+])
+def test_hold_takes_the_first_fall_in_both_orders(tmp_path, capsys, first, second, hold1_us):
+    # Q dips to first at 50 us and to second at 100 us after RWL15 falls, each for one sample, and recovers
+    print("two dips of Q:", first, second, flush=True)
+    def output(time):
+        values = rising_output(time)
+        for when, level in ((FALL_S + 50e-6, first), (FALL_S + 100e-6, second)):
+            values[np.argmin(np.abs(time - when))] = level
+        return values
+    write_run(tmp_path, hold={"output": output})
+    status, printed, _ = figures(tmp_path, capsys)
+    assert status == 0
+    assert float(printed["hold1_us"]) == pytest.approx(float(hold1_us), abs=0.1)
+
+
+@pytest.mark.parametrize("bitline_left, output_left, passes", [
+    (0.1 * SUPPLY + 1e-3, SUPPLY, False), (0.1 * SUPPLY - 1e-3, SUPPLY, True),
+    (0.0, 0.9 * SUPPLY - 1e-3, False), (0.0, 0.9 * SUPPLY + 1e-3, True),
+])
+def test_hold_starts_from_a_read_of_1(tmp_path, capsys, bitline_left, output_left, passes):
+    print(f"RBL at {bitline_left:.4f} V and Q at {output_left:.4f} V as RWL15 falls", flush=True)
+    output = lambda time: hold_output()(time) * output_left / SUPPLY
+    write_run(tmp_path, hold={"bitline": falling(SUPPLY - bitline_left), "output": output})
+    result = figures(tmp_path, capsys)
+    if passes:
+        assert result[0] == 0 and "hold1_us" in result[1]
+    else:
+        assert_no_figure(*result)
+        assert "not the end of a read of 1" in result[2]
+
+
+@pytest.mark.parametrize("level, passes", [(0.9 * SUPPLY - 1e-3, False), (0.9 * SUPPLY + 1e-3, True)])
+def test_hold_needs_pre_n_high(tmp_path, capsys, level, passes):
+    print(f"PRE_N at {level:.4f} V for one sample 100 us into the window", flush=True)
+    def precharge(time):
+        values = ramp(time, 19e-9, 19.1e-9, 0, SUPPLY)
+        values[np.argmin(np.abs(time - FALL_S - 100e-6))] = level
+        return values
+    write_run(tmp_path, hold={"precharge": precharge})
+    result = figures(tmp_path, capsys)
+    if passes:
+        assert result[0] == 0 and "hold1_us" in result[1]
+    else:
+        assert_no_figure(*result)
+
+
+@pytest.mark.parametrize("level, passes", [(SUPPLY / 2 + 1e-3, False), (SUPPLY / 2 - 1e-3, True)])
+def test_hold_needs_rwl15_low(tmp_path, capsys, level, passes):
+    print(f"RWL15 at {level:.4f} V for one sample 100 us into the window", flush=True)
+    def wordline(time):
+        values = hold_wordline(time)
+        values[np.argmin(np.abs(time - FALL_S - 100e-6))] = level
+        return values
+    write_run(tmp_path, hold={"wordline": wordline})
+    result = figures(tmp_path, capsys)
+    if passes:
+        assert result[0] == 0 and "hold1_us" in result[1]
+    else:
+        assert_no_figure(*result)
+
+
+def test_hold_fails_when_rwl15_never_falls(tmp_path, capsys):
+    print("RWL15 stays high through the hold part", flush=True)
+    write_run(tmp_path, hold={"wordline": lambda time: ramp(time, 20e-9, 20.05e-9, 0, SUPPLY)})
+    status, printed, error = figures(tmp_path, capsys)
+    assert_no_figure(status, printed, error)
+    assert "never falls" in error
+
+
+@pytest.mark.parametrize("offset, passes", [(-1e-9, False), (1e-9, True)])
+def test_hold_needs_the_whole_window(tmp_path, capsys, offset, passes):
+    print(f"hold part ending {offset * 1e9:+.0f} ns from the end of the window, Q high throughout", flush=True)
+    write_run(tmp_path)
+    write_part(tmp_path / "column_hold.txt", swing_bits(), WINDOW_END_S + offset, bitline=falling(SUPPLY),
+               output=rising_output, wordline=hold_wordline, force=hold_force)
+    result = figures(tmp_path, capsys)
+    if passes:
+        assert result[0] == 0 and result[1]["hold1_floor_us"] == "200"
+    else:
+        assert_no_figure(*result)
+
+
+@pytest.mark.parametrize("word, level, passes", [
+    (15, 0.9 * SUPPLY - 1e-3, False), (15, 0.9 * SUPPLY + 1e-3, True),
+    (0, 0.1 * SUPPLY + 1e-3, False), (0, 0.1 * SUPPLY - 1e-3, True),
+])
+def test_hold_checks_the_cells_at_the_end(tmp_path, capsys, word, level, passes):
+    print(f"word {word} drifts to {level:.4f} V over the hold window", flush=True)
+    start = SUPPLY * (word == column.SELECTED)
+    drift = lambda time: ramp(time, 100e-6, 150e-6, start, level)
+    write_run(tmp_path, hold={"states": {word: drift}})
+    result = figures(tmp_path, capsys)
+    if passes:
+        assert result[0] == 0 and "hold1_us" in result[1]
+    else:
+        assert_no_figure(*result)
+        assert f"word {word} holds" in result[2]
+
+
 # State check
 
-@pytest.mark.parametrize("part", ["keep", "swing"])
+@pytest.mark.parametrize("part", ["keep", "swing", "hold"])
 @pytest.mark.parametrize("bit, offset, passes", [
     (1, -1e-3, False), (1, 1e-3, True), (0, 1e-3, False), (0, -1e-3, True),
 ])
@@ -328,7 +491,7 @@ def test_state_check_fails_when_rwl_rises_before_it(tmp_path, capsys):
 
 # Bad input
 
-@pytest.mark.parametrize("name", ["column_keep.txt", "column_swing.txt"])
+@pytest.mark.parametrize("name", ["column_keep.txt", "column_swing.txt", "column_hold.txt"])
 @pytest.mark.parametrize("damage", ["missing", "garbled", "short row", "other header"])
 def test_bad_input_fails(tmp_path, capsys, name, damage):
     print(f"{name} {damage}", flush=True)
@@ -357,6 +520,18 @@ def test_parts_at_different_supplies_fail(tmp_path, capsys):
     assert_no_figure(*figures(tmp_path, capsys))
 
 
+def test_hold_part_at_another_supply_fails(tmp_path, capsys):
+    print("keep and swing parts at 1.2 V, hold part at 1.0 V", flush=True)
+    write_run(tmp_path)
+    write_part(tmp_path / "column_hold.txt", swing_bits(), HOLD_END_S, supply=1.0,
+               bitline=lambda time: 1.0 - ramp(time, RISE_S, RISE_S + 8e-9, 0, 1.0),
+               output=lambda time: hold_output()(time) / SUPPLY, wordline=lambda time: hold_wordline(time) / SUPPLY,
+               force=hold_force)
+    status, printed, error = figures(tmp_path, capsys)
+    assert_no_figure(status, printed, error)
+    assert "the parts ran at" in error
+
+
 # The deck
 
 def seconds(text):
@@ -374,8 +549,8 @@ def pwl(text, name):
 
 
 def risen_at(corners):
-    """The time at which a source that rises once reaches its top."""
-    assert corners[-1][1] == "{vdd}" and corners[0][1] == "0"
+    """The time at which a source that starts at 0 first reaches its top."""
+    assert corners[0][1] == "0"
     return next(when for when, level in corners if level == "{vdd}")
 
 
@@ -393,14 +568,18 @@ def test_deck_shape():
     assert re.search(r"^set\s+num_threads\s*=\s*1\s*$", text, re.MULTILINE)
     assert re.search(r"^vvdd\s+vdd\s+0\s+\{vdd\}\s*$", text, re.MULTILINE)
 
-    print("checking the two transients and the alterparam between them", flush=True)
+    print("checking the three transients and the alterparams between them", flush=True)
     control = text[text.index(".control"):text.index(".endc")]
     runs = re.findall(r"^tran\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$", control, re.MULTILINE)
-    assert len(runs) == 2, "the deck must hold exactly a keep and a swing transient"
-    (keep_step, keep_stop, _, keep_max), (swing_step, swing_stop, _, swing_max) = runs
+    assert len(runs) == 3, "the deck must hold exactly a keep, a swing and a hold transient"
+    (keep_step, keep_stop, _, keep_max), (swing_step, swing_stop, _, swing_max), (hold_step, hold_stop, _,
+                                                                                    hold_max) = runs
     assert seconds(keep_max) == pytest.approx(5e-9)
     assert seconds(swing_max) == pytest.approx(25e-12)
+    assert seconds(hold_max) == pytest.approx(20e-9)
+    assert re.search(r"^\.param\s+hold\s*=\s*0\s*$", text, re.MULTILINE)
     assert re.search(r"alterparam\s+keep\s*=\s*0\s*\n\s*reset\s*\n\s*tran\s+" + re.escape(swing_step), control)
+    assert re.search(r"alterparam\s+hold\s*=\s*1\s*\n\s*reset\s*\n\s*tran\s+" + re.escape(hold_step), control)
 
     print("checking the window against the sources' edges", flush=True)
     read = risen_at(pwl(text, "vrwl15"))
@@ -410,9 +589,16 @@ def test_deck_shape():
     assert seconds(keep_stop) - read >= column.KEEP_WINDOW_S
     assert seconds(swing_stop) - read >= 10e-9
 
+    print("checking that RWL15 falls only in the hold part, after the read and before the tie", flush=True)
+    wordline = pwl(text, "vrwl15")
+    assert [level for _, level in wordline] == ["0", "0", "{vdd}", "{vdd}", "{vdd*(1-hold)}"]
+    fallen = wordline[-1][0]
+    assert read + 5e-9 <= fallen < 35e-9
+    assert seconds(hold_stop) - fallen >= column.HOLD_WINDOW_S
+
     print("checking that each part writes the columns that the measurement reads", flush=True)
     names = " ".join(column.COLUMNS[1:])
-    for table in ("column_keep.txt", "column_swing.txt"):
+    for table in ("column_keep.txt", "column_swing.txt", "column_hold.txt"):
         assert re.search(rf"^wrdata\s+{table}\s+{re.escape(names)}\s*$", control, re.MULTILINE)
     assert re.search(rf"^save\s+{re.escape(names)}\s*$", control, re.MULTILINE)
 
@@ -430,13 +616,13 @@ def test_deck_ties_rbl_between_the_samples():
     if not DECK.is_file():
         pytest.fail(f"{DECK} is missing; run make netlists first")
     text = DECK.read_text()
-    control = re.search(r"^vctl\s+ctl\s+0\s+pwl\s+0\s+0\s+(\S+)\s+0\s+(\S+)\s+1\s*$", text, re.MULTILINE)
+    control = re.search(r"^vctl\s+ctl\s+0\s+pwl\s+0\s+0\s+(\S+)\s+0\s+(\S+)\s+\{1-hold\}\s*$", text, re.MULTILINE)
     force = re.search(r"^vforce\s+frc\s+0\s+pwl\s+0\s+\{vdd\}\s+(\S+)\s+\{vdd\}\s+(\S+)\s+\{vdd-0\.15\}\s*$", text,
                       re.MULTILINE)
     assert control and force, "the deck must tie RBL through vctl and vforce"
     assert re.search(r"^Bforce\s+rbl\s+frc\s+I\s*=\s*'v\(ctl\)\*\(v\(rbl\)-v\(frc\)\)'", text, re.MULTILINE)
     runs = re.findall(r"^tran\s+\S+\s+(\S+)", text, re.MULTILINE)
-    keep_stop, swing_stop = (seconds(stop) for stop in runs)
+    keep_stop, swing_stop, _ = (seconds(stop) for stop in runs)
 
     print("checking the keep part's samples", flush=True)
     tied, fully = (evaluate(control.group(index), 1) for index in (1, 2))

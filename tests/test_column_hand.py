@@ -31,11 +31,11 @@ STEP_AT_S = 3e-9
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "a": 1e-18}
 
 
-def simulate_bench(out):
-    """Run the column bench at CORNER on the extracted column, and return its run folder."""
+def simulate_bench(out, corner=CORNER, figure="swing_ns"):
+    """Run the column bench at one corner on the extracted column, and return its run folder."""
     if shutil.which("signoff") is None:
         pytest.fail("signoff is not on PATH")
-    command = ["signoff", "sim", "signoff/onarow.toml", "column", "--corner", CORNER,
+    command = ["signoff", "sim", "signoff/onarow.toml", "column", "--corner", corner,
                "--at", f"vdd={SUPPLY}", "--out", str(out), "-j", "1"]
     print("running", " ".join(command), flush=True)
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=SIGNOFF_TIMEOUT_S)
@@ -43,8 +43,8 @@ def simulate_bench(out):
 
     # signoff sim judges every row at this corner, and keeper_ratio is printed only where the leak is resolved,
     # so its exit status is not the bench's: require the bench's own figures instead
-    figures = re.search(rf"^column {CORNER}\b[^:]*: .*\bswing_ns=", result.stdout, re.MULTILINE)
-    assert figures, f"the column bench printed no swing_ns at {CORNER}:\n{result.stderr}"
+    figures = re.search(rf"^column {corner}\b[^:]*: .*\b{figure}=", result.stdout, re.MULTILINE)
+    assert figures, f"the column bench printed no {figure} at {corner}:\n{result.stderr}"
     assert "Extracted netlists" in result.stdout, "signoff did not simulate the extracted column"
     folders = sorted(path.parent for path in (out / "spec" / "column").glob("*/run.sp"))
     assert len(folders) == 1, f"expected one run of the column bench, found {folders}"

@@ -7,7 +7,8 @@ E {}
 T {Column bench of onarow_column8t_16. The keep part reads a 0 from word 15 for 20 us while the 15 other
 words hold 1. The swing part reads a 1 from word 15 while the 15 other words hold 0.
 After each window a 1 S conductance (Bforce, switched by ctl) ties RBL to vforce, whose current gives the
-column's leak at VDD and the keeper's current at VDD - 150 mV (keep part) and the read current (swing part).} -40 -760 0 0 0.3 0.3 {}
+column's leak at VDD and the keeper's current at VDD - 150 mV (keep part) and the read current (swing part).
+The hold part reads the same 1, lowers RWL15 at 30 ns with PRE_N high and RBL left floating, and watches Q for 200 us.} -40 -760 0 0 0.3 0.3 {}
 C {onarow_column8t_16.sym} 400 0 0 0 {name=xdut}
 C {devices/lab_pin.sym} 250 -640 0 0 {name=l1 sig_type=std_logic lab=wwl}
 C {devices/lab_pin.sym} 250 -600 0 0 {name=l2 sig_type=std_logic lab=rwl}
@@ -66,13 +67,13 @@ C {devices/lab_pin.sym} -600 30 0 0 {name=l49 sig_type=std_logic lab=0}
 C {devices/vsource.sym} -500 0 0 0 {name=vrwl value=0}
 C {devices/lab_pin.sym} -500 -30 0 0 {name=l50 sig_type=std_logic lab=rwl}
 C {devices/lab_pin.sym} -500 30 0 0 {name=l51 sig_type=std_logic lab=0}
-C {devices/vsource.sym} -400 0 0 0 {name=vrwl15 value="pwl 0 0 20n 0 20.05n \{vdd\}"}
+C {devices/vsource.sym} -400 0 0 0 {name=vrwl15 value="pwl 0 0 20n 0 20.05n \{vdd\} 30n \{vdd\} 30.05n \{vdd*(1-hold)\}"}
 C {devices/lab_pin.sym} -400 -30 0 0 {name=l52 sig_type=std_logic lab=rwl15}
 C {devices/lab_pin.sym} -400 30 0 0 {name=l53 sig_type=std_logic lab=0}
 C {devices/vsource.sym} -300 0 0 0 {name=vpre value="pwl 0 0 19n 0 19.1n \{vdd\}"}
 C {devices/lab_pin.sym} -300 -30 0 0 {name=l54 sig_type=std_logic lab=pre_n}
 C {devices/lab_pin.sym} -300 30 0 0 {name=l55 sig_type=std_logic lab=0}
-C {devices/vsource.sym} -600 200 0 0 {name=vctl value="pwl 0 0 \{keep*20.1u+(1-keep)*35n\} 0 \{keep*20.1u+(1-keep)*35n+2n\} 1"}
+C {devices/vsource.sym} -600 200 0 0 {name=vctl value="pwl 0 0 \{keep*20.1u+(1-keep)*35n\} 0 \{keep*20.1u+(1-keep)*35n+2n\} \{1-hold\}"}
 C {devices/lab_pin.sym} -600 170 0 0 {name=l56 sig_type=std_logic lab=ctl}
 C {devices/lab_pin.sym} -600 230 0 0 {name=l57 sig_type=std_logic lab=0}
 C {devices/vsource.sym} -500 200 0 0 {name=vforce value="pwl 0 \{vdd\} \{keep*20.25u+(1-keep)\} \{vdd\} \{keep*20.25u+(1-keep)+1n\} \{vdd-0.15\}"}
@@ -86,6 +87,7 @@ format="tcleval( @value )"
 value=".lib [file join $::env(PDK_ROOT) $::onarow_pdk libs.tech combined sky130.lib.spice] tt
 .param vdd=1.2
 .param keep=1
+.param hold=0
 .option gmin=1e-15"}
 C {devices/code_shown.sym} 700 -550 0 0 {name=control only_toplevel=true value="
 .control
@@ -105,6 +107,15 @@ alterparam keep=0
 reset
 tran 25p 50n 0 25p
 wrdata column_swing.txt v(q) v(rbl) v(rwl15) v(pre_n) v(xdut.x0.s) v(xdut.x1.s) v(xdut.x2.s) v(xdut.x3.s) v(xdut.x4.s) v(xdut.x5.s) v(xdut.x6.s) v(xdut.x7.s) v(xdut.x8.s) v(xdut.x9.s) v(xdut.x10.s) v(xdut.x11.s) v(xdut.x12.s) v(xdut.x13.s) v(xdut.x14.s) v(xdut.x15.s) v(vdd) i(vforce)
+
+* hold part, word 15 reads the same 1, then RWL15 falls and RBL floats low with PRE_N high
+* Q falls over about 150 ns at ff_125, and a 50 or 100 ns maximum step drew that fall from a few points and
+* cut the hold by 4%, so the hold runs at 20 ns. The 200 us window is fixed, because Q may hold for
+* milliseconds at the cold corners.
+alterparam hold=1
+reset
+tran 20n 200.1u 0 20n
+wrdata column_hold.txt v(q) v(rbl) v(rwl15) v(pre_n) v(xdut.x0.s) v(xdut.x1.s) v(xdut.x2.s) v(xdut.x3.s) v(xdut.x4.s) v(xdut.x5.s) v(xdut.x6.s) v(xdut.x7.s) v(xdut.x8.s) v(xdut.x9.s) v(xdut.x10.s) v(xdut.x11.s) v(xdut.x12.s) v(xdut.x13.s) v(xdut.x14.s) v(xdut.x15.s) v(vdd) i(vforce)
 quit 0
 .endc
 "}

@@ -22,6 +22,8 @@ CHECK_S = 18e-9
 STATE_SHARE = 0.1
 KEEP_WINDOW_S = 20e-6
 SWING_V = 0.15
+# Q of a read of 1 is watched for this long after RWL15 falls, and a hold that outlasts it prints only the window
+HOLD_WINDOW_S = 200e-6
 
 # RBL is tied to vforce after each window: at VDD for the column's leak and at VDD - 150 mV for the
 # keeper's current in the keep part, and at VDD for the read current in the swing part
@@ -49,15 +51,15 @@ def crossing(time, values, level, after, rising):
     return float(times[index] + share * (times[index + 1] - times[index]))
 
 
-def check_states(time, stored, supply, bits, part):
-    """Raise unless every stored node sits near the rail of its bit at CHECK_S."""
+def check_states(time, stored, supply, bits, part, when=CHECK_S):
+    """Raise unless every stored node sits near the rail of its bit at when."""
     wrong = []
     for word, bit in enumerate(bits):
-        level = float(np.interp(CHECK_S, time, stored[:, word]))
+        level = float(np.interp(when, time, stored[:, word]))
         if (bit and level < (1 - STATE_SHARE) * supply) or (not bit and level > STATE_SHARE * supply):
             wrong.append(f"word {word} holds S = {level:.4f} V where {bit} is written")
     if wrong:
-        raise DataError(f"{part} part at {CHECK_S * 1e9:g} ns: " + ", ".join(wrong))
+        raise DataError(f"{part} part at {when * 1e9:g} ns: " + ", ".join(wrong))
 
 
 def header(path):
@@ -73,8 +75,9 @@ def header(path):
     raise DataError(f"{path}:1: the header is not {' '.join(COLUMNS)}")
 
 
-def read_part(path, bits, part):
-    """Return (supply, time, Q, RBL, RWL15, PRE_N, current drawn from vforce) of one part, after its state check."""
+def read_part(path, bits, part, settled=False):
+    """Return (supply, time, Q, RBL, RWL15, PRE_N, current drawn from vforce) of one part, after its state check,
+    which is repeated at the last sample when settled is set."""
     block = read_block(path, header(path))
     supply = supply_of(block, SUPPLY_COLUMN)
     time = block[:, 0]
@@ -88,6 +91,8 @@ def read_part(path, bits, part):
     if np.max(wordline[time <= CHECK_S]) > STATE_SHARE * supply:
         raise DataError(f"{part} part: RWL15 rises before the state check at {CHECK_S * 1e9:g} ns")
     check_states(time, block[:, 5:5 + WORDS], supply, bits, part)
+    if settled:
+        check_states(time, block[:, 5:5 + WORDS], supply, bits, part, when=time[-1])
     return supply, time, block[:, 1], block[:, 2], wordline, block[:, 4], -block[:, FORCE_COLUMN]
 
 
@@ -155,6 +160,40 @@ def swing(time, output, bitline, wordline, supply):
     return (dropped - start) * 1e9, (risen - start) * 1e9
 
 
+def hold(time, output, bitline, wordline, precharge, supply):
+    """Return (seconds from RWL15 falling to Q falling, both through VDD/2, or None where Q holds through the
+    window; RBL and Q as RWL15 falls)."""
+    risen = crossing(time, wordline, supply / 2, CHECK_S, rising=True)
+    if risen is None:
+        raise DataError("hold part: RWL15 never rises through VDD/2")
+    start = crossing(time, wordline, supply / 2, risen, rising=False)
+    if start is None:
+        raise DataError("hold part: RWL15 never falls through VDD/2")
+    end = start + HOLD_WINDOW_S
+    if time[-1] < end:
+        raise DataError(f"hold part: the run ends {(end - time[-1]) * 1e9:.1f} ns before the window does")
+
+    # check that a read of 1 left RBL low and Q high
+    left = float(np.interp(start, time, bitline))
+    output_left = float(np.interp(start, time, output))
+    if left > STATE_SHARE * supply or output_left < (1 - STATE_SHARE) * supply:
+        raise DataError(f"hold part: RBL is {left:.4f} V and Q {output_left:.4f} V as RWL15 falls, "
+                        "which is not the end of a read of 1")
+
+    # check that RWL15 stays low and PRE_N stays high in the window
+    inside = (time > start) & (time < end)
+    edges = [start, end]
+    if np.max(np.concatenate([np.interp(edges, time, wordline), wordline[inside]])) > supply / 2:
+        raise DataError("hold part: RWL15 rises above VDD/2 inside the window")
+    if np.min(np.concatenate([np.interp(edges, time, precharge), precharge[inside]])) < (1 - STATE_SHARE) * supply:
+        raise DataError(f"hold part: PRE_N is below {1 - STATE_SHARE:.0%} of VDD inside the window")
+
+    fallen = crossing(time, output, supply / 2, start, rising=False)
+    if fallen is None or fallen > end:
+        return None, left, output_left
+    return fallen - start, left, output_left
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     folder = Path(run_folder(argv))
@@ -178,6 +217,13 @@ def main(argv=None):
         swing_ns, access_ns = swing(time, output, bitline, wordline, supply)
         read = forced(time, bitline, drawn, READ_S, supply, "swing")
         pushed, ratio, share = keeper(leak, held, read)
+
+        # watch Q after a read of 1 with RBL floating
+        hold_supply, time, output, bitline, wordline, precharge, _ = read_part(
+            folder / "column_hold.txt", swing_bits, "hold", settled=True)
+        if abs(hold_supply - supply) > 1e-6 * supply:
+            raise DataError(f"the parts ran at {supply:g} V and {hold_supply:g} V")
+        held_for, left, output_left = hold(time, output, bitline, wordline, precharge, supply)
     except (DataError, ValueError) as error:
         print(f"column: {error}", file=sys.stderr)
         return 1
@@ -193,6 +239,14 @@ def main(argv=None):
               file=sys.stderr)
     else:
         print(f"keeper_ratio = {ratio:.4g}")
+    print(f"column: RBL at {left:.4f} V and Q at {output_left:.4f} V as RWL15 falls after the read of 1",
+          file=sys.stderr)
+    if held_for is None:
+        print(f"column: Q of the read of 1 holds above VDD/2 through the {HOLD_WINDOW_S * 1e6:g} us window, "
+              "so no hold1_us is printed", file=sys.stderr)
+        print(f"hold1_floor_us = {HOLD_WINDOW_S * 1e6:g}")
+    else:
+        print(f"hold1_us = {held_for * 1e6:.4g}")
     return 0
 
 

@@ -86,10 +86,11 @@ onarow_column8t_16 adds two met2 straps, one on VDD at x = 1.0 um and one on VSS
 
 ## Column bench
 
-The column bench (`xschem/column_bench.sch`) runs on the extracted column in two parts. The cells are written through WWL, WBL and WBLB at the start of each part, and the post script (`onarow/measure/column.py`) checks the stored node of all 16 words before the read starts. If one of them is more than 10% of VDD away from its rail, the bench prints no figure.
+The column bench (`xschem/column_bench.sch`) runs on the extracted column in three parts. The cells are written through WWL, WBL and WBLB at the start of each part, and the post script (`onarow/measure/column.py`) checks the stored node of all 16 words before the read starts. If one of them is more than 10% of VDD away from its rail, the bench prints no figure.
 
 - The keep part writes 0 into word 15 and 1 into the 15 others, releases the precharge and holds RWL15 high for 20 us with a 5 ns maximum step. keep_ok is 1 when Q stays below VDD/2 for the whole window. RBL is then tied through a 1 S conductance to a source at VDD and then 150 mV lower. The first current is the column's leak, and the difference is the keeper's current.
 - The swing part writes 1 into word 15 and 0 into the others, and raises RWL15 from a source at the column's edge with a 50 ps edge and a 25 ps step. swing_ns runs from RWL15 at VDD/2 to RBL 150 mV below VDD, and access_ns to Q at VDD/2. RBL is then tied to VDD for the read current.
+- The hold part reads the same 1 and lowers RWL15 at 30 ns with PRE_N still high, so RBL floats low and the keeper stays off. hold1_us runs from RWL15 at VDD/2 to Q falling through VDD/2, within a window of 200 us at a 20 ns maximum step. Where Q holds through the window, the post script prints hold1_floor_us = 200 in its place and says so on stderr. The stored nodes are checked again at the end of the run.
 
 keeper_ratio is the keeper's current over the leak, and keeper_share the keeper's current over the read current. They hold the two bounds that the keeper was sized to: at least ten times the worst leak at ff_125, and at most a fifth of the read current at ss_n40. The leak is below 10 pA at the cold corners and at tt_27, ss_27 and fs_27, too close to ngspice's current tolerance of 1 pA to resolve, so the post script prints keeper_ratio only where the leak is larger, and the row judges it at ff_125.
 
@@ -119,6 +120,20 @@ The swing row is held 25% inside the 3 ns of the specification's rbl_swing row, 
 The keeper keeps its first size, pfet_01v8 0.42/1.0, because both bounds hold with a wide margin at every corner where they can be measured. keeper_ratio is 194.8 at ff_125 and 1.0 V. At ff_125 and 1.2 V the column leaks 4.54 nA with RBL at VDD, the keeper carries 1.58 uA with 150 mV across it, and the read current is 53.2 uA. At ss_n40 the keeper carries 0.50 uA against a read current of 32.9 uA. Q peaks at 1.3 mV over the 20 us window at ff_125. All figures of this section come from `signoff run signoff/onarow.toml` on 2026-12-25 at commit 0921aa7, and the `.ci/run` of a clean clone of that commit gave the same values.
 
 `tests/test_column_hand.py` checks swing_ns at ss_n40 against a hand calculation on the same extracted netlist. RBL's capacitance is 19.12 fF by a 50 uA current step (11.56 fF of it in the netlist's wiring capacitors), and with RBL 75 mV below VDD the read current is 32.61 uA and the keeper's 0.342 uA. C times 150 mV over their difference gives 88.8 ps against the bench's 113.8 ps. The test takes the ratio between 0.7 and 1.4, which a factor of 2 in C or in the current, or a swing timed from the foot of the RWL edge, would leave. The bench runs about 25 ps behind the hand figure, because RWL15 reaches VDD only half an edge after it crosses VDD/2.
+
+After a read of 1 the off-currents of the precharge device and the keeper charge the floating RBL, and the cells discharge it. The hold part stores 0 in the 15 other cells, because a cell that stores 0 leaks through two off devices in series and so pulls RBL down least. The hold is shortest at ff_125 and 1.2 V, where Q falls 0.708 us after RE, so you must sample Q within that time of RE falling. The project states no bound for the hold, so no row judges it. A 5 ns step gave 0.7126 us there against 0.7081 us at 20 ns. `tests/test_column_hold.py` compares that figure with a hand calculation. With RBL held by a source, every RWL low and PRE_N high, 20.85 nA flows into RBL at 0.342 V, midway between the -11.8 mV that the read leaves and the 0.696 V at which Q crosses VDD/2, and the current step gives C_RBL = 19.05 fF at ff_125. C times that rise over the current gives 0.646 us, and the bench runs 9.5% longer because the current falls from 39.6 nA at 0 V to about 11 nA just below the switching point. The test takes the ratio between 0.7 and 1.4, which a factor of 2 in C or in the current would leave. A probe of the hold part alone over 10 ms at a 1 us step put the hold at 0.53 ms at tt_27 and 4.5 ms at ss_27 (1.2 V), and Q still held after 10 ms at sf_27, ff_n40 and ss_n40. The table below comes from `signoff sim signoff/onarow.toml column --corner tt_27,ss_27,ff_27,sf_27,fs_27,ss_n40,ss_125,ff_n40,ff_125 --at vdd=1.2,1.0 -j 3` on 2026-12-26, in which each run took 9.8 to 10.7 s.
+
+| Corner | hold1_us, 1.2 V | hold1_us, 1.0 V |
+|---|---|---|
+| tt_27 | over 200 | over 200 |
+| ss_27 | over 200 | over 200 |
+| ff_27 | 63.26 | 89.63 |
+| sf_27 | over 200 | over 200 |
+| fs_27 | 66.11 | 82.9 |
+| ss_n40 | over 200 | over 200 |
+| ss_125 | 10.31 | 11.58 |
+| ff_n40 | over 200 | over 200 |
+| ff_125 | 0.7081 | 0.8335 |
 
 ## The keeper and the precharge device
 
