@@ -45,7 +45,7 @@ build/benches/views.spice: xschem/views_bench.sch xschem/onarow_array8t_16x16.sy
 	mkdir -p build/benches "$(HOME)/.xschem"
 	xschem -n -s -q -x --rcfile xschem/xschemrc -o build/benches -N views.spice --tcl 'set undo_type memory' $<
 
-# Cores and arrays that make builds, as tiler.CORES and tiler.ARRAYS list them
+# Cores and arrays that make builds, as CORES and ARRAYS of onarow/primitives/plan.py list them
 CORES = 9x15
 ARRAYS = 8x8 9x15 16x16
 

@@ -7,6 +7,7 @@ from onarow import magic, tiler
 from onarow.layout import Library
 from onarow.primitives import (access, bitcell8t, column8t, cross_pair, dummy_edge, precharge, read_inverter, read_stack,
                                tile8t, welltap)
+from onarow.primitives.plan import ARRAYS, CORES
 
 
 def build_all(out_dir):
@@ -17,13 +18,13 @@ def build_all(out_dir):
     bitcell = bitcell8t.build(library, pair, gate, stack)
     tiles = [tile8t.build(library, bitcell, words, bits) for words, bits in tile8t.SIZES]
     dummy = dummy_edge.build(library, gate, stack)
-    cores = {size: tiler.build_core(library, *size, bitcell, dummy) for size in dict.fromkeys((*tiler.CORES, *tiler.ARRAYS))}
+    cores = {size: tiler.build_core(library, *size, bitcell, dummy) for size in dict.fromkeys((*CORES, *ARRAYS))}
     tap = welltap.build(library)
     inverter = read_inverter.build(library)
     foot = precharge.build(library)
     column = column8t.build(library, bitcell, inverter, foot)
-    arrays = tiler.build_arrays(library, tiler.ARRAYS, bitcell, dummy, inverter, foot, cores)
-    signed = [cores[size] for size in tiler.CORES]
+    arrays = tiler.build_arrays(library, ARRAYS, bitcell, dummy, inverter, foot, cores)
+    signed = [cores[size] for size in CORES]
     cells = (pair, gate, stack, bitcell, *tiles, dummy, *signed, tap, inverter, foot, column, *arrays)
     written = [library.write(sheet) for sheet in cells]
     for path in written:

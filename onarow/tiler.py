@@ -1,18 +1,14 @@
 """Core tiler"""
 
-import argparse
 import sys
-from pathlib import Path
 
-from onarow import magic
 from onarow.layout import MET1, MET2, MET3, PSDM, VIA1, VIA1_SIZE, VIA2, VIA2_SIZE, Library
 from onarow.primitives import (access, bitcell8t, cross_pair, dummy_edge, guard_ring, plan, precharge, read_inverter,
                                read_stack, wordline, write_drivers)
-from onarow.primitives.plan import COUNTS, SizeError, bit_x, count, merge, origin, row_span  # noqa: F401
+from onarow.primitives.plan import CORES, array_name, bit_x, core_name, count, merge, origin, row_span
 
-# Word and bit counts of the cores and the arrays that are built and signed off
-CORES = ((9, 15),)
-ARRAYS = ((8, 8), (9, 15), (16, 16))
+# Keep SizeError here for the tests that still read it from the tiler
+from onarow.primitives.plan import SizeError  # noqa: F401
 
 # Clearance from the dummy ring's outline to the guard ring's box (um)
 CLEARANCE = 0.5
@@ -23,10 +19,6 @@ VIA_OFFSET = 0.28
 # Pins stand this far outside the guard ring's implant (um)
 PIN_REACH = 0.3
 PIN_HALF = 0.13
-
-
-def core_name(words, bits):
-    return f"onarow_core8t_{words}x{bits}"
 
 
 def build_core(library, words, bits, bitcell, dummy):
@@ -86,10 +78,6 @@ def build_core(library, words, bits, bitcell, dummy):
     sheet.outline()
     sheet.placed_at = sheet.move_to_origin()
     return sheet
-
-
-def array_name(words, bits):
-    return f"onarow_array8t_{words}x{bits}"
 
 
 # The foot hangs under the core's bit pins, the precharge under the read inverter
@@ -228,35 +216,6 @@ def build(library, sizes=CORES):
     return list(cores.values()), arrays
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description="Build an Onarow array and its core.")
-    parser.add_argument("words", help="word count, 8 to 16")
-    parser.add_argument("bits", help="bit count, 8 to 16")
-    parser.add_argument("--out", default="build/arrays", help="folder for the GDS files, apart from the cells that make merges")
-    args = parser.parse_args(argv)
-
-    # The views read the tiler, so they are loaded here
-    from onarow.views import lef, ports, symbol, verilog
-
-    try:
-        words, bits = count(args.words, "the word count"), count(args.bits, "the bit count")
-        library = Library(args.out)
-        cores, arrays = build(library, [(words, bits)])
-        for sheet in (*cores, *arrays):
-            print(f"tiler: wrote {library.write(sheet)}")
-
-        # Write the array's netlist and views beside its GDS
-        cell, port_list = ports.array_ports(words, bits)
-        netlist = ports.array_script().write_array(words, bits, args.out)
-        print(f"tiler: wrote {netlist}")
-        print(f"tiler: wrote {lef.write(cell, Path(args.out) / f'{cell}.gds', port_list, args.out)}")
-        print(f"tiler: wrote {verilog.write(words, bits, args.out, netlist=netlist)}")
-        print(f"tiler: wrote {symbol.write(cell, port_list, args.out)}")
-    except (SizeError, magic.DeviceError, lef.LefError, ports.PortError, OSError) as error:
-        print(f"tiler: {error}", file=sys.stderr)
-        return 1
-    return 0
-
-
+# Point the old command at the one that writes the views, because this module must not load them
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit("tiler: build an array with python3 -m onarow.arrays WORDS BITS")

@@ -5,8 +5,9 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from onarow import tiler
+from onarow import arrays, tiler
 from onarow.layout import LABEL, MET2, MET3, Library
+from onarow.primitives import plan
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -14,15 +15,15 @@ ROOT = Path(__file__).resolve().parent.parent
 @pytest.fixture(scope="module")
 def built(tmp_path_factory):
     folder = tmp_path_factory.mktemp("arrays")
-    print("building the arrays", tiler.ARRAYS, "into", folder, flush=True)
+    print("building the arrays", plan.ARRAYS, "into", folder, flush=True)
     library = Library(folder)
-    _, arrays = tiler.build(library, tiler.ARRAYS)
-    return {sheet.cell.name: library.write(sheet) for sheet in arrays}
+    _, sheets = tiler.build(library, plan.ARRAYS)
+    return {sheet.cell.name: library.write(sheet) for sheet in sheets}
 
 
 def read(built, words, bits):
     layout = db.Layout()
-    layout.read(str(built[tiler.array_name(words, bits)]))
+    layout.read(str(built[plan.array_name(words, bits)]))
     return layout, layout.top_cell()
 
 
@@ -34,12 +35,12 @@ def labels(layout, cell, layer):
 
 
 def schematic_ports(words, bits):
-    text = (ROOT / "xschem" / f"{tiler.array_name(words, bits)}.spice").read_text()
-    line = next(line for line in text.splitlines() if line.startswith(f".subckt {tiler.array_name(words, bits)} "))
+    text = (ROOT / "xschem" / f"{plan.array_name(words, bits)}.spice").read_text()
+    line = next(line for line in text.splitlines() if line.startswith(f".subckt {plan.array_name(words, bits)} "))
     return line.split()[2:]
 
 
-@pytest.mark.parametrize("words, bits", tiler.ARRAYS)
+@pytest.mark.parametrize("words, bits", plan.ARRAYS)
 def test_every_port_is_labelled_in_the_top_cell(built, words, bits):
     layout, cell = read(built, words, bits)
     print("reading the top-level labels of", cell.name, flush=True)
@@ -47,7 +48,7 @@ def test_every_port_is_labelled_in_the_top_cell(built, words, bits):
     assert sorted(found) == sorted(schematic_ports(words, bits))
 
 
-@pytest.mark.parametrize("words, bits", tiler.ARRAYS)
+@pytest.mark.parametrize("words, bits", plan.ARRAYS)
 def test_signal_pins_lie_on_the_boundary(built, words, bits):
     layout, cell = read(built, words, bits)
     box = cell.dbbox()
@@ -63,7 +64,7 @@ def test_signal_pins_lie_on_the_boundary(built, words, bits):
             assert edge.bottom == round(box.bottom * 1000), name
 
 
-@pytest.mark.parametrize("words, bits", tiler.ARRAYS)
+@pytest.mark.parametrize("words, bits", plan.ARRAYS)
 def test_kit_cells_are_placed_by_instance(built, words, bits):
     layout, cell = read(built, words, bits)
     print("counting the kit cells of", cell.name, flush=True)
@@ -80,13 +81,13 @@ def test_kit_cells_are_placed_by_instance(built, words, bits):
 
 def test_array_sizes_match_the_makefile():
     line = next(line for line in (ROOT / "Makefile").read_text().splitlines() if line.startswith("ARRAYS ="))
-    print("comparing the Makefile's arrays with tiler.ARRAYS:", line, flush=True)
-    assert line.split("=", 1)[1].split() == [f"{words}x{bits}" for words, bits in tiler.ARRAYS]
+    print("comparing the Makefile's arrays with plan.ARRAYS:", line, flush=True)
+    assert line.split("=", 1)[1].split() == [f"{words}x{bits}" for words, bits in plan.ARRAYS]
 
 
 def test_an_unsigned_size_builds(tmp_path, capsys):
     print("tiling an array of 10 words by 12 bits", flush=True)
-    assert tiler.main(["10", "12", "--out", str(tmp_path)]) == 0
+    assert arrays.main(["10", "12", "--out", str(tmp_path)]) == 0
     assert (tmp_path / "onarow_array8t_10x12.gds").is_file()
     assert (tmp_path / "onarow_core8t_10x12.gds").is_file()
     assert not list(tmp_path.glob("*.part"))

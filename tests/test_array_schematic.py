@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from onarow import tiler
+from onarow.primitives import plan
 
 ROOT = Path(__file__).resolve().parent.parent
 SIZES = [(8, 8), (9, 15), (16, 16)]
@@ -33,7 +33,7 @@ def array_block(text, cell):
 
 def test_signed_off_sizes():
     print("comparing the script's sizes with the signed-off arrays", flush=True)
-    assert list(tiler.ARRAYS) == SIZES
+    assert list(plan.ARRAYS) == SIZES
 
 
 @pytest.mark.parametrize("words, bits", SIZES)
@@ -124,7 +124,7 @@ def test_script_refuses_a_size_and_writes_nothing(capsys, counts):
 def test_refused_size_leaves_no_file(tmp_path, words, bits):
     script = load_array_script()
     print("writing an array of", words, "by", bits, "into", tmp_path, flush=True)
-    with pytest.raises(tiler.SizeError, match="from 8 to 16"):
+    with pytest.raises(plan.SizeError, match="from 8 to 16"):
         script.write_array(words, bits, folder=tmp_path)
     assert list(tmp_path.iterdir()) == []
 

@@ -8,14 +8,13 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from onarow import tiler
 from onarow.layout import BOUNDARY, LABEL, MET1, MET2, Library
-from onarow.primitives import access, bitcell8t, cross_pair, read_stack
+from onarow.primitives import access, bitcell8t, cross_pair, plan, read_stack
 from onarow.views import lef, ports
 
 ROOT = Path(__file__).resolve().parent.parent
 LISTED = ports.listed_cells()
-ARRAY = tiler.array_name(16, 16)
+ARRAY = plan.array_name(16, 16)
 
 
 def parse(text):
@@ -109,9 +108,9 @@ def test_obstructions_keep_clear_of_every_pin(written, cell):
             assert ((near & blocked) - drawn).is_empty(), f"OBS on {name} comes within {clearance} um of {port}"
 
 
-@pytest.mark.parametrize("words, bits", tiler.ARRAYS)
+@pytest.mark.parametrize("words, bits", plan.ARRAYS)
 def test_array_signal_pins_reach_the_left_or_bottom_edge(written, words, bits):
-    cell = tiler.array_name(words, bits)
+    cell = plan.array_name(words, bits)
     print("placing the pins of", cell, "on its edges", flush=True)
     for port, (_, use, layers) in written[cell]["pins"].items():
         if use != "SIGNAL":
@@ -247,12 +246,12 @@ def test_unknown_port_direction_stops_the_writer(bitcell_gds, tmp_path):
     assert not list(tmp_path.glob("*.lef"))
 
 
-def test_tiler_writes_the_views_of_another_size(tmp_path):
+def test_arrays_command_writes_the_views_of_another_size(tmp_path):
     print("tiling a 10 by 12 array with its views", flush=True)
-    result = subprocess.run([sys.executable, "-m", "onarow.tiler", "10", "12", "--out", str(tmp_path)], cwd=ROOT,
+    result = subprocess.run([sys.executable, "-m", "onarow.arrays", "10", "12", "--out", str(tmp_path)], cwd=ROOT,
                             capture_output=True, text=True, timeout=600)
     assert result.returncode == 0, result.stderr
-    cell = tiler.array_name(10, 12)
+    cell = plan.array_name(10, 12)
     for suffix in ("gds", "spice", "lef", "v", "sym"):
         assert (tmp_path / f"{cell}.{suffix}").is_file(), suffix
     _, port_list = ports.array_ports(10, 12)

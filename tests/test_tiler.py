@@ -7,7 +7,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from onarow import tiler
+from onarow import arrays, tiler
 from onarow.primitives import dummy_edge, guard_ring, plan
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -23,21 +23,21 @@ def load_core_script():
 @pytest.mark.parametrize("value, expected", [(8, 8), ("16", 16), (" 9 ", 9)])
 def test_counts_in_range(value, expected):
     print("taking the count", repr(value), flush=True)
-    assert tiler.count(value, "the word count") == expected
+    assert plan.count(value, "the word count") == expected
 
 
 @pytest.mark.parametrize("value", [7, 17, "7", "17", 0, -8, "9.5", 9.5, 9.0, "nine", "", "0x9", "\u00b2", "\u0669", True, None])
 def test_counts_out_of_range_name_the_range(value):
     print("refusing the count", repr(value), flush=True)
-    with pytest.raises(tiler.SizeError, match="from 8 to 16"):
-        tiler.count(value, "the bit count")
+    with pytest.raises(plan.SizeError, match="from 8 to 16"):
+        plan.count(value, "the bit count")
 
 
 @pytest.mark.parametrize("words, bits", [("17", "9"), ("9", "7"), ("9.5", "9"), ("8", "eight")])
 def test_bad_size_stops_and_writes_nothing(tmp_path, capsys, words, bits):
     print("tiling", words, "by", bits, flush=True)
     out = tmp_path / "out"
-    assert tiler.main([words, bits, "--out", str(out)]) == 1
+    assert arrays.main([words, bits, "--out", str(out)]) == 1
     assert "from 8 to 16" in capsys.readouterr().err
     assert not out.exists()
 
@@ -52,10 +52,10 @@ def test_core_script_stops_on_bad_size(tmp_path, capsys, counts):
     assert sorted(path.name for path in (ROOT / "xschem").iterdir()) == before
 
 
-@pytest.mark.parametrize("words, bits", tiler.CORES)
+@pytest.mark.parametrize("words, bits", plan.CORES)
 def test_core_netlist_is_current(words, bits):
     core = load_core_script()
-    committed = ROOT / "xschem" / f"{tiler.core_name(words, bits)}.spice"
+    committed = ROOT / "xschem" / f"{plan.core_name(words, bits)}.spice"
     print("comparing", committed.name, "with the script's output", flush=True)
     assert committed.is_file(), "committed core netlist is missing"
     text = core.core_netlist(words, bits)
@@ -67,11 +67,11 @@ def test_core_netlist_is_current(words, bits):
 
 def core_layout(tmp_path, words, bits):
     out = tmp_path / f"{words}x{bits}"
-    assert tiler.main([str(words), str(bits), "--out", str(out)]) == 0
+    assert arrays.main([str(words), str(bits), "--out", str(out)]) == 0
     layout = db.Layout()
-    layout.read(str(out / f"{tiler.core_name(words, bits)}.gds"))
+    layout.read(str(out / f"{plan.core_name(words, bits)}.gds"))
     assert not list(out.glob("*.part"))
-    return layout, layout.cell(tiler.core_name(words, bits))
+    return layout, layout.cell(plan.core_name(words, bits))
 
 
 @pytest.mark.parametrize("words, bits", [(8, 8), (9, 15), (16, 16)])
@@ -89,7 +89,7 @@ def test_core_places_cells_and_labels_every_port(tmp_path, words, bits):
     assert len([name for name in placed if name.startswith("onarow_guard_ring_")]) == 1
 
     # every port of the netlist is a label of the top cell
-    header = load_core_script().core_netlist(words, bits).split(f".subckt {tiler.core_name(words, bits)} ")[1]
+    header = load_core_script().core_netlist(words, bits).split(f".subckt {plan.core_name(words, bits)} ")[1]
     ports = header.splitlines()[0].split()
     labels = {shape.text.string for shape in top.shapes(layout.layer(68, 5)).each()}
     labels |= {shape.text.string for shape in top.shapes(layout.layer(69, 5)).each()}
@@ -133,16 +133,16 @@ def test_ring_refuses_a_bad_box(width, height, message):
 
 
 def test_make_checks_the_rings_of_every_core():
-    print("comparing the Makefile's cores with the tiler's", flush=True)
+    print("comparing the Makefile's cores with plan.CORES", flush=True)
     line = next(line for line in (ROOT / "Makefile").read_text().splitlines() if line.startswith("CORES ="))
-    assert line.split("=", 1)[1].split() == [f"{words}x{bits}" for words, bits in tiler.CORES]
+    assert line.split("=", 1)[1].split() == [f"{words}x{bits}" for words, bits in plan.CORES]
 
 
 def test_ring_figures_of_a_core_match_a_hand_calculation(tmp_path):
     from onarow.checks import guard_ring as ring_check
 
     print("checking the ring of a 9 by 15 core against a hand calculation", flush=True)
-    tiler.main(["9", "15", "--out", str(tmp_path)])
+    arrays.main(["9", "15", "--out", str(tmp_path)])
     figures = ring_check.check(tmp_path / "onarow_core8t_9x15.gds").figures()
 
     # the tap's hole is the ring's box, which clears the dummy ring by 0.5 um, plus the 0.125 um implant band
@@ -163,7 +163,7 @@ def test_core_ring_missing_one_contact_fails(tmp_path, layer, what):
     from onarow.checks import guard_ring as ring_check
 
     print("removing one", what[:-1], "from the ring of a 9 by 15 core", flush=True)
-    tiler.main(["9", "15", "--out", str(tmp_path)])
+    arrays.main(["9", "15", "--out", str(tmp_path)])
     path = tmp_path / "onarow_core8t_9x15.gds"
     layout = db.Layout()
     layout.read(str(path))

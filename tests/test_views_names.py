@@ -5,12 +5,12 @@ from pathlib import Path
 
 import pytest
 
-from onarow import tiler
+from onarow.primitives import plan
 from onarow.views import ports, verilog
 from test_lef import parse
 
 ROOT = Path(__file__).resolve().parent.parent
-SIZES = [(words, bits) for words in tiler.COUNTS for bits in tiler.COUNTS]
+SIZES = [(words, bits) for words in plan.COUNTS for bits in plan.COUNTS]
 
 
 def verilog_ports(text, cell, powered=True):
@@ -55,9 +55,9 @@ def test_verilog_ports_are_the_subckt_ports(modules, words, bits):
     assert verilog_ports(text, cell, powered=False) == [port for port in port_list if port not in ("VDD", "VSS")]
 
 
-@pytest.mark.parametrize("words, bits", tiler.ARRAYS)
+@pytest.mark.parametrize("words, bits", plan.ARRAYS)
 def test_listed_arrays_agree_in_every_view(modules, words, bits):
-    cell = tiler.array_name(words, bits)
+    cell = plan.array_name(words, bits)
     print("comparing the port names of", cell, flush=True)
     subckt = ports.read_ports(ROOT / "xschem" / f"{cell}.spice", cell)
     assert ports.array_ports(words, bits)[1] == subckt

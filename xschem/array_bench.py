@@ -8,7 +8,7 @@ from pathlib import Path
 FOLDER = Path(__file__).resolve().parent
 sys.path[:0] = [str(FOLDER.parent)]
 
-from onarow import tiler  # noqa: E402
+from onarow.primitives.plan import array_name  # noqa: E402
 
 # Load the array script by its path, because its name is also that of Python's own array module.
 _spec = importlib.util.spec_from_file_location("array_netlist", FOLDER / "array.py")
@@ -16,7 +16,7 @@ array_netlist = importlib.util.module_from_spec(_spec)
 _spec.loader.exec_module(array_netlist)
 
 WORDS = BITS = 16
-CELL = tiler.array_name(WORDS, BITS)
+CELL = array_name(WORDS, BITS)
 KIT_LIBRARY = ".lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt"
 
 

@@ -64,6 +64,10 @@ Y_VDD_MCON = 2.79
 # Word and bit counts of a core or an array
 COUNTS = range(8, 17)
 
+# Word and bit counts of the cores and the arrays that are built and signed off
+CORES = ((9, 15),)
+ARRAYS = ((8, 8), (9, 15), (16, 16))
+
 
 class SizeError(ValueError):
     pass
@@ -84,6 +88,14 @@ def count(value, what):
     if value not in COUNTS:
         raise SizeError(f"{allowed}, not {value}")
     return value
+
+
+def core_name(words, bits):
+    return f"onarow_core8t_{words}x{bits}"
+
+
+def array_name(words, bits):
+    return f"onarow_array8t_{words}x{bits}"
 
 
 def origin(index, pitch):

@@ -7,6 +7,8 @@ import re
 import tomllib
 from pathlib import Path
 
+from onarow.primitives.plan import array_name
+
 ROOT = Path(__file__).resolve().parents[2]
 CONFIG = ROOT / "signoff" / "onarow.toml"
 
@@ -113,9 +115,7 @@ def array_script():
 
 def array_ports(words, bits):
     """The ports of the .subckt line that xschem/array.py types out for one size."""
-    from onarow import tiler
-
-    cell = tiler.array_name(words, bits)
+    cell = array_name(words, bits)
     return cell, subckt_ports(array_script().array_netlist(words, bits), cell)
 
 

@@ -5,8 +5,7 @@ import re
 import sys
 from pathlib import Path
 
-from onarow import tiler
-from onarow.primitives.plan import COUNTS, SizeError
+from onarow.primitives.plan import COUNTS, SizeError, array_name, count
 from onarow.views import ports as cell_ports
 from onarow.views.ports import PortError
 
@@ -36,10 +35,10 @@ def check_ports(cell, ports):
     match = NAME.fullmatch(cell)
     if not match:
         raise PortError(f"{cell!r} is not an array name of the form onarow_array8t_RxC")
-    words = tiler.count(match[1], f"the word count of {cell}")
-    bits = tiler.count(match[2], f"the bit count of {cell}")
-    if tiler.array_name(words, bits) != cell:
-        raise PortError(f"{cell} is not spelled as {tiler.array_name(words, bits)}")
+    words = count(match[1], f"the word count of {cell}")
+    bits = count(match[2], f"the bit count of {cell}")
+    if array_name(words, bits) != cell:
+        raise PortError(f"{cell} is not spelled as {array_name(words, bits)}")
 
     # compare with the ports of the size in the name
     expected = cell_ports.array_script().port_list(words, bits)
@@ -191,11 +190,11 @@ endmodule
 
 def module_of(words, bits, netlist=None):
     """The cell name and module text of one size, with its ports typed out or read from netlist."""
-    words, bits = tiler.count(words, "the word count"), tiler.count(bits, "the bit count")
+    words, bits = count(words, "the word count"), count(bits, "the bit count")
     if netlist is None:
         cell, found = cell_ports.array_ports(words, bits)
     else:
-        cell = tiler.array_name(words, bits)
+        cell = array_name(words, bits)
         try:
             found = cell_ports.read_ports(netlist, cell)
         except UnicodeDecodeError:

@@ -33,7 +33,7 @@ make test
 
 `make` netlists the schematics into `build/spice/` and the testbenches into `build/benches/`, writes every cell to `build/gds/` with `python3 -m onarow.build`, and merges the cells into `build/gds/onarow.gds`. It then writes the hand-over views: a LEF abstract of every listed cell into `build/lef/` (`python3 -m onarow.views.lef`), an xschem symbol of every listed cell and of every array size into `build/symbols/` (`python3 -m onarow.views.symbol`), and the behavioural Verilog of every array size into `build/verilog/` (`python3 -m onarow.views.verilog`). The LEF files are for a digital flow such as OpenROAD, the symbols for xschem, and the Verilog for Icarus Verilog or another four-state simulator and, as a black box, for Yosys. Copies are committed in `lef/`, `verilog/` (the 8x8, 9x15 and 16x16 arrays) and `xschem/`, and the sign-off fails when they differ from the files just built. `doc/array.md` (Views) describes them. The merge stops with an error when two files hold different cells of the same name. `make test` runs the pytest tests, the project's guard-ring check on every core and array that `make` built, and then the sign-off.
 
-The signed-off arrays are onarow_array8t_8x8, onarow_array8t_9x15 and onarow_array8t_16x16, and the signed-off core is onarow_core8t_9x15. You can build an array of any other size from 8 to 16 words and 8 to 16 bits with `python3 -m onarow.tiler WORDS BITS`, which writes `build/arrays/onarow_array8t_WORDSxBITS.gds`, its netlist, LEF, Verilog and symbol beside it, and its core `build/arrays/onarow_core8t_WORDSxBITS.gds` (apart from `build/gds/`, so that the merge never meets a cell built from older cells). `python3 xschem/array.py WORDS BITS` types out the array's netlist and `python3 xschem/core.py WORDS BITS` the core's. A count outside that range, or one that is not an integer, stops each of them with a message and writes no file. `python3 xschem/smoke.py`, `python3 xschem/leak.py`, `python3 xschem/read.py` and `python3 xschem/wtrip.py` type out the smoke, leak, read and write trip testbenches of the 16x16 array (`xschem/*_bench.spice`), which are committed beside their scripts. The pattern bench takes its edges from the corner and supply of each run, so `python3 -m onarow.measure.pattern` types out its deck in signoff's run folder from the committed data of `xschem/pattern_data.txt` (written by `python3 xschem/pattern_data.py` from a fixed seed) and the write timing table `doc/write_timing.csv`. `python3 xschem/column.py` types out the column's netlist and the symbol that its testbench places. `python3 -m onarow.checks.guard_ring GDS` checks that every bitcell of a core or an array lies inside a closed p-tap ring contacted to a VSS met1 ring. You can choose another interpreter with `make PYTHON=python3.11`, and `make clean` removes `build/`.
+The signed-off arrays are onarow_array8t_8x8, onarow_array8t_9x15 and onarow_array8t_16x16, and the signed-off core is onarow_core8t_9x15. You can build an array of any other size from 8 to 16 words and 8 to 16 bits with `python3 -m onarow.arrays WORDS BITS`, which writes `build/arrays/onarow_array8t_WORDSxBITS.gds`, its netlist, LEF, Verilog and symbol beside it, and its core `build/arrays/onarow_core8t_WORDSxBITS.gds` (apart from `build/gds/`, so that the merge never meets a cell built from older cells). `python3 xschem/array.py WORDS BITS` types out the array's netlist and `python3 xschem/core.py WORDS BITS` the core's. A count outside that range, or one that is not an integer, stops each of them with a message and writes no file. `python3 xschem/smoke.py`, `python3 xschem/leak.py`, `python3 xschem/read.py` and `python3 xschem/wtrip.py` type out the smoke, leak, read and write trip testbenches of the 16x16 array (`xschem/*_bench.spice`), which are committed beside their scripts. The pattern bench takes its edges from the corner and supply of each run, so `python3 -m onarow.measure.pattern` types out its deck in signoff's run folder from the committed data of `xschem/pattern_data.txt` (written by `python3 xschem/pattern_data.py` from a fixed seed) and the write timing table `doc/write_timing.csv`. `python3 xschem/column.py` types out the column's netlist and the symbol that its testbench places. `python3 -m onarow.checks.guard_ring GDS` checks that every bitcell of a core or an array lies inside a closed p-tap ring contacted to a VSS met1 ring. You can choose another interpreter with `make PYTHON=python3.11`, and `make clean` removes `build/`.
 
 `make characterise` reruns the device characterisation study, which sweeps the channel length of nfet_01v8 and nfet_01v8_lvt at every corner and chooses the read-stack length (`doc/characterisation.md`). It is not part of `make test`, which runs a short form of it (two corners, three lengths) among the pytest tests. Its pictures need Matplotlib.
 
@@ -45,7 +45,7 @@ The signed-off arrays are onarow_array8t_8x8, onarow_array8t_9x15 and onarow_arr
 
 | Folder | Contents |
 |---|---|
-| `onarow/` | the Python package, which generates the devices with Magic, places the cells with klayout.db, tiles the cores and the arrays (`tiler.py`) and merges the GDS, whose `measure/` folder turns the bench data into figures, whose `checks/` folder holds the guard-ring layout check, whose `views/` folder writes the LEF, Verilog and symbols, and whose `characterise/` folder holds the device study and the write timing search, with `timing.py` reading the write timing table |
+| `onarow/` | the Python package, which generates the devices with Magic, places the cells with klayout.db, tiles the cores and the arrays (`tiler.py`, with `arrays.py` for any other size) and merges the GDS, whose `measure/` folder turns the bench data into figures, whose `checks/` folder holds the guard-ring layout check, whose `views/` folder writes the LEF, Verilog and symbols, and whose `characterise/` folder holds the device study and the write timing search, with `timing.py` reading the write timing table |
 | `xschem/` | schematics, symbols, the testbenches (`*_bench.sch`), the scripts that type out the tile, core, column and array netlists and the smoke testbench with their outputs, and the xschem set-up |
 | `lef/` | the committed LEF abstracts of the listed cells, written by `onarow/views/lef.py` |
 | `verilog/` | the committed behavioural Verilog of the 8x8, 9x15 and 16x16 arrays, written by `onarow/views/verilog.py` |

@@ -2,7 +2,7 @@
 
 The array (onarow_array8t_RxC) holds R words of C bits, with R and C from 8 to 16, and runs from a 1.2 V rail. Each word has its own write port and read port, so you can write one word while you read another. Your chip keeps the decoder and the clocking in its own logic and drives one-hot word enables into the array.
 
-The arrays onarow_array8t_8x8, onarow_array8t_9x15 and onarow_array8t_16x16 are built and signed off in DRC, LVS and extraction, and `python3 -m onarow.tiler WORDS BITS` builds any other size. A smoke transient writes and reads the extracted 16x16 array through its own drivers, and the leak and read benches measure its read path at every corner and at both supplies. The read column (onarow_column8t_16, 16 bitcells on the precharge, keeper and read inverter of one bit) has its own bench on the extracted layout at every corner. Figures that no bench of the project makes come from schematic studies in `benches/review/`.
+The arrays onarow_array8t_8x8, onarow_array8t_9x15 and onarow_array8t_16x16 are built and signed off in DRC, LVS and extraction, and `python3 -m onarow.arrays WORDS BITS` builds any other size. A smoke transient writes and reads the extracted 16x16 array through its own drivers, and the leak and read benches measure its read path at every corner and at both supplies. The read column (onarow_column8t_16, 16 bitcells on the precharge, keeper and read inverter of one bit) has its own bench on the extracted layout at every corner. Figures that no bench of the project makes come from schematic studies in `benches/review/`.
 
 ## Ports
 
@@ -420,7 +420,7 @@ Every cell that `signoff/onarow.toml` lists comes with the views that a digital 
 | Behavioural Verilog | `onarow/views/verilog.py` | `build/verilog/onarow_array8t_RxC.v` for all 81 sizes | `verilog/` for the 8x8, 9x15 and 16x16 arrays |
 | xschem symbol | `onarow/views/symbol.py` | `build/symbols/CELL.sym` for every listed cell and all 81 array sizes | `xschem/CELL.sym` for every listed cell |
 
-`signoff run` compares the committed LEF and Verilog files with the ones that `make` has just written (its rebuilt check), and `tests/test_symbol.py` does the same for the committed symbols, so a change to a cell that is not carried into the committed views fails CI. `python3 -m onarow.tiler WORDS BITS` writes the netlist, the LEF, the Verilog and the symbol of any other size beside its GDS in `build/arrays/`.
+`signoff run` compares the committed LEF and Verilog files with the ones that `make` has just written (its rebuilt check), and `tests/test_symbol.py` does the same for the committed symbols, so a change to a cell that is not carried into the committed views fails CI. `python3 -m onarow.arrays WORDS BITS` writes the netlist, the LEF, the Verilog and the symbol of any other size beside its GDS in `build/arrays/`.
 
 ### Outline
 
@@ -460,7 +460,7 @@ To place the symbols, add both folders to `XSCHEM_LIBRARY_PATH` in your xschemrc
 append XSCHEM_LIBRARY_PATH :/path/to/onarow/xschem:/path/to/onarow/build/symbols
 ```
 
-The order matters because xschem looks for a subcircuit's schematic in the folder of its symbol. The copies of the three subcircuit symbols in `build/symbols/` have no schematic beside them, and if xschem finds them first, it writes an empty subcircuit and reports no error. For a primitive, include its netlist, for example `xschem/onarow_array8t_16x16.spice`, or `build/arrays/CELL.spice` for a size that `python3 -m onarow.tiler` built.
+The order matters because xschem looks for a subcircuit's schematic in the folder of its symbol. The copies of the three subcircuit symbols in `build/symbols/` have no schematic beside them, and if xschem finds them first, it writes an empty subcircuit and reports no error. For a primitive, include its netlist, for example `xschem/onarow_array8t_16x16.spice`, or `build/arrays/CELL.spice` for a size that `python3 -m onarow.arrays` built.
 
 The testbench `xschem/views_bench.sch` (written by `xschem/views_bench.py`) places the 16x16 array's symbol once, with a pin on each of its pins named after the port. `make` netlists it into `build/benches/views.spice`, and `tests/test_symbol.py` requires its instance line to list the `.subckt` ports of `xschem/onarow_array8t_16x16.spice` in order. The same file holds every committed symbol equal to the writer's output and netlists each one alone.
 
