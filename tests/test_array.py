@@ -7,7 +7,7 @@ import pytest
 
 from onarow import arrays, tiler
 from onarow.layout import LABEL, MET2, MET3, Library
-from onarow.primitives import plan
+from onarow.primitives import plan, wordline
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -74,7 +74,12 @@ def test_kit_cells_are_placed_by_instance(built, words, bits):
         name = layout.cell(iterator.inst_cell().cell_index()).name
         placed[name] = placed.get(name, 0) + 1
         iterator.next()
-    assert placed["sky130_fd_sc_hd__buf_4"] == 2 * words + bits + 1
+    read_buffers = words + 1
+    if wordline.READ_DRIVER.name == "sky130_fd_sc_hd__buf_4":
+        assert placed["sky130_fd_sc_hd__buf_4"] == words + bits + read_buffers
+    else:
+        assert placed["sky130_fd_sc_hd__buf_4"] == words + bits
+        assert placed[wordline.READ_DRIVER.name] == read_buffers
     assert placed["sky130_fd_sc_hd__inv_4"] == bits
     assert placed["onarow_bitcell8t"] == words * bits
 

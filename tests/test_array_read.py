@@ -78,8 +78,10 @@ def test_leak_ratio_matches_the_characterisation(tmp_path):
 
 
 def ramped(text, ramp):
-    """The column bench's deck with RWL15 rising over ramp seconds instead of its 50 ps edge."""
-    pattern = r"^(vrwl15 \S+ \S+ pwl 0 0 20n 0) 20\.05n (\{vdd\})$"
+    """The column bench's deck with RWL15 rising over ramp seconds instead of its 50 ps edge. The ramp must
+    end before RWL15 falls at 30 ns for the hold part."""
+    assert ramp < 9e-9, f"a ramp of {ramp * 1e9:.3f} ns runs into RWL15's fall at 30 ns"
+    pattern = r"^(vrwl15 \S+ \S+ pwl 0 0 20n 0) 20\.05n (\{vdd\} 30n .*)$"
     changed, count = re.subn(pattern, rf"\1 {20e-9 + ramp:.6g} \2", text, flags=re.MULTILINE | re.IGNORECASE)
     assert count == 1, "the column deck has no vrwl15 source of the expected form"
     return changed

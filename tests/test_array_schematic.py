@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from onarow.primitives import plan
+from onarow.primitives import plan, wordline
 
 ROOT = Path(__file__).resolve().parent.parent
 SIZES = [(8, 8), (9, 15), (16, 16)]
@@ -54,14 +54,16 @@ def test_instance_counts_per_kind(words, bits):
     print("counting the instances of", cell, flush=True)
     _, instances = array_block(script.array_netlist(words, bits), cell)
     kinds = Counter(pins[-1] for pins in instances.values())
-    assert kinds == {
+    expected = Counter({
         "onarow_bitcell8t": words * bits,
         "onarow_dummy_edge": 2 * (bits + 2) + 2 * words,
         "onarow_read_inverter": bits,
         "onarow_precharge": bits,
-        "sky130_fd_sc_hd__buf_4": 2 * words + bits + 1,
+        "sky130_fd_sc_hd__buf_4": words + bits,
         "sky130_fd_sc_hd__inv_4": bits,
-    }
+    })
+    expected[wordline.READ_DRIVER.name] += words + 1
+    assert kinds == expected
 
 
 @pytest.mark.parametrize("words, bits", [(9, 15)])
@@ -76,7 +78,7 @@ def test_instances_connect_as_the_contract_says(words, bits):
             expected[f"X{word}_{bit}"] = (f"WWL{word} RWL{word} WBL{bit} WBLB{bit} RBL{bit} VDD VSS "
                                           "onarow_bitcell8t")
         expected[f"XW{word}"] = f"WE{word} VSS VSS VDD VDD WWL{word} sky130_fd_sc_hd__buf_4"
-        expected[f"XR{word}"] = f"RE{word} VSS VSS VDD VDD RWL{word} sky130_fd_sc_hd__buf_4"
+        expected[f"XR{word}"] = f"RE{word} VSS VSS VDD VDD RWL{word} {wordline.READ_DRIVER.name}"
     for index in range(2 * (bits + 2) + 2 * words):
         expected[f"XD{index}"] = "VDD VSS onarow_dummy_edge"
     for bit in range(bits):
@@ -84,7 +86,7 @@ def test_instances_connect_as_the_contract_says(words, bits):
         expected[f"XP{bit}"] = f"PRE_NB Q{bit} RBL{bit} VDD onarow_precharge"
         expected[f"XB{bit}"] = f"D{bit} VSS VSS VDD VDD WBL{bit} sky130_fd_sc_hd__buf_4"
         expected[f"XN{bit}"] = f"D{bit} VSS VSS VDD VDD WBLB{bit} sky130_fd_sc_hd__inv_4"
-    expected["XPRE"] = "PRE_N VSS VSS VDD VDD PRE_NB sky130_fd_sc_hd__buf_4"
+    expected["XPRE"] = f"PRE_N VSS VSS VDD VDD PRE_NB {wordline.READ_DRIVER.name}"
     assert {name: " ".join(pins) for name, pins in instances.items()} == expected
 
 

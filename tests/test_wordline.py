@@ -67,11 +67,13 @@ def test_kit_cells_are_placed_as_instances(columns):
     layout = columns[16]
     top = layout.cell(wordline.name(16))
     placed = [layout.cell(instance.cell_index).name for instance in top.each_inst()]
-    assert placed.count(wordline.BUFFER) == 32
+    assert placed.count(wordline.BUFFER) == 16
+    assert placed.count(wordline.READ_DRIVER.name) == 16
     assert top.shapes(layout.layer(*POLY)).is_empty()
 
-    source = kit.read(kit.gds_path()).cell(wordline.BUFFER)
-    assert layout.cell(wordline.BUFFER).bbox() == source.bbox()
+    for name in (wordline.BUFFER, wordline.READ_DRIVER.name):
+        source = kit.read(kit.gds_path()).cell(name)
+        assert layout.cell(name).bbox() == source.bbox()
 
 
 @pytest.mark.parametrize("words", [7, 17, "x"])

@@ -78,11 +78,15 @@ def test_kit_cells_are_placed_as_drawn(built):
     layout, cell = read_cell(built, 16)
     print("comparing the placed kit cells with", kit.gds_path(), flush=True)
     placed = [layout.cell(instance.cell_index).name for instance in cell.each_inst()]
-    assert placed.count(write_drivers.BUFFER) == 17
+    if write_drivers.PRE_N_DRIVER.name == write_drivers.BUFFER:
+        assert placed.count(write_drivers.BUFFER) == 17
+    else:
+        assert placed.count(write_drivers.BUFFER) == 16
+        assert placed.count(write_drivers.PRE_N_DRIVER.name) == 1
     assert placed.count(write_drivers.INVERTER) == 16
     source = db.Layout()
     source.read(str(kit.gds_path()))
-    for name in (write_drivers.BUFFER, write_drivers.INVERTER):
+    for name in (write_drivers.BUFFER, write_drivers.INVERTER, write_drivers.PRE_N_DRIVER.name):
         assert merge.content(layout, layout.cell(name)) == merge.content(source, source.cell(name))
 
 

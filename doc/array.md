@@ -22,6 +22,8 @@ Every cell powers up in an unknown state, so you must write a word before you re
 
 A read starts with PRE_N low and every RE low. The read phase begins when PRE_N rises and, after the lead given under Timing rules, RE of one word is asserted. Each bit of that word whose stored value is 1 discharges its RBL, and Q follows through the column's read inverter. The read phase ends when RE falls and PRE_N goes low again. A keeper holds every RBL that reads 0 at VDD, so the read phase may last as long as your clock needs, including a stopped clock.
 
+Q does not return to 0 when RE falls. After a read of 1, RBL stays low with the precharge device and the keeper both off, so Q stays 1 until PRE_N falls. After a read of 0, the keeper holds RBL high and Q stays 0. Q therefore holds the word read, and the OR of every word whose RE was high in the read phase, until PRE_N falls, and PRE_N must not fall before RE. The floating RBL of a read of 1 is lifted by the off-current of the precharge device and the keeper, so that hold has a limit, which is shortest at the fast and hot corner (0.71 us at ff_125, Column bench). If you sample Q after RE falls, do it within that time. A read of 0 holds for any length of read phase.
+
 A write asserts WE of one word for one pulse while D is stable. Every bit of the word is written together. The write drivers hold WBL and WBLB at all times, because a cell is written only while its WWL is high.
 
 ## Floor plan
