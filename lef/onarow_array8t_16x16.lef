@@ -8,7 +8,7 @@ MACRO onarow_array8t_16x16
   CLASS BLOCK ;
   FOREIGN onarow_array8t_16x16 0 0 ;
   ORIGIN 0 0 ;
-  SIZE 78.920 BY 67.550 ;
+  SIZE 86.280 BY 67.550 ;
   SYMMETRY X Y ;
   PIN WE0
     DIRECTION INPUT ;
@@ -303,7 +303,7 @@ MACRO onarow_array8t_16x16
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 13.650 0.000 13.910 4.680 ;
+        RECT 21.010 0.000 21.270 4.680 ;
     END
   END D0
   PIN D1
@@ -311,7 +311,7 @@ MACRO onarow_array8t_16x16
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 19.610 0.000 19.870 4.680 ;
+        RECT 26.970 0.000 27.230 4.680 ;
     END
   END D1
   PIN D2
@@ -319,7 +319,7 @@ MACRO onarow_array8t_16x16
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 21.170 0.000 21.430 4.680 ;
+        RECT 28.530 0.000 28.790 4.680 ;
     END
   END D2
   PIN D3
@@ -327,7 +327,7 @@ MACRO onarow_array8t_16x16
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 27.130 0.000 27.390 4.680 ;
+        RECT 34.490 0.000 34.750 4.680 ;
     END
   END D3
   PIN D4
@@ -335,7 +335,7 @@ MACRO onarow_array8t_16x16
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 28.690 0.000 28.950 4.680 ;
+        RECT 36.050 0.000 36.310 4.680 ;
     END
   END D4
   PIN D5
@@ -343,7 +343,7 @@ MACRO onarow_array8t_16x16
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 34.650 0.000 34.910 4.680 ;
+        RECT 42.010 0.000 42.270 4.680 ;
     END
   END D5
   PIN D6
@@ -351,7 +351,7 @@ MACRO onarow_array8t_16x16
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 36.210 0.000 36.470 4.680 ;
+        RECT 43.570 0.000 43.830 4.680 ;
     END
   END D6
   PIN D7
@@ -359,7 +359,7 @@ MACRO onarow_array8t_16x16
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 42.170 0.000 42.430 4.680 ;
+        RECT 49.530 0.000 49.790 4.680 ;
     END
   END D7
   PIN D8
@@ -367,7 +367,7 @@ MACRO onarow_array8t_16x16
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 43.730 0.000 43.990 4.680 ;
+        RECT 51.090 0.000 51.350 4.680 ;
     END
   END D8
   PIN D9
@@ -375,7 +375,7 @@ MACRO onarow_array8t_16x16
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 49.690 0.000 49.950 4.680 ;
+        RECT 57.050 0.000 57.310 4.680 ;
     END
   END D9
   PIN D10
@@ -383,7 +383,7 @@ MACRO onarow_array8t_16x16
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 51.250 0.000 51.510 4.680 ;
+        RECT 58.610 0.000 58.870 4.680 ;
     END
   END D10
   PIN D11
@@ -391,7 +391,7 @@ MACRO onarow_array8t_16x16
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 57.210 0.000 57.470 4.680 ;
+        RECT 64.570 0.000 64.830 4.680 ;
     END
   END D11
   PIN D12
@@ -399,7 +399,7 @@ MACRO onarow_array8t_16x16
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 58.770 0.000 59.030 4.680 ;
+        RECT 66.130 0.000 66.390 4.680 ;
     END
   END D12
   PIN D13
@@ -407,7 +407,7 @@ MACRO onarow_array8t_16x16
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 64.730 0.000 64.990 4.680 ;
+        RECT 72.090 0.000 72.350 4.680 ;
     END
   END D13
   PIN D14
@@ -415,7 +415,7 @@ MACRO onarow_array8t_16x16
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 66.290 0.000 66.550 4.680 ;
+        RECT 73.650 0.000 73.910 4.680 ;
     END
   END D14
   PIN D15
@@ -423,7 +423,7 @@ MACRO onarow_array8t_16x16
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 72.250 0.000 72.510 4.680 ;
+        RECT 79.610 0.000 79.870 4.680 ;
     END
   END D15
   PIN Q0
@@ -431,7 +431,7 @@ MACRO onarow_array8t_16x16
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 15.470 0.000 15.730 9.620 ;
+        RECT 22.830 0.000 23.090 9.620 ;
     END
   END Q0
   PIN Q1
@@ -439,7 +439,7 @@ MACRO onarow_array8t_16x16
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 17.790 0.000 18.050 9.620 ;
+        RECT 25.150 0.000 25.410 9.620 ;
     END
   END Q1
   PIN Q2
@@ -447,7 +447,7 @@ MACRO onarow_array8t_16x16
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 22.990 0.000 23.250 9.620 ;
+        RECT 30.350 0.000 30.610 9.620 ;
     END
   END Q2
   PIN Q3
@@ -455,7 +455,7 @@ MACRO onarow_array8t_16x16
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 25.310 0.000 25.570 9.620 ;
+        RECT 32.670 0.000 32.930 9.620 ;
     END
   END Q3
   PIN Q4
@@ -463,7 +463,7 @@ MACRO onarow_array8t_16x16
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 30.510 0.000 30.770 9.620 ;
+        RECT 37.870 0.000 38.130 9.620 ;
     END
   END Q4
   PIN Q5
@@ -471,7 +471,7 @@ MACRO onarow_array8t_16x16
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 32.830 0.000 33.090 9.620 ;
+        RECT 40.190 0.000 40.450 9.620 ;
     END
   END Q5
   PIN Q6
@@ -479,7 +479,7 @@ MACRO onarow_array8t_16x16
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 38.030 0.000 38.290 9.620 ;
+        RECT 45.390 0.000 45.650 9.620 ;
     END
   END Q6
   PIN Q7
@@ -487,7 +487,7 @@ MACRO onarow_array8t_16x16
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 40.350 0.000 40.610 9.620 ;
+        RECT 47.710 0.000 47.970 9.620 ;
     END
   END Q7
   PIN Q8
@@ -495,7 +495,7 @@ MACRO onarow_array8t_16x16
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 45.550 0.000 45.810 9.620 ;
+        RECT 52.910 0.000 53.170 9.620 ;
     END
   END Q8
   PIN Q9
@@ -503,7 +503,7 @@ MACRO onarow_array8t_16x16
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 47.870 0.000 48.130 9.620 ;
+        RECT 55.230 0.000 55.490 9.620 ;
     END
   END Q9
   PIN Q10
@@ -511,7 +511,7 @@ MACRO onarow_array8t_16x16
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 53.070 0.000 53.330 9.620 ;
+        RECT 60.430 0.000 60.690 9.620 ;
     END
   END Q10
   PIN Q11
@@ -519,7 +519,7 @@ MACRO onarow_array8t_16x16
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 55.390 0.000 55.650 9.620 ;
+        RECT 62.750 0.000 63.010 9.620 ;
     END
   END Q11
   PIN Q12
@@ -527,7 +527,7 @@ MACRO onarow_array8t_16x16
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 60.590 0.000 60.850 9.620 ;
+        RECT 67.950 0.000 68.210 9.620 ;
     END
   END Q12
   PIN Q13
@@ -535,7 +535,7 @@ MACRO onarow_array8t_16x16
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 62.910 0.000 63.170 9.620 ;
+        RECT 70.270 0.000 70.530 9.620 ;
     END
   END Q13
   PIN Q14
@@ -543,7 +543,7 @@ MACRO onarow_array8t_16x16
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 68.110 0.000 68.370 9.620 ;
+        RECT 75.470 0.000 75.730 9.620 ;
     END
   END Q14
   PIN Q15
@@ -551,7 +551,7 @@ MACRO onarow_array8t_16x16
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 70.430 0.000 70.690 9.620 ;
+        RECT 77.790 0.000 78.050 9.620 ;
     END
   END Q15
   PIN PRE_N
@@ -559,7 +559,7 @@ MACRO onarow_array8t_16x16
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 9.890 0.000 10.150 4.680 ;
+        RECT 9.890 0.000 10.150 4.665 ;
     END
   END PRE_N
   PIN VDD
@@ -568,7 +568,7 @@ MACRO onarow_array8t_16x16
     PORT
       LAYER met3 ;
         RECT 1.000 0.310 1.800 67.550 ;
-        RECT 74.640 0.310 75.440 67.550 ;
+        RECT 82.000 0.310 82.800 67.550 ;
     END
   END VDD
   PIN VSS
@@ -577,18 +577,19 @@ MACRO onarow_array8t_16x16
     PORT
       LAYER met3 ;
         RECT 3.400 0.310 4.200 67.550 ;
-        RECT 77.350 0.310 78.150 67.550 ;
+        RECT 84.710 0.310 85.510 67.550 ;
     END
   END VSS
   OBS
     LAYER li1 ;
-      RECT 0.000 0.000 78.920 67.550 ;
+      RECT 0.000 0.000 86.280 67.550 ;
     LAYER met1 ;
-      RECT 0.000 0.000 78.920 67.550 ;
+      RECT 0.000 0.000 86.280 67.550 ;
     LAYER met2 ;
-      RECT 0.000 0.000 9.610 4.960 ;
-      RECT 0.000 4.960 14.190 9.900 ;
-      RECT 0.000 9.900 70.970 16.905 ;
+      RECT 0.000 0.000 9.610 4.945 ;
+      RECT 0.000 4.945 20.730 4.960 ;
+      RECT 0.000 4.960 21.550 9.900 ;
+      RECT 0.000 9.900 78.330 16.905 ;
       RECT 0.000 16.905 1.150 16.935 ;
       RECT 0.000 18.260 3.910 18.290 ;
       RECT 0.000 18.290 4.730 19.450 ;
@@ -636,8 +637,8 @@ MACRO onarow_array8t_16x16
       RECT 0.000 59.870 4.730 61.030 ;
       RECT 0.000 61.030 3.910 61.060 ;
       RECT 0.000 62.385 1.150 62.415 ;
-      RECT 0.000 62.415 78.920 67.550 ;
-      RECT 1.970 16.905 70.970 17.410 ;
+      RECT 0.000 62.415 86.280 67.550 ;
+      RECT 1.970 16.905 78.330 17.410 ;
       RECT 1.970 17.410 3.910 17.440 ;
       RECT 1.970 20.300 3.910 20.330 ;
       RECT 1.970 20.330 4.730 23.350 ;
@@ -661,55 +662,55 @@ MACRO onarow_array8t_16x16
       RECT 1.970 55.970 4.730 58.990 ;
       RECT 1.970 58.990 3.910 59.020 ;
       RECT 1.970 61.880 3.910 61.910 ;
-      RECT 1.970 61.910 78.920 62.415 ;
-      RECT 4.730 17.410 78.920 61.910 ;
-      RECT 10.430 0.000 13.370 4.960 ;
-      RECT 14.190 0.000 15.190 9.900 ;
-      RECT 16.010 0.000 17.510 9.900 ;
-      RECT 18.330 0.000 19.330 4.960 ;
-      RECT 18.330 4.960 21.710 9.900 ;
-      RECT 20.150 0.000 20.890 4.960 ;
-      RECT 21.710 0.000 22.710 9.900 ;
-      RECT 23.530 0.000 25.030 9.900 ;
-      RECT 25.850 0.000 26.850 4.960 ;
-      RECT 25.850 4.960 29.230 9.900 ;
-      RECT 27.670 0.000 28.410 4.960 ;
-      RECT 29.230 0.000 30.230 9.900 ;
-      RECT 31.050 0.000 32.550 9.900 ;
-      RECT 33.370 0.000 34.370 4.960 ;
-      RECT 33.370 4.960 36.750 9.900 ;
-      RECT 35.190 0.000 35.930 4.960 ;
-      RECT 36.750 0.000 37.750 9.900 ;
-      RECT 38.570 0.000 40.070 9.900 ;
-      RECT 40.890 0.000 41.890 4.960 ;
-      RECT 40.890 4.960 44.270 9.900 ;
-      RECT 42.710 0.000 43.450 4.960 ;
-      RECT 44.270 0.000 45.270 9.900 ;
-      RECT 46.090 0.000 47.590 9.900 ;
-      RECT 48.410 0.000 49.410 4.960 ;
-      RECT 48.410 4.960 51.790 9.900 ;
-      RECT 50.230 0.000 50.970 4.960 ;
-      RECT 51.790 0.000 52.790 9.900 ;
-      RECT 53.610 0.000 55.110 9.900 ;
-      RECT 55.930 0.000 56.930 4.960 ;
-      RECT 55.930 4.960 59.310 9.900 ;
-      RECT 57.750 0.000 58.490 4.960 ;
-      RECT 59.310 0.000 60.310 9.900 ;
-      RECT 61.130 0.000 62.630 9.900 ;
-      RECT 63.450 0.000 64.450 4.960 ;
-      RECT 63.450 4.960 66.830 9.900 ;
-      RECT 65.270 0.000 66.010 4.960 ;
-      RECT 66.830 0.000 67.830 9.900 ;
-      RECT 68.650 0.000 70.150 9.900 ;
-      RECT 70.970 0.000 71.970 4.960 ;
-      RECT 70.970 4.960 78.920 17.410 ;
-      RECT 72.790 0.000 78.920 4.960 ;
+      RECT 1.970 61.910 86.280 62.415 ;
+      RECT 4.730 17.410 86.280 61.910 ;
+      RECT 10.430 0.000 20.730 4.945 ;
+      RECT 21.550 0.000 22.550 9.900 ;
+      RECT 23.370 0.000 24.870 9.900 ;
+      RECT 25.690 0.000 26.690 4.960 ;
+      RECT 25.690 4.960 29.070 9.900 ;
+      RECT 27.510 0.000 28.250 4.960 ;
+      RECT 29.070 0.000 30.070 9.900 ;
+      RECT 30.890 0.000 32.390 9.900 ;
+      RECT 33.210 0.000 34.210 4.960 ;
+      RECT 33.210 4.960 36.590 9.900 ;
+      RECT 35.030 0.000 35.770 4.960 ;
+      RECT 36.590 0.000 37.590 9.900 ;
+      RECT 38.410 0.000 39.910 9.900 ;
+      RECT 40.730 0.000 41.730 4.960 ;
+      RECT 40.730 4.960 44.110 9.900 ;
+      RECT 42.550 0.000 43.290 4.960 ;
+      RECT 44.110 0.000 45.110 9.900 ;
+      RECT 45.930 0.000 47.430 9.900 ;
+      RECT 48.250 0.000 49.250 4.960 ;
+      RECT 48.250 4.960 51.630 9.900 ;
+      RECT 50.070 0.000 50.810 4.960 ;
+      RECT 51.630 0.000 52.630 9.900 ;
+      RECT 53.450 0.000 54.950 9.900 ;
+      RECT 55.770 0.000 56.770 4.960 ;
+      RECT 55.770 4.960 59.150 9.900 ;
+      RECT 57.590 0.000 58.330 4.960 ;
+      RECT 59.150 0.000 60.150 9.900 ;
+      RECT 60.970 0.000 62.470 9.900 ;
+      RECT 63.290 0.000 64.290 4.960 ;
+      RECT 63.290 4.960 66.670 9.900 ;
+      RECT 65.110 0.000 65.850 4.960 ;
+      RECT 66.670 0.000 67.670 9.900 ;
+      RECT 68.490 0.000 69.990 9.900 ;
+      RECT 70.810 0.000 71.810 4.960 ;
+      RECT 70.810 4.960 74.190 9.900 ;
+      RECT 72.630 0.000 73.370 4.960 ;
+      RECT 74.190 0.000 75.190 9.900 ;
+      RECT 76.010 0.000 77.510 9.900 ;
+      RECT 78.330 0.000 79.330 4.960 ;
+      RECT 78.330 4.960 86.280 17.410 ;
+      RECT 80.150 0.000 86.280 4.960 ;
     LAYER met3 ;
       RECT 0.000 0.000 0.600 67.550 ;
       RECT 2.200 0.000 3.000 67.550 ;
-      RECT 4.600 0.000 74.240 67.550 ;
-      RECT 75.840 0.000 76.950 67.550 ;
-      RECT 78.550 0.000 78.920 67.550 ;
+      RECT 4.600 0.000 81.600 67.550 ;
+      RECT 83.200 0.000 84.310 67.550 ;
+      RECT 85.910 0.000 86.280 67.550 ;
   END
 END onarow_array8t_16x16
 

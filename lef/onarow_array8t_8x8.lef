@@ -8,7 +8,7 @@ MACRO onarow_array8t_8x8
   CLASS BLOCK ;
   FOREIGN onarow_array8t_8x8 0 0 ;
   ORIGIN 0 0 ;
-  SIZE 48.840 BY 43.790 ;
+  SIZE 56.200 BY 43.790 ;
   SYMMETRY X Y ;
   PIN WE0
     DIRECTION INPUT ;
@@ -159,7 +159,7 @@ MACRO onarow_array8t_8x8
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 13.650 0.000 13.910 4.680 ;
+        RECT 21.010 0.000 21.270 4.680 ;
     END
   END D0
   PIN D1
@@ -167,7 +167,7 @@ MACRO onarow_array8t_8x8
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 19.610 0.000 19.870 4.680 ;
+        RECT 26.970 0.000 27.230 4.680 ;
     END
   END D1
   PIN D2
@@ -175,7 +175,7 @@ MACRO onarow_array8t_8x8
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 21.170 0.000 21.430 4.680 ;
+        RECT 28.530 0.000 28.790 4.680 ;
     END
   END D2
   PIN D3
@@ -183,7 +183,7 @@ MACRO onarow_array8t_8x8
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 27.130 0.000 27.390 4.680 ;
+        RECT 34.490 0.000 34.750 4.680 ;
     END
   END D3
   PIN D4
@@ -191,7 +191,7 @@ MACRO onarow_array8t_8x8
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 28.690 0.000 28.950 4.680 ;
+        RECT 36.050 0.000 36.310 4.680 ;
     END
   END D4
   PIN D5
@@ -199,7 +199,7 @@ MACRO onarow_array8t_8x8
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 34.650 0.000 34.910 4.680 ;
+        RECT 42.010 0.000 42.270 4.680 ;
     END
   END D5
   PIN D6
@@ -207,7 +207,7 @@ MACRO onarow_array8t_8x8
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 36.210 0.000 36.470 4.680 ;
+        RECT 43.570 0.000 43.830 4.680 ;
     END
   END D6
   PIN D7
@@ -215,7 +215,7 @@ MACRO onarow_array8t_8x8
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 42.170 0.000 42.430 4.680 ;
+        RECT 49.530 0.000 49.790 4.680 ;
     END
   END D7
   PIN Q0
@@ -223,7 +223,7 @@ MACRO onarow_array8t_8x8
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 15.470 0.000 15.730 9.620 ;
+        RECT 22.830 0.000 23.090 9.620 ;
     END
   END Q0
   PIN Q1
@@ -231,7 +231,7 @@ MACRO onarow_array8t_8x8
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 17.790 0.000 18.050 9.620 ;
+        RECT 25.150 0.000 25.410 9.620 ;
     END
   END Q1
   PIN Q2
@@ -239,7 +239,7 @@ MACRO onarow_array8t_8x8
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 22.990 0.000 23.250 9.620 ;
+        RECT 30.350 0.000 30.610 9.620 ;
     END
   END Q2
   PIN Q3
@@ -247,7 +247,7 @@ MACRO onarow_array8t_8x8
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 25.310 0.000 25.570 9.620 ;
+        RECT 32.670 0.000 32.930 9.620 ;
     END
   END Q3
   PIN Q4
@@ -255,7 +255,7 @@ MACRO onarow_array8t_8x8
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 30.510 0.000 30.770 9.620 ;
+        RECT 37.870 0.000 38.130 9.620 ;
     END
   END Q4
   PIN Q5
@@ -263,7 +263,7 @@ MACRO onarow_array8t_8x8
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 32.830 0.000 33.090 9.620 ;
+        RECT 40.190 0.000 40.450 9.620 ;
     END
   END Q5
   PIN Q6
@@ -271,7 +271,7 @@ MACRO onarow_array8t_8x8
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 38.030 0.000 38.290 9.620 ;
+        RECT 45.390 0.000 45.650 9.620 ;
     END
   END Q6
   PIN Q7
@@ -279,7 +279,7 @@ MACRO onarow_array8t_8x8
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 40.350 0.000 40.610 9.620 ;
+        RECT 47.710 0.000 47.970 9.620 ;
     END
   END Q7
   PIN PRE_N
@@ -287,7 +287,7 @@ MACRO onarow_array8t_8x8
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 9.890 0.000 10.150 4.680 ;
+        RECT 9.890 0.000 10.150 4.665 ;
     END
   END PRE_N
   PIN VDD
@@ -296,7 +296,7 @@ MACRO onarow_array8t_8x8
     PORT
       LAYER met3 ;
         RECT 1.000 0.310 1.800 43.790 ;
-        RECT 44.560 0.310 45.360 43.790 ;
+        RECT 51.920 0.310 52.720 43.790 ;
     END
   END VDD
   PIN VSS
@@ -305,18 +305,19 @@ MACRO onarow_array8t_8x8
     PORT
       LAYER met3 ;
         RECT 3.400 0.310 4.200 43.790 ;
-        RECT 47.270 0.310 48.070 43.790 ;
+        RECT 54.630 0.310 55.430 43.790 ;
     END
   END VSS
   OBS
     LAYER li1 ;
-      RECT 0.000 0.000 48.840 43.790 ;
+      RECT 0.000 0.000 56.200 43.790 ;
     LAYER met1 ;
-      RECT 0.000 0.000 48.840 43.790 ;
+      RECT 0.000 0.000 56.200 43.790 ;
     LAYER met2 ;
-      RECT 0.000 0.000 9.610 4.960 ;
-      RECT 0.000 4.960 14.190 9.900 ;
-      RECT 0.000 9.900 40.890 16.905 ;
+      RECT 0.000 0.000 9.610 4.945 ;
+      RECT 0.000 4.945 20.730 4.960 ;
+      RECT 0.000 4.960 21.550 9.900 ;
+      RECT 0.000 9.900 48.250 16.905 ;
       RECT 0.000 16.905 1.150 16.935 ;
       RECT 0.000 18.260 3.910 18.290 ;
       RECT 0.000 18.290 4.730 19.450 ;
@@ -340,8 +341,8 @@ MACRO onarow_array8t_8x8
       RECT 0.000 36.110 4.730 37.270 ;
       RECT 0.000 37.270 3.910 37.300 ;
       RECT 0.000 38.625 1.150 38.655 ;
-      RECT 0.000 38.655 48.840 43.790 ;
-      RECT 1.970 16.905 40.890 17.410 ;
+      RECT 0.000 38.655 56.200 43.790 ;
+      RECT 1.970 16.905 48.250 17.410 ;
       RECT 1.970 17.410 3.910 17.440 ;
       RECT 1.970 20.300 3.910 20.330 ;
       RECT 1.970 20.330 4.730 23.350 ;
@@ -353,35 +354,35 @@ MACRO onarow_array8t_8x8
       RECT 1.970 32.210 4.730 35.230 ;
       RECT 1.970 35.230 3.910 35.260 ;
       RECT 1.970 38.120 3.910 38.150 ;
-      RECT 1.970 38.150 48.840 38.655 ;
-      RECT 4.730 17.410 48.840 38.150 ;
-      RECT 10.430 0.000 13.370 4.960 ;
-      RECT 14.190 0.000 15.190 9.900 ;
-      RECT 16.010 0.000 17.510 9.900 ;
-      RECT 18.330 0.000 19.330 4.960 ;
-      RECT 18.330 4.960 21.710 9.900 ;
-      RECT 20.150 0.000 20.890 4.960 ;
-      RECT 21.710 0.000 22.710 9.900 ;
-      RECT 23.530 0.000 25.030 9.900 ;
-      RECT 25.850 0.000 26.850 4.960 ;
-      RECT 25.850 4.960 29.230 9.900 ;
-      RECT 27.670 0.000 28.410 4.960 ;
-      RECT 29.230 0.000 30.230 9.900 ;
-      RECT 31.050 0.000 32.550 9.900 ;
-      RECT 33.370 0.000 34.370 4.960 ;
-      RECT 33.370 4.960 36.750 9.900 ;
-      RECT 35.190 0.000 35.930 4.960 ;
-      RECT 36.750 0.000 37.750 9.900 ;
-      RECT 38.570 0.000 40.070 9.900 ;
-      RECT 40.890 0.000 41.890 4.960 ;
-      RECT 40.890 4.960 48.840 17.410 ;
-      RECT 42.710 0.000 48.840 4.960 ;
+      RECT 1.970 38.150 56.200 38.655 ;
+      RECT 4.730 17.410 56.200 38.150 ;
+      RECT 10.430 0.000 20.730 4.945 ;
+      RECT 21.550 0.000 22.550 9.900 ;
+      RECT 23.370 0.000 24.870 9.900 ;
+      RECT 25.690 0.000 26.690 4.960 ;
+      RECT 25.690 4.960 29.070 9.900 ;
+      RECT 27.510 0.000 28.250 4.960 ;
+      RECT 29.070 0.000 30.070 9.900 ;
+      RECT 30.890 0.000 32.390 9.900 ;
+      RECT 33.210 0.000 34.210 4.960 ;
+      RECT 33.210 4.960 36.590 9.900 ;
+      RECT 35.030 0.000 35.770 4.960 ;
+      RECT 36.590 0.000 37.590 9.900 ;
+      RECT 38.410 0.000 39.910 9.900 ;
+      RECT 40.730 0.000 41.730 4.960 ;
+      RECT 40.730 4.960 44.110 9.900 ;
+      RECT 42.550 0.000 43.290 4.960 ;
+      RECT 44.110 0.000 45.110 9.900 ;
+      RECT 45.930 0.000 47.430 9.900 ;
+      RECT 48.250 0.000 49.250 4.960 ;
+      RECT 48.250 4.960 56.200 17.410 ;
+      RECT 50.070 0.000 56.200 4.960 ;
     LAYER met3 ;
       RECT 0.000 0.000 0.600 43.790 ;
       RECT 2.200 0.000 3.000 43.790 ;
-      RECT 4.600 0.000 44.160 43.790 ;
-      RECT 45.760 0.000 46.870 43.790 ;
-      RECT 48.470 0.000 48.840 43.790 ;
+      RECT 4.600 0.000 51.520 43.790 ;
+      RECT 53.120 0.000 54.230 43.790 ;
+      RECT 55.830 0.000 56.200 43.790 ;
   END
 END onarow_array8t_8x8
 
