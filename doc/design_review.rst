@@ -3,9 +3,10 @@ Design review
 
 This table tracks the findings of the design review of the architecture
 (DR1 to DR9), the three cases of the second review (R2-1 to R2-3) and
-the findings of the bitcell layout (L1 to L3), the review of the first
+the findings of the bitcell layout (L1 to L4), the review of the first
 changes (K1 to K5), the review of the periphery plan (P1 to P4) and the
-review of the array benches and views (V1 to V8). For
+review of the array benches and views (V1 to V8) and the review of the
+Liberty, datasheet and crossings plan (L1 to L5). For
 each finding it gives the fix, or the reason for none, and the test or run
 that covers it. Today the bitcell (onarow_bitcell8t), its mirrored tiles,
 the well-tap strip (onarow_welltap), the core onarow_core8t_9x15 (the
@@ -707,6 +708,68 @@ Review of the array benches and views
        stretch row at 1.0 V runs at fs_27 and ss_n40 only. In M15 a
        wtrip run took 49 to 60 s, 590.6 s for all eleven.
 
+Review of the Liberty, datasheet and crossings plan
+---------------------------------------------------
+
+These findings keep the identifiers L1 to L5 of the review of the Liberty,
+datasheet and crossings plan. They are not the layout findings L1 to L4
+above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 32 30 24
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - L1
+     - high
+     - After a read of 1, RBL floats low with the precharge device and the
+       keeper both off, so Q stays 1 from RE falling until PRE_N falls. The
+       behavioural Verilog gave Q = 0 as soon as RE fell, and nothing stated
+       that PRE_N must not fall before RE.
+     - The Verilog holds Q, the OR of every word read in the read phase,
+       from RE falling until PRE_N falls. ``doc/array.md`` (Operation and
+       Timing rules) states the hold and that PRE_N must not fall before
+       RE. The column bench measures how long the hold of a read of 1
+       lasts. The Liberty half (Q as a state, the non-sequential hold of
+       PRE_N against RE) is not built yet.
+     - ``tests/test_verilog.py`` with ``tests/cases/verilog_rules.v``: Q
+       held 2 ns after every read and 20 ns after the hold cases, two reads
+       one after the other in both orders, and PRE_N falling. The column
+       bench's hold1_us (``signoff sim signoff/onarow.toml column`` at all
+       nine corners and both supplies, 2026-12-26): 0.708 us at ff_125 and
+       1.2 V, 0.834 us at 1.0 V, 10.3 us at ss_125, 63 to 90 us at ff_27 and
+       fs_27, and beyond the 200 us window at the other corners.
+       ``tests/test_column_hold.py`` compares the ff_125 figure with a hand
+       figure from C_RBL (19.05 fF) and the current that charges the
+       floating RBL (20.85 nA at 0.342 V): 0.646 us, a ratio of 1.095
+       against a window of 0.7 to 1.4.
+   * - L2
+     - high
+     - The models check's cost per corner is not known.
+     - One 16x16 corner is timed on 2 cores before CI's corners are chosen.
+     - Not built yet.
+   * - L3
+     - high
+     - A constraint test at the Liberty value and at half of it cannot
+       judge every constraint.
+     - Each constraint passes at its value plus 20%, and PRE_N's lead and
+       hold are judged by their own criteria.
+     - Not built yet.
+   * - L4
+     - medium
+     - ``doc/write_timing.csv`` is keyed by corner and supply only.
+     - The table gains an array column and a t_setup(D) column.
+     - Not built yet.
+   * - L5
+     - low
+     - Only three of the 81 Verilog sizes will have Liberty files.
+     - Only sizes with Liberty files carry a ``specify`` block.
+     - Not built yet.
+
 The 1.0 V write row
 -------------------
 
@@ -759,6 +822,130 @@ PU 0.42/0.35 with PG and PD at 0.60 or 0.65). They give 204.1 to
 would not be caught (K1). The best 1.0 V figure of a sizing that keeps the fault caught is
 145.3 mV (PU 0.42/0.18 with PG and PD at 0.60/0.15, schematic), and the
 best on an extracted cell is the final cell's 142.5 mV.
+
+The read wordline driver
+------------------------
+
+The stretch row rbl_swing_1v0 asks for the 150 mV swing of the read bitline
+within 3 ns at every corner at 1.0 V. With a buf_4 on RWL the extracted
+16x16 array gave 9.135 ns at ss_n40, and 1.408 ns or less at the other
+corners, because the buf_4 took 26.3 ns to raise RWL15 from 10% to 90% of
+VDD there. The swing is timed from RWL15 at VDD/2, so it follows the part of
+the edge above that level, and it fell with the rise time in every run
+below. Three attempts were made, in order of the width that they add. Each
+is kept as a patch in ``benches/drivers/`` and was built in a copy of the
+repository, where ``signoff run signoff/onarow.toml --only drc,lvs,pex``
+passed drc, lvs and pex of the 8x8, 9x15 and 16x16 arrays (only the
+well-tap's tool: row open), and ``signoff sim signoff/onarow.toml read leak``
+ran both benches at all nine corners at 1.2 V and 1.0 V (2026-12-26). The
+PRE_N buffer takes the RWL driver's cell in every attempt, because both
+drive a wordline's worth of gates. None meets the row, so
+stretch:operation_1v0 keeps it in ``signoff/pending`` with the best figure,
+3.147 ns.
+
+The table is printed by ``python3 benches/drivers/table.py`` from those runs.
+Widths and areas are those of onarow_array8t_16x16. t_setup(PRE_N) is the
+lead of PRE_N over RE15 after which the buffered PRE_N reaches 90% of VDD as
+RWL15 crosses VDD/2, taken from the delays of the two buffers in the read
+run at ss_n40. For the buf_4 this gives 0.939 ns and 19.25 ns against
+0.953 ns and 19.375 ns from the bisection of ``make timing`` of 2026-12-25,
+so the two agree within the search's resolution of 25 ps and 500 ps.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 14 14 14 16 14
+
+   * - Figure
+     - buf_4 (before)
+     - 1: buf_8
+     - 2: clkbuf_16
+     - 3: two clkbuf_16
+     - buf_16 (kept)
+   * - Width added, width (um)
+     - 0, 78.92
+     - 2.76, 81.68
+     - 6.44, 85.36
+     - 16.56, 95.48
+     - 7.36, 86.28
+   * - Area per bit (um2)
+     - 20.82
+     - 21.55
+     - 22.52
+     - 25.19
+     - 22.77
+   * - swing_ns, 1.0 V: ss_n40, ss_27, sf_27
+     - 9.135, 1.408, 0.735
+     - 5.913, 0.973, 0.543
+     - 4.042, 0.753, 0.419
+     - 3.147, 0.640, 0.352
+     - 4.200, 0.747, 0.427
+   * - swing_ns, ss_n40, 1.2 V
+     - 0.541
+     - 0.382
+     - 0.298
+     - 0.254
+     - 0.296
+   * - access_ns, 1.0 V: ss_n40, ss_27, sf_27
+     - 28.561, 5.118, 3.919
+     - 18.597, 3.923, 2.805
+     - 13.395, 3.734, 2.253
+     - 10.883, 3.478, 1.978
+     - 13.569, 3.392, 2.250
+   * - access_ns, ss_n40, 1.2 V
+     - 2.349
+     - 1.829
+     - 1.728
+     - 1.617
+     - 1.600
+   * - read0_margin_mv, fs_27: 1.2 V, 1.0 V
+     - 255.2, 152.4
+     - 255.3, 152.3
+     - 255.3, 152.2
+     - 255.4, 152.2
+     - 255.4, 152.3
+   * - t_setup(PRE_N), ss_n40: 1.2 V, 1.0 V (ns)
+     - 0.939, 19.25
+     - 0.528, 10.85
+     - 0.327, 6.417
+     - 0.232, 4.473
+     - 0.327, 6.693
+   * - Binding rows at 1.2 V
+     - all held
+     - all held
+     - all held
+     - all held
+     - all held
+
+The first two attempts are single cells. The third places two clkbuf_16 in
+parallel in each wordline row, a welltap apart, because a row of 18.4 um
+outgrows the 15 um tap distance (Magic's LU.2 and LU.3 flagged the first
+layout without it), with their A pins tied on met2 between the WWL and RWL
+tracks. Before it was drawn, a copy of the clkbuf_16 attempt's extracted
+deck with a second clkbuf_16 from the kit's schematic netlist on RWL15 gave
+2.698 ns at ss_n40 and 1.0 V. The drawn pair gave 3.147 ns, because the
+second cell's own extracted output wiring adds load that the schematic cell
+lacks (RWL15 rose in 6.37 ns against 5.21 ns). A buf_12 was also run at
+ss_n40 only (4.746 ns at 1.0 V, access 1.676 ns at 1.2 V), between the first
+two attempts.
+
+Each added cell brings its own output capacitance, so the rise time falls
+more slowly than the drive grows. The rise times of one and two clkbuf_16
+(8.87 ns and 6.37 ns) fit 5.0 ns / n + 3.87 ns for n cells, which gives
+about 5.5 ns for three, and the swing of the two attempts moves by 0.36 ns
+per ns of rise, which puts three clkbuf_16 near 2.85 ns. Three cells and two
+welltaps would add 26.7 um to the array's width, a third of the 16x16 array,
+so that arrangement was not built.
+
+Since no attempt meets the row, the array keeps the driver with the best
+1.2 V figures that holds every binding row. The buf_16, run in full beside
+the attempts, gives the shortest
+access at 1.2 V at eight of the nine corners (1.600 ns at ss_n40, against
+1.617 ns for the pair of clkbuf_16), holds every binding row, and adds 9.2 um
+less width than the pair. Its swing at 1.2 V (0.296 ns at ss_n40) lies an
+order of magnitude inside the rbl_swing row, as every attempt's does. At
+1.0 V it misses rbl_swing_1v0 at ss_n40 only (4.200 ns) and the project's
+stretch row read_access_1v0 at ss_27 (3.392 ns) and ss_n40 (13.569 ns). Its
+PRE_N buffer cuts t_setup(PRE_N) at ss_n40 to about a third.
 
 Planted faults out of reach
 ---------------------------

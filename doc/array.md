@@ -32,9 +32,9 @@ A write asserts WE of one word for one pulse while D is stable. Every bit of the
 
 The picture shows onarow_array8t_16x16, drawn from `build/gds/onarow_array8t_16x16.gds` by `doc/render.py`. The core sits in the middle: the bitcells inside a ring of dummy edge cells and a p-tap guard ring on VSS (see `doc/bitcell.md`). The periphery is placed around it in three blocks.
 
-- The wordline drivers sit left of the core in one sky130_fd_sc_hd row per word. Each row holds an `onarow_welltap` strip, the WWL buffer and, next to the core, the RWL buffer, both sky130_fd_sc_hd__buf_4 (cell `onarow_wordline_drivers_R`).
+- The wordline drivers sit left of the core in one sky130_fd_sc_hd row per word. Each row holds an `onarow_welltap` strip, the WWL buffer (sky130_fd_sc_hd__buf_4) and, next to the core, the RWL buffer (sky130_fd_sc_hd__buf_16), in cell `onarow_wordline_drivers_R`.
 - The column foot of every bit (`onarow_read_inverter` over `onarow_precharge`) hangs under the guard ring at the bit pitch, mirrored with the bits as the core is. A met1 and p-implant bridge joins the read inverter's VSS rail to the ring.
-- The write drivers sit in two hd rows under the foot (cell `onarow_write_drivers_C`). Row A holds a sky130_fd_sc_hd__buf_4 from D to WBL, and row B, mirrored under it, a sky130_fd_sc_hd__inv_4 from D to WBLB. One more buf_4, left of bit 0 in row A, buffers PRE_N, so that the PRE_N pin sees one gate.
+- The write drivers sit in two hd rows under the foot (cell `onarow_write_drivers_C`). Row A holds a sky130_fd_sc_hd__buf_4 from D to WBL, and row B, mirrored under it, a sky130_fd_sc_hd__inv_4 from D to WBLB. A buf_16 like the RWL buffer, left of bit 0 in row A, buffers PRE_N, so that the PRE_N pin sees one gate and the buffered PRE_N turns the precharge devices off about as fast as RWL rises.
 
 The kit's cells are read from `$PDK_ROOT` at build time and placed by instance under their own names.
 
@@ -405,6 +405,7 @@ You must keep the rules below. The figures are the largest of `doc/write_timing.
 | t_hold(D) | D must not change for at least t_hold(D) after WE falls. | 1.3 ns at 1.2 V, 25.5 ns at 1.0 V |
 | t_pulse(WE) | WE must stay high for at least t_pulse(WE). | 1.65 ns at 1.2 V, 30.5 ns at 1.0 V |
 | Read phase | Any length, because the keeper holds a read of 0. | keep_ok and keeper_ratio of the column bench, above. |
+| End of the read phase | PRE_N must not fall before RE. Q holds the word read from RE falling until PRE_N falls. | A read of 1 holds for at least 0.708 us at 1.2 V and 0.834 us at 1.0 V, both at ff_125, and a read of 0 for any length (hold1_us of the column bench, above). |
 | t_setup(PRE_N) | PRE_N must rise at least t_setup(PRE_N) before any RE rises, so that the buffered PRE_N has turned every precharge device off before RWL rises. | 0.953 ns at 1.2 V, 19.375 ns at 1.0 V. The read bench keeps its own leads of 2 ns at 1.2 V and 40 ns at 1.0 V, with which the buffered PRE_N reached 90% of VDD at least 0.578 ns (1.2 V) and 11.47 ns (1.0 V) before RWL15 reached 10% of VDD, both at ss_n40. |
 
 t_hold(D) is the shortest hold after which the stored node moves by less than 10% of VDD. The D hold time is needed because, when D changes as WE falls, the write driver moves WBLB through a single inverter stage while WWL falls later through the wordline buffer, and the cell that was just written can take the new value of D. This is worst at ss_n40, where a schematic study with estimated loads (`benches/review/d_hold.sp`) needed 850 ps at 1.2 V. A hold 25 ps shorter than t_hold(D) can leave the cell metastable, so the pattern bench changes D at t_hold(D) plus 20%. On the extracted array ss_n40 needs 1.3 ns at 1.2 V. At 1.0 V and ss_n40 the hvt pull-ups of the hd buffers are so slow that WWL fell 21.5 ns after WE, D had to be held 18 ns, and a WE pulse of 3.5 ns wrote nothing, so both limits are given per supply.
