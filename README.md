@@ -1,6 +1,6 @@
 # Onarow
 
-Onarow is a library of layout primitives for the SKY130 process and of the low-voltage 8T SRAM arrays that are built from them. An array holds from 8 to 16 words of 8 to 16 bits (8x8 up to 16x16) and runs from a 1.2 V rail. Every word has a write wordline and a read wordline, so one word can be written while another is read. The bitcell (onarow_bitcell8t), its mirrored tiles (onarow_tile8t_2x2 and onarow_tile8t_3x3), the dummy edge cell, the guard ring, the well-tap strip for the periphery rows (onarow_welltap), the core of R words by C bits (onarow_core8t_RxC, the bitcells inside a ring of dummies and a p-tap guard ring), the read column (onarow_column8t_16, 16 bitcells over the RBL precharge and keeper, onarow_precharge, and the read inverter, onarow_read_inverter) and the arrays onarow_array8t_RxC are built. An array is its core with the wordline drivers, the column foot of every bit and the write drivers around it, and onarow_array8t_8x8, onarow_array8t_9x15 and onarow_array8t_16x16 are signed off in DRC, LVS and extraction. The bitcell's hold, write and retention testbenches run on its extracted layout at every corner, and `doc/bitcell.md` gives their figures and describes the edge cells, the guard ring and the core. The column bench runs on the extracted column at every corner, a smoke transient writes and reads back the extracted 16x16 array through its own drivers, the leak and read benches measure the array's read current against its leak, its read swing and access time and the read-0 margin at every corner at 1.2 V and 1.0 V, the write trip bench measures the write margin through the array's own write drivers, the pattern bench writes and reads back the corner words for 24 cycles on the measured write timing, and `doc/array.md` gives the array's floor plan, pins, areas, figures and timing rules. `doc/ci_budget.md` gives the time that the sign-off's simulations take.
+Onarow is a library of layout primitives for the SKY130 process and of the low-voltage 8T SRAM arrays that are built from them. An array holds from 8 to 16 words of 8 to 16 bits (8x8 up to 16x16) and runs from a 1.2 V rail. Every word has a write wordline and a read wordline, so one word can be written while another is read. The bitcell (onarow_bitcell8t), its mirrored tiles (onarow_tile8t_2x2 and onarow_tile8t_3x3), the dummy edge cell, the guard ring, the well-tap strip for the periphery rows (onarow_welltap), the core of R words by C bits (onarow_core8t_RxC, the bitcells inside a ring of dummies and a p-tap guard ring), the read column (onarow_column8t_16, 16 bitcells over the RBL precharge and keeper, onarow_precharge, and the read inverter, onarow_read_inverter) and the arrays onarow_array8t_RxC are built. An array is its core with the wordline drivers, the column foot of every bit and the write drivers around it, and onarow_array8t_8x8, onarow_array8t_9x15 and onarow_array8t_16x16 are signed off in DRC, LVS and extraction. The bitcell's hold, write and retention testbenches run on its extracted layout at every corner, and `doc/bitcell.md` gives their figures and describes the edge cells, the guard ring and the core. The column bench runs on the extracted column at every corner and measures how long Q of a read of 1 holds after RE falls, a smoke transient writes and reads back the extracted 16x16 array through its own drivers, the leak and read benches measure the array's read current against its leak, its read swing and access time and the read-0 margin at every corner at 1.2 V and 1.0 V, the write trip bench measures the write margin through the array's own write drivers, the pattern bench writes and reads back the corner words for 24 cycles on the measured write timing, and `doc/array.md` gives the array's floor plan, pins, areas, figures and timing rules. `doc/ci_budget.md` gives the time that the sign-off's simulations take.
 
 ## What you need
 
@@ -50,7 +50,7 @@ The signed-off arrays are onarow_array8t_8x8, onarow_array8t_9x15 and onarow_arr
 | `lef/` | the committed LEF abstracts of the listed cells, written by `onarow/views/lef.py` |
 | `verilog/` | the committed behavioural Verilog of the 8x8, 9x15 and 16x16 arrays, written by `onarow/views/verilog.py` |
 | `signoff/` | the sign-off configuration, the specification, the pending list and `timing.toml`, which `make timing` runs through `signoff sim` |
-| `benches/` | studies that are not sign-off rows, such as the review cases in `benches/review/` and the bitcell sizing study in `benches/sizing/` |
+| `benches/` | studies that are not sign-off rows, such as the review cases in `benches/review/`, the bitcell sizing study in `benches/sizing/` and the read wordline driver attempts in `benches/drivers/` |
 | `tests/` | pytest tests, with the inputs that the project writes in `tests/cases/` and the planted-fault patches in `tests/faults/` |
 | `doc/` | the bitcell's description, the device characterisation, the design review, the CI budget, and the array's read column, read and write benches, write timing table, ports and timing rules, with the scripts that print their tables (`figures.py`, `run_seconds.py`) and draw their pictures from a signoff run |
 | `.ci/` | the CI script, which installs the tools, builds, runs the tests and prints the pending list |
