@@ -102,11 +102,12 @@ def run(text, folder):
     study.run_deck(text, folder, timeout=SPICE_TIMEOUT_S)
 
 
-def read_currents(bench, work, cells):
-    """Return (I_read, I_keeper) with RBL held at VDD - 75 mV."""
+def held_bitline(title, bench, work, cells, rbl, sweep, name):
+    """Run a DC sweep with RBL held by vrbl at rbl, every RWL low and PRE_N high, and return its table of
+    the sweep, i(vrbl), Q and S of the selected cell."""
     stored, _ = stored_nodes(cells, column.SELECTED)
-    text = "* read and keeper currents\n" + header(bench) + instance() + nodesets(cells) + f"""
-vrbl rbl 0 {{vdd - 0.075}}
+    text = f"* {title}\n" + header(bench) + instance() + nodesets(cells) + f"""
+vrbl rbl 0 {rbl}
 vrwl15 rwl15 0 0
 vpre pre_n 0 {{vdd}}
 .option gmin=1e-15
@@ -115,15 +116,20 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save i(vrbl) v(q) v({stored})
-dc vrwl15 0 {SUPPLY} {SUPPLY}
-wrdata currents.txt i(vrbl) v(q) v({stored})
+dc {sweep}
+wrdata {name}.txt i(vrbl) v(q) v({stored})
 quit 0
 .endc
 .end
 """
-    runs = work / "currents"
-    run(text, runs)
-    block = read_block(runs / "currents.txt", ("v-sweep", "i(vrbl)", "v(q)", f"v({stored})"))
+    run(text, work / name)
+    return read_block(work / name / f"{name}.txt", ("v-sweep", "i(vrbl)", "v(q)", f"v({stored})"))
+
+
+def read_currents(bench, work, cells):
+    """Return (I_read, I_keeper) with RBL held at VDD - 75 mV."""
+    block = held_bitline("read and keeper currents", bench, work, cells, "{vdd - 0.075}",
+                         f"vrwl15 0 {SUPPLY} {SUPPLY}", "currents")
     assert block.shape[0] == 2
     assert np.all(block[:, 2] < 0.1 * SUPPLY), "Q is not at 0, so the keeper is not on"
     assert np.all(block[:, 3] > 0.9 * SUPPLY), "word 15 does not hold 1"

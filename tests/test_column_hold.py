@@ -4,9 +4,7 @@ import numpy as np
 import pytest
 
 from onarow.measure import column
-from onarow.measure.wrdata import read_block
-from test_column_hand import (SUPPLY, bitline_capacitance, header, instance, nodesets, read_currents, run,
-                              simulate_bench, stored_nodes)
+from test_column_hand import SUPPLY, bitline_capacitance, held_bitline, read_currents, simulate_bench
 
 CORNER = "ff_125"
 SWEEP_STEP_V = 0.005
@@ -32,26 +30,8 @@ def bench_hold(folder):
 
 def charging_sweep(bench, work, cells):
     """Return (RBL, current into RBL, Q) with RBL held by a source from 0 to VDD, every RWL low and PRE_N high."""
-    stored, _ = stored_nodes(cells, column.SELECTED)
-    text = "* charging current of a floating read bitline\n" + header(bench) + instance() + nodesets(cells) + f"""
-vrbl rbl 0 0
-vrwl15 rwl15 0 0
-vpre pre_n 0 {{vdd}}
-.option gmin=1e-15
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-save i(vrbl) v(q) v({stored})
-dc vrbl 0 {SUPPLY} {SWEEP_STEP_V}
-wrdata sweep.txt i(vrbl) v(q) v({stored})
-quit 0
-.endc
-.end
-"""
-    runs = work / "sweep"
-    run(text, runs)
-    block = read_block(runs / "sweep.txt", ("v-sweep", "i(vrbl)", "v(q)", f"v({stored})"))
+    block = held_bitline("charging current of a floating read bitline", bench, work, cells, "0",
+                         f"vrbl 0 {SUPPLY} {SWEEP_STEP_V}", "sweep")
     assert block.shape[0] == round(SUPPLY / SWEEP_STEP_V) + 1
     assert np.all(block[:, 3] > 0.9 * SUPPLY), "word 15 does not hold 1 through the sweep"
 
