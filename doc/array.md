@@ -163,9 +163,9 @@ The deck takes the 1.0 V column below 1.1 V. The smoke_readback row (smoke_ok at
 
 | Corner, supply | smoke_ok | word 0 read | word 15 read | access0_ns | access15_ns | Run |
 |---|---|---|---|---|---|---|
-| tt_27, 1.2 V | 1 | 0x5555 | 0xAAAA | 1.075 | 1.075 | `signoff run signoff/onarow.toml`, commit 2d27275 |
-| ss_n40, 1.2 V | 1 | 0x5555 | 0xAAAA | 2.344 | 2.345 | the same run |
-| ss_n40, 1.0 V | 1 | 0x5555 | 0xAAAA | 28.416 | 28.399 | `signoff sim signoff/onarow.toml smoke --corner ss_n40 --at vdd=1.0`, outside CI, commit 9de3eae |
+| tt_27, 1.2 V | 1 | 0x5555 | 0xAAAA | 0.849 | 0.849 | `signoff run signoff/onarow.toml -j 2` on 2026-12-26 at commit 418341a |
+| ss_n40, 1.2 V | 1 | 0x5555 | 0xAAAA | 1.604 | 1.604 | the same run |
+| ss_n40, 1.0 V | 1 | 0x5555 | 0xAAAA | 28.416 | 28.399 | `signoff sim signoff/onarow.toml smoke --corner ss_n40 --at vdd=1.0`, outside CI, commit 9de3eae, with the buf_4 read wordline driver |
 
 The 1.0 V timing above is the third that was tried on the extracted array at ss_n40, each in a `signoff sim` run of 2026-12-25 outside CI:
 
@@ -194,16 +194,16 @@ The leak falls to 1.6 fA at ss_n40, so the deck sets gmin to 1e-19 and abstol to
 | Corner | read_ua, 1.2 V | leak_pa, 1.2 V | ratio, 1.2 V | read_ua, 1.0 V | leak_pa, 1.0 V | ratio, 1.0 V |
 |---|---|---|---|---|---|---|
 | tt_27 | 44.74 | 8.576 | 5.217e+06 | 21.15 | 7.052 | 2.999e+06 |
-| ss_27 | 30.18 | 0.8509 | 3.547e+07 | 12.30 | 0.6915 | 1.779e+07 |
+| ss_27 | 30.18 | 0.8508 | 3.547e+07 | 12.30 | 0.6915 | 1.779e+07 |
 | ff_27 | 60.61 | 57.87 | 1.048e+06 | 31.60 | 49.74 | 6.352e+05 |
 | sf_27 | 58.58 | 128.8 | 4.548e+05 | 32.49 | 106 | 3.064e+05 |
 | fs_27 | 31.51 | 0.568 | 5.548e+07 | 11.21 | 0.4681 | 2.394e+07 |
-| ss_n40 | 32.92 | 0.00156 | 2.111e+10 | 12.13 | 0.001193 | 1.016e+10 |
+| ss_n40 | 32.92 | 0.001553 | 2.12e+10 | 12.13 | 0.001193 | 1.016e+10 |
 | ss_125 | 27.25 | 299.6 | 9.093e+04 | 12.21 | 272.6 | 4.479e+04 |
 | ff_n40 | 67.04 | 0.343 | 1.955e+08 | 33.98 | 0.2848 | 1.193e+08 |
 | ff_125 | 53.19 | 4521 | 1.177e+04 | 28.54 | 4024 | 7092 |
 
-The table is printed by `python3 doc/figures.py leak` from the run folders of `signoff run signoff/onarow.toml` on 2026-12-25 at commit fbc9949, and the `.ci/run` of a clean clone at commit eea632f gave the same figures.
+The table is printed by `PYTHONPATH=. python3 doc/figures.py leak` from the run folders of `signoff run signoff/onarow.toml -j 2` on 2026-12-26 at commit 418341a, with the buf_16 read wordline driver. The leak bench holds RWL15 and RBL15 with sources, so the driver does not enter it, and the run of 2026-12-25 with the buf_4 gave the same figures but for the leak at ss_n40 (0.00156 pA).
 
 The rows rbl_ratio and rbl_ratio_1v0 ask for at least 10, and the least ratio is 11,765 at ff_125 (7,092 at 1.0 V), where the leak is largest. `tests/test_array_read.py` compares that figure with the characterisation study's window figure for the same stack and corner (12,500, `doc/characterisation_stack.csv`) and requires the two within a factor of 2. They differ by 6%, because the bench counts the selected cell's off-current too and uses the extracted junctions.
 
@@ -255,41 +255,41 @@ read0_margin holds 100 mV, which covers three sigma of the read inverter's misma
 
 | Corner | swing_ns, 1.2 V | access_ns, 1.2 V | read0_margin_mv, 1.2 V | swing_ns, 1.0 V | access_ns, 1.0 V | read0_margin_mv, 1.0 V |
 |---|---|---|---|---|---|---|
-| tt_27 | 0.196 | 1.072 | 323 | 0.605 | 2.520 | 214 |
-| ss_27 | 0.321 | 1.637 | 317 | 1.408 | 5.118 | 198 |
-| ff_27 | 0.132 | 0.754 | 315 | 0.310 | 1.449 | 217 |
-| sf_27 | 0.180 | 1.143 | 396 | 0.735 | 3.919 | 297 |
-| fs_27 | 0.220 | 1.174 | 255 | 0.588 | 2.784 | 152 |
-| ss_n40 | 0.541 | 2.349 | 319 | 9.135 | 28.561 | 207 |
-| ss_125 | 0.246 | 1.314 | 288 | 0.566 | 2.569 | 196 |
-| ff_n40 | 0.161 | 0.877 | 333 | 0.687 | 2.675 | 232 |
-| ff_125 | 0.122 | 0.673 | 280 | 0.225 | 1.068 | 194 |
+| tt_27 | 0.128 | 0.842 | 323 | 0.343 | 1.777 | 214 |
+| ss_27 | 0.203 | 1.277 | 318 | 0.747 | 3.392 | 197 |
+| ff_27 | 0.089 | 0.595 | 315 | 0.183 | 1.066 | 217 |
+| sf_27 | 0.119 | 0.825 | 395 | 0.427 | 2.250 | 294 |
+| fs_27 | 0.157 | 0.983 | 255 | 0.413 | 2.306 | 152 |
+| ss_n40 | 0.296 | 1.600 | 319 | 4.200 | 13.569 | 205 |
+| ss_125 | 0.179 | 1.095 | 289 | 0.393 | 2.086 | 195 |
+| ff_n40 | 0.100 | 0.652 | 332 | 0.360 | 1.625 | 231 |
+| ff_125 | 0.090 | 0.547 | 280 | 0.159 | 0.856 | 194 |
 
 The switching point, the rise of RWL15 and the spare part of the PRE_N lead were these:
 
 | Corner | switch_mv, 1.2 V | rwl_rise_ns, 1.2 V | pre_margin_ns, 1.2 V | switch_mv, 1.0 V | rwl_rise_ns, 1.0 V | pre_margin_ns, 1.0 V |
 |---|---|---|---|---|---|---|
-| tt_27 | 626 | 0.334 | 1.564 | 547 | 1.077 | 38.638 |
-| ss_27 | 642 | 0.515 | 1.332 | 570 | 2.506 | 36.855 |
-| ff_27 | 625 | 0.241 | 1.683 | 539 | 0.555 | 39.292 |
-| sf_27 | 528 | 0.540 | 1.322 | 448 | 3.311 | 36.320 |
-| fs_27 | 726 | 0.239 | 1.684 | 647 | 0.540 | 39.302 |
-| ss_n40 | 614 | 1.142 | 0.578 | 547 | 26.331 | 11.473 |
-| ss_125 | 695 | 0.299 | 1.598 | 612 | 0.635 | 39.160 |
-| ff_n40 | 586 | 0.355 | 1.551 | 509 | 1.792 | 37.936 |
-| ff_125 | 686 | 0.188 | 1.741 | 597 | 0.319 | 39.581 |
+| tt_27 | 626 | 0.135 | 1.839 | 547 | 0.426 | 39.500 |
+| ss_27 | 642 | 0.207 | 1.753 | 570 | 0.983 | 38.854 |
+| ff_27 | 625 | 0.095 | 1.884 | 539 | 0.232 | 39.729 |
+| sf_27 | 528 | 0.206 | 1.755 | 448 | 1.155 | 38.686 |
+| fs_27 | 726 | 0.101 | 1.879 | 647 | 0.248 | 39.716 |
+| ss_n40 | 614 | 0.442 | 1.484 | 547 | 9.323 | 29.731 |
+| ss_125 | 695 | 0.128 | 1.846 | 612 | 0.272 | 39.668 |
+| ff_n40 | 586 | 0.135 | 1.840 | 509 | 0.642 | 39.267 |
+| ff_125 | 686 | 0.080 | 1.900 | 597 | 0.154 | 39.833 |
 
-Both tables are printed by `python3 doc/figures.py read` and `read_timing` from the same run.
+Both tables are printed by `PYTHONPATH=. python3 doc/figures.py read` and `read_timing` from `signoff run signoff/onarow.toml -j 2` on 2026-12-26 at commit 418341a, with the buf_16 read wordline and PRE_N drivers.
 
-At 1.0 V rbl_swing_1v0 misses at ss_n40 with 9.135 ns, because the buf_4 that drives RWL15 takes 26.3 ns from 10% to 90% of VDD there, and read_access_1v0 misses at ss_27 (5.118 ns), sf_27 (3.919 ns) and ss_n40 (28.561 ns). Both are stretch rows. Every other figure meets its row. The least read-0 margin is 255 mV at fs_27 (152 mV at 1.0 V), where the read inverter switches highest (726 mV), and the read-0 RBL drooped to 0.93 V or less beside its falling neighbour at ss_n40, as the design review's runs found.
+At 1.0 V rbl_swing_1v0 misses at ss_n40 with 4.200 ns, because the buf_16 that drives RWL15 still takes 9.3 ns from 10% to 90% of VDD there, and read_access_1v0 misses at ss_27 (3.392 ns) and ss_n40 (13.569 ns). With the buf_4 that drove RWL before, the figures were 9.135 ns, 5.118 ns and 28.561 ns, and `doc/design_review.rst` (The read wordline driver) gives the three attempts at a faster driver. Both are stretch rows. Every other figure meets its row. The least read-0 margin is 255 mV at fs_27 (152 mV at 1.0 V), where the read inverter switches highest (726 mV), and the read-0 RBL drooped to 0.93 V or less beside its falling neighbour at ss_n40, as the design review's runs found.
 
 ![RBL and Q of the read of word 15 at ss_n40 and 1.2 V](read_ss_n40.png)
 
 The picture is drawn by `doc/plot_read.py` from the read bench's run at ss_n40 and 1.2 V. RBL1 falls beside RBL2, which reads 0 and droops to the least distance from the switching point, while Q2 stays at 0.
 
-`tests/test_array_read.py` compares swing_ns at ss_n40 and 1.2 V with a second run of the column bench's swing part, in which RWL15 rises linearly with the rise time that the array's own driver gives there (1.142 ns from 10% to 90%, so a 1.427 ns ramp). The column then gives 0.518 ns against the array's 0.541 ns, and the test requires them within 30%. The column bench's own 50 ps edge gives 0.114 ns. On "c" extraction RWL15 is one node, so the difference comes from the driver's edge and not from delay along the word. The same test adds the array's delay from RE15 to RWL15 at VDD/2 (0.858 ns) to the ramped column's access from RWL15 at VDD/2 (1.316 ns), which gives 2.174 ns against the array's access_ns of 2.349 ns, and requires them within 30% too.
+`tests/test_array_read.py` compares swing_ns at ss_n40 and 1.2 V with a second run of the column bench's swing part, in which RWL15 rises linearly with the rise time that the array's own driver gives there (0.442 ns from 10% to 90%, so a 0.553 ns ramp). The column then gives 0.277 ns against the array's 0.296 ns, and the test requires them within 30%. The column bench's own 50 ps edge gives 0.114 ns. On "c" extraction RWL15 is one node, so the difference comes from the driver's edge and not from delay along the word. The same test adds the array's delay from RE15 to RWL15 at VDD/2 (0.446 ns) to the ramped column's access from RWL15 at VDD/2 (1.036 ns), which gives 1.482 ns against the array's access_ns of 1.600 ns, and requires them within 30% too. These figures come from a run of `python3 -m pytest -s tests/test_array_read.py` on 2026-12-26 with the buf_16 driver.
 
-The same file holds two more figures of that run against a second simulation or a hand calculation. A sweep of the lone read inverter over the whole range in 0.5 mV steps puts its switching point at 614.21 mV, as the bench's coarse and fine sweep does, and the test allows 5 mV. The read-0 RBL that droops most (RBL14, beside RBL13) falls 266.5 mV. Sharing the neighbour's 1.2 V swing over their coupling capacitance in the extracted netlist (5.519 fF) and RBL's own 19.12 fF (measured on the column in `tests/test_column_hand.py`) gives 346.4 mV. The keeper and the neighbour's finite fall can only lessen the droop, so the test takes the bench between half of the hand figure and 5% above it (0.770 here).
+The same file holds two more figures of that run against a second simulation or a hand calculation. A sweep of the lone read inverter over the whole range in 0.5 mV steps puts its switching point at 614.21 mV, as the bench's coarse and fine sweep does, and the test allows 5 mV. The read-0 RBL that droops most (RBL14, beside RBL13) falls 266.9 mV. Sharing the neighbour's 1.2 V swing over their coupling capacitance in the extracted netlist (5.519 fF) and RBL's own 19.12 fF (measured on the column in `tests/test_column_hand.py`) gives 346.4 mV. The keeper and the neighbour's finite fall can only lessen the droop, so the test takes the bench between half of the hand figure and 5% above it (0.771 here).
 
 ## Write timing
 
@@ -309,14 +309,16 @@ The setup search also reports the lead computed from the delays of the two buffe
 
 | Corner | Supply (V) | t_pulse(WE) (ns) | t_hold(D) (ns) | t_setup(PRE_N) (ns) | Resolution (ns) |
 |---|---|---|---|---|---|
-| tt_27 | 1.2 | 0.55 | 0.35 | 0.3125 | 0.025 |
-| fs_27 | 1.2 | 0.5125 | 0.175 | 0.2188 | 0.025 |
-| ss_n40 | 1.2 | 1.65 | 1.3 | 0.9531 | 0.025 |
-| ff_125 | 1.2 | 0.3125 | 0.175 | 0.1875 | 0.025 |
-| tt_27 | 1.0 | 1.75 | 1.188 | 0.9375 | 0.1 |
-| ss_n40 | 1.0 | 30.5 | 25.5 | 19.38 | 0.5 |
+| tt_27 | 1.2 | 0.5625 | 0.35 | 0.1094 | 0.025 |
+| fs_27 | 1.2 | 0.525 | 0.175 | 0.0938 | 0.025 |
+| ss_n40 | 1.2 | 1.7 | 1.3 | 0.3281 | 0.025 |
+| ff_125 | 1.2 | 0.3125 | 0.175 | 0.0781 | 0.025 |
+| tt_27 | 1.0 | 1.812 | 1.188 | 0.3906 | 0.1 |
+| ss_n40 | 1.0 | 31.5 | 25.5 | 6.719 | 0.5 |
 
-The table is `doc/write_timing.csv`, printed here by `python3 doc/figures.py timing`. It comes from `make timing` on 2026-12-25, which took 40 min on the 8-core machine (149 min of CPU), with the 1.2 V searches two at a time and the 1.0 V searches three at a time. The resolution column gives the widest final bracket of the three searches of the row. Each search took 6 to 12 trials, and a trial took 21 to 69 s at 1.2 V and 27 to 208 s at 1.0 V. ss_n40 is the slowest corner at both supplies, where the hvt pull-ups of the wordline and PRE_N buffers are weakest. The lead computed from the two buffers' delays agreed with the bisected t_setup(PRE_N) within its bracket at every corner and supply (0.2985, 0.2163, 0.9392 and 0.1816 ns at tt_27, fs_27, ss_n40 and ff_125 at 1.2 V, and 0.9196 and 19.246 ns at tt_27 and ss_n40 at 1.0 V). At 1.2 V and ss_n40 the schematic study had needed a hold of 850 ps, and the extracted array needs 1.3 ns.
+The table is `doc/write_timing.csv`, printed here by `PYTHONPATH=. python3 doc/figures.py timing`. It comes from `make timing` on 2026-12-26, on the array with the buf_16 read wordline and PRE_N drivers, which took 42.5 min on the 8-core machine (159 min of CPU) while other array runs shared it, with the 1.2 V searches two at a time and the 1.0 V searches three at a time. The resolution column gives the widest final bracket of the three searches of the row. Each search took 6 to 12 trials. ss_n40 is the slowest corner at both supplies, where the hvt pull-ups of the wordline and PRE_N buffers are weakest. The lead computed from the two buffers' delays lay inside the final bracket of the bisected t_setup(PRE_N) at every corner and supply (0.1052, 0.0787, 0.3267 and 0.0659 ns at tt_27, fs_27, ss_n40 and ff_125 at 1.2 V, and 0.3280 and 6.6915 ns at tt_27 and ss_n40 at 1.0 V). At 1.2 V and ss_n40 the schematic study had needed a hold of 850 ps, and the extracted array needs 1.3 ns.
+
+The first table, of 2026-12-25 on the array with buf_4 drivers, gave t_setup(PRE_N) of 0.9531 ns at ss_n40 and 1.2 V and 19.375 ns at 1.0 V, so the buf_16 on PRE_N cuts the lead to about a third. t_hold(D) is the same at every row. t_pulse(WE) grew by one or two steps of the resolution at every row but ff_125 (1.65 ns to 1.70 ns at ss_n40 and 1.2 V, 30.5 ns to 31.5 ns at 1.0 V), although the WWL buffer and the write drivers did not change. WWL runs on met2 across the RWL buffer to the core, and that buffer is now 7.36 um wider, so WWL15 carries 23.81 fF of extracted wiring capacitance against 22.75 fF before (the "c" netlists of the driver attempts' runs).
 
 `tests/test_write_timing_runs.py` tries the row of ss_n40 and 1.2 V again through `signoff sim signoff/timing.toml timing_check`. A WE pulse and a D hold of 1.2 times the table's figure must pass, and half of each must fail, so a figure off by a factor of 2 either way fails the test. PRE_N leading RE by the table's t_setup must pass, and the lead from the two buffers' delays must lie within two steps of the resolution of the table's figure. `tests/test_write_timing.py` holds the search's bisection, the trials' edges and the table's reader on synthetic cases.
 
@@ -366,35 +368,35 @@ The deck depends on the corner, so the bench is a command bench. `python3 -m ona
 | PRE_N fall | one edge after RE starts to fall |
 | Cycle | the longest over the table's corners at the supply of the write part (pulse, hold and the D lead of the pulse search) and the read part (lead, window, edge and a precharge of at least 4 ns or 60 ns), rounded up to 1 ns (1.2 V) or 10 ns (1.0 V) |
 
-Pin edges last 100 ps, and the maximum step is 100 ps at 1.2 V and 500 ps at 1.0 V. The cycle is 10 ns at 1.2 V, set by the read part at ss_n40, and 140 ns at 1.0 V, set by the read part at ss_n40 (23.25 ns of lead, 50 ns of window and 60 ns of precharge).
+Pin edges last 100 ps, and the maximum step is 100 ps at 1.2 V and 500 ps at 1.0 V. The cycle is 9 ns at 1.2 V, set by the read part at ss_n40 (0.39 ns of lead, 4 ns of window and 4 ns of precharge), and 120 ns at 1.0 V, set by the read part at ss_n40 (8.06 ns of lead, 50 ns of window and 60 ns of precharge).
 
 The measurement prints no figure unless S and SB of all 256 cells lie within 10% of VDD of their rails before the first write, D holds the cycle's data through each WE pulse, PRE_N is high while an RE is high, and the pulses and read windows match the data file. A counted cycle is good when, for every bit of the word read, a bit last written 0 keeps Q below VDD/2 for the whole read window, a bit last written 1 brings Q above VDD/2 inside the window and keeps it there until RE falls, and no cell of the 14 other words leaves its rail by 10% of VDD during the cycle. The bench prints good_cycles and cycle_ns, and names on stderr every bit of every bad cycle.
 
 | Corner | good_cycles, 1.2 V | cycle_ns, 1.2 V | good_cycles, 1.0 V | cycle_ns, 1.0 V |
 |---|---|---|---|---|
-| tt_27 | 24 | 10 | 24 | 140 |
-| fs_27 | 24 | 10 | not run | not run |
-| ss_n40 | 24 | 10 | 24 | 140 |
-| ff_125 | 24 | 10 | not run | not run |
+| tt_27 | 24 | 9 | 24 | 120 |
+| fs_27 | 24 | 9 | not run | not run |
+| ss_n40 | 24 | 9 | 24 | 120 |
+| ff_125 | 24 | 9 | not run | not run |
 
-The table is printed by `python3 doc/figures.py pattern` from the sign-off run M15 of `doc/ci_budget.md` (commit 4cbafe4). Every counted cycle read back at all six corners and supplies, so the row pattern is met at its four corners and the stretch row pattern_1v0 at its two. The bench also prints, over the good cycles, the slowest read of a 1 (access_ns, from RE at VDD/2 to Q at VDD/2) and the highest Q of a bit that reads 0 (read0_high_mv):
+The table comes from `signoff sim signoff/onarow.toml pattern --corner tt_27,fs_27,ss_n40,ff_125 -j 4` on 2026-12-26, on the write timing of `make timing` of the same day and the buf_16 read wordline driver, four runs at a time. Every counted cycle read back at all six corners and supplies, so the row pattern is met at its four corners and the stretch row pattern_1v0 at its two. That `signoff sim` also tried fs_27 and ff_125 at 1.0 V, which stop with an error, because the table has no row there. The bench also prints, over the good cycles, the slowest read of a 1 (access_ns, from RE at VDD/2 to Q at VDD/2) and the highest Q of a bit that reads 0 (read0_high_mv):
 
 | Corner | Supply (V) | access_ns | read0_high_mv | Seconds |
 |---|---|---|---|---|
-| tt_27 | 1.2 | 1.119 | 13.0 | 242 |
-| fs_27 | 1.2 | 1.283 | 16.7 | 248 |
-| ss_n40 | 1.2 | 2.363 | 24.5 | 254 |
-| ff_125 | 1.2 | 0.713 | 24.5 | 254 |
-| tt_27 | 1.0 | 2.578 | 22.4 | 427 |
-| ss_n40 | 1.0 | 29.209 | 25.9 | 473 |
+| tt_27 | 1.2 | 0.854 | 18.5 | 234 |
+| fs_27 | 1.2 | 1.017 | 26.1 | 240 |
+| ss_n40 | 1.2 | 1.606 | 17.3 | 239 |
+| ff_125 | 1.2 | 0.569 | 25.4 | 249 |
+| tt_27 | 1.0 | 1.800 | 20.1 | 432 |
+| ss_n40 | 1.0 | 13.690 | 10.0 | 472 |
 
-The seconds run from the header that signoff wrote to the last file of the run (`python3 doc/run_seconds.py pattern`), six runs at a time. The slowest access at ss_n40 and 1.2 V, 2.363 ns over 24 reads of words 0 and 15, lies 0.6% above the read bench's 2.349 ns for word 15 in the same run, and at 1.0 V 29.209 ns lies 2.3% above 28.561 ns. At ss_n40 and 1.2 V the WE pulse of 1.98 ns brings WWL15 only to about 1.08 V before it falls, and the cell is still written. Q of a read 1 falls back about 3 ns after RE falls there, while the precharge restores RBL, and more than 1 ns before the next PRE_N rise.
+The seconds run from the header that signoff wrote to the last file of the run. The cycle follows the table: a PRE_N lead of t_setup(PRE_N) plus 20%, the read window, an edge and the precharge, rounded up, so the buf_16's shorter t_setup(PRE_N) brought the cycle from 10 ns to 9 ns at 1.2 V and from 140 ns to 120 ns at 1.0 V. The slowest access at ss_n40 and 1.2 V, 1.606 ns over 24 reads of words 0 and 15, lies 0.4% above the read bench's 1.600 ns for word 15, and at 1.0 V 13.690 ns lies 0.9% above 13.569 ns. With the buf_4 drivers of the table of 2026-12-25 (cycles of 10 ns and 140 ns) the same rows read back all 24 cycles too, with 2.363 ns and 29.209 ns.
 
 ![The first counted cycles of the pattern bench at ss_n40 and 1.2 V](pattern_ss_n40.png)
 
-The picture is drawn by `doc/plot_pattern.py` from the pattern run at ss_n40 and 1.2 V of M15. It shows WE0, WE15, WWL15 and D1 in the first plot, RE0, RE15 and PRE_N in the second, and the Q bits of each read in the third, red where 1 was last written and blue where 0 was, with the read windows shaded.
+The picture is drawn by `doc/plot_pattern.py` from the pattern run at ss_n40 and 1.2 V of that `signoff sim`. It shows WE0, WE15, WWL15 and D1 in the first plot, RE0, RE15 and PRE_N in the second, and the Q bits of each read in the third, red where 1 was last written and blue where 0 was, with the read windows shaded.
 
-The steps were checked against a 25 ps maximum step at ss_n40, outside CI, by rerunning the same deck with only the step changed (scratch runs of 2026-12-25 through `signoff sim`). At 1.2 V both steps read back all 24 cycles. The slowest access was 2.3626 ns at 100 ps and 2.3693 ns at 25 ps, the access of no read moved by more than 8.8 ps, and the highest read-0 Q moved by 0.6 mV. The 25 ps run took 645 s against 237 s. At 1.0 V both steps read back all 24 cycles as well. The slowest access was 29.209 ns at 500 ps and 29.254 ns at 25 ps, the access of no read moved by more than 45.3 ps, and the highest read-0 Q was 25.8 mV and 28.0 mV. The 25 ps run took 6,860 s against 473 s, so only the longer steps fit the CI budget.
+The steps were checked against a 25 ps maximum step at ss_n40, outside CI, by rerunning the same deck with only the step changed (scratch runs of 2026-12-25 through `signoff sim`, on the array with the buf_4 drivers and the table of that day). At 1.2 V both steps read back all 24 cycles. The slowest access was 2.3626 ns at 100 ps and 2.3693 ns at 25 ps, the access of no read moved by more than 8.8 ps, and the highest read-0 Q moved by 0.6 mV. The 25 ps run took 645 s against 237 s. At 1.0 V both steps read back all 24 cycles as well. The slowest access was 29.209 ns at 500 ps and 29.254 ns at 25 ps, the access of no read moved by more than 45.3 ps, and the highest read-0 Q was 25.8 mV and 28.0 mV. The 25 ps run took 6,860 s against 473 s, so only the longer steps fit the CI budget.
 
 ## Timing rules
 
@@ -403,10 +405,10 @@ You must keep the rules below. The figures are the largest of `doc/write_timing.
 | Parameter | Rule | Measured |
 |---|---|---|
 | t_hold(D) | D must not change for at least t_hold(D) after WE falls. | 1.3 ns at 1.2 V, 25.5 ns at 1.0 V |
-| t_pulse(WE) | WE must stay high for at least t_pulse(WE). | 1.65 ns at 1.2 V, 30.5 ns at 1.0 V |
+| t_pulse(WE) | WE must stay high for at least t_pulse(WE). | 1.7 ns at 1.2 V, 31.5 ns at 1.0 V |
 | Read phase | Any length, because the keeper holds a read of 0. | keep_ok and keeper_ratio of the column bench, above. |
 | End of the read phase | PRE_N must not fall before RE. Q holds the word read from RE falling until PRE_N falls. | A read of 1 holds for at least 0.708 us at 1.2 V and 0.834 us at 1.0 V, both at ff_125, and a read of 0 for any length (hold1_us of the column bench, above). |
-| t_setup(PRE_N) | PRE_N must rise at least t_setup(PRE_N) before any RE rises, so that the buffered PRE_N has turned every precharge device off before RWL rises. | 0.953 ns at 1.2 V, 19.375 ns at 1.0 V. The read bench keeps its own leads of 2 ns at 1.2 V and 40 ns at 1.0 V, with which the buffered PRE_N reached 90% of VDD at least 0.578 ns (1.2 V) and 11.47 ns (1.0 V) before RWL15 reached 10% of VDD, both at ss_n40. |
+| t_setup(PRE_N) | PRE_N must rise at least t_setup(PRE_N) before any RE rises, so that the buffered PRE_N has turned every precharge device off before RWL rises. | 0.328 ns at 1.2 V, 6.719 ns at 1.0 V. The read bench keeps its own leads of 2 ns at 1.2 V and 40 ns at 1.0 V, with which the buffered PRE_N reached 90% of VDD at least 1.484 ns (1.2 V) and 29.73 ns (1.0 V) before RWL15 reached 10% of VDD, both at ss_n40. |
 
 t_hold(D) is the shortest hold after which the stored node moves by less than 10% of VDD. The D hold time is needed because, when D changes as WE falls, the write driver moves WBLB through a single inverter stage while WWL falls later through the wordline buffer, and the cell that was just written can take the new value of D. This is worst at ss_n40, where a schematic study with estimated loads (`benches/review/d_hold.sp`) needed 850 ps at 1.2 V. A hold 25 ps shorter than t_hold(D) can leave the cell metastable, so the pattern bench changes D at t_hold(D) plus 20%. On the extracted array ss_n40 needs 1.3 ns at 1.2 V. At 1.0 V and ss_n40 the hvt pull-ups of the hd buffers are so slow that WWL fell 21.5 ns after WE, D had to be held 18 ns, and a WE pulse of 3.5 ns wrote nothing, so both limits are given per supply.
 
