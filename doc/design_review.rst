@@ -95,21 +95,23 @@ Review of the architecture
        onarow_column8t_16 gives swing_ns 0.114 ns (row column_swing, at
        most 2.25 ns) and access_ns 0.872 ns at ss_n40 and 1.2 V from an
        ideal RWL source, with the inverter at pfet 1.26/0.15 and nfet
-       0.42/0.15. The array half: the wordline drivers are
-       sky130_fd_sc_hd__buf_4 (``onarow/primitives/wordline.py``), and the
+       0.42/0.15. The array half: the WWL drivers are
+       sky130_fd_sc_hd__buf_4 and the RWL and PRE_N drivers
+       sky130_fd_sc_hd__buf_16 (``onarow/primitives/wordline.py``). The
        smoke transient on the extracted onarow_array8t_16x16 reads word 0
-       and word 15 with access0_ns 2.344 ns and access15_ns 2.345 ns from
-       RE at VDD/2 to the last Q at VDD/2 at ss_n40 and 1.2 V, and
-       1.075 ns at tt_27 (``signoff run signoff/onarow.toml`` at commit
-       2d27275, stretch rows smoke_access0 and smoke_access15 at most
-       3 ns). The read bench on the extracted onarow_array8t_16x16 gives
-       swing_ns 0.541 ns from RWL15 at VDD/2 at the driver's output and
-       access_ns 2.349 ns from RE15 at the pin at ss_n40 and 1.2 V (row
-       rbl_swing, at most 3 ns, met at all nine corners, and stretch row
-       read_access), in ``signoff run signoff/onarow.toml`` at commit
-       eea632f. At 1.0 V and ss_n40 the buf_4 takes 26.3 ns to raise RWL15
-       from 10% to 90% of VDD, and swing_ns is 9.135 ns, so the stretch row
-       rbl_swing_1v0 misses there.
+       and word 15 with access0_ns and access15_ns 1.604 ns from RE at
+       VDD/2 to the last Q at VDD/2 at ss_n40 and 1.2 V, and 0.849 ns at
+       tt_27 (stretch rows smoke_access0 and smoke_access15, at most 3 ns).
+       The read bench gives swing_ns 0.296 ns from RWL15 at VDD/2 at the
+       driver's output and access_ns 1.600 ns from RE15 at the pin at
+       ss_n40 and 1.2 V (row rbl_swing, at most 3 ns, met at all nine
+       corners, and stretch row read_access). Both come from ``signoff run
+       signoff/onarow.toml -j 2`` on 2026-12-26 at commit 418341a. With the
+       buf_4 on RWL the read bench gave 0.541 ns and 2.349 ns there. At
+       1.0 V and ss_n40 the buf_16 takes 9.3 ns to raise RWL15 from 10% to
+       90% of VDD, and swing_ns is 4.200 ns, so the stretch row
+       rbl_swing_1v0 still misses there (9.135 ns with the buf_4). The
+       section The read wordline driver below gives the three attempts.
    * - DR3
      - high
      - The pattern row could not reach 24, because alternating write and
@@ -634,12 +636,14 @@ Review of the array benches and views
      - The array's swing is compared with a column run whose RWL ramps at
        the array driver's rise time, within 30%.
      - ``tests/test_array_read.py::test_array_swing_matches_a_column_with_the_driver_edge``:
-       at ss_n40 and 1.2 V the read bench gives swing_ns 0.541 ns with
-       RWL15 rising in 1.142 ns from 10% to 90% of VDD, and the column
-       bench's swing part with a linear 1.427 ns ramp gives 0.518 ns
-       (ratio 1.045). With its own 50 ps edge the column gives 0.114 ns.
-       The same test holds access_ns (2.349 ns) against the array's RE to
-       RWL delay plus the ramped column's access (2.174 ns).
+       at ss_n40 and 1.2 V the read bench gives swing_ns 0.296 ns with
+       RWL15 rising in 0.442 ns from 10% to 90% of VDD through the buf_16,
+       and the column bench's swing part with a linear 0.553 ns ramp gives
+       0.277 ns (ratio 1.069). With its own 50 ps edge the column gives
+       0.114 ns. The same test holds access_ns (1.600 ns) against the
+       array's RE to RWL delay plus the ramped column's access (1.482 ns),
+       in a run of 2026-12-26. With the buf_4 the figures were 0.541 ns
+       against 0.518 ns and 2.349 ns against 2.174 ns.
    * - V5
      - low
      - signoff counts li1 as a metal, so a LEF with OBS only on met1 to
@@ -684,15 +688,18 @@ Review of the array benches and views
        from RWL15 at 10% of VDD to the end of the window
        (``tests/test_read_bench.py::test_buffered_pre_n_either_side_of_ninety_percent``
        and ``test_buffered_pre_n_dipping_inside_the_window``). The least
-       spare time is 0.578 ns at ss_n40 and 1.2 V and 11.47 ns at ss_n40 and
-       1.0 V (pre_margin_ns). ``make timing`` searches t_setup(PRE_N), the
-       least lead after which the buffered PRE_N reaches 90% of VDD before
-       RWL15 crosses VDD/2: 0.953 ns at ss_n40 and 1.2 V and 19.375 ns at
-       ss_n40 and 1.0 V (``doc/write_timing.csv``). The lead computed from
-       the two buffers' delays agrees within the bracket at every corner,
-       and ``tests/test_write_timing_runs.py`` holds it at ss_n40. The
-       pattern bench leads RE by t_setup(PRE_N) plus 20%. The read bench's
-       leads of 2 ns and 40 ns exceed both.
+       spare time is 1.484 ns at ss_n40 and 1.2 V and 29.73 ns at ss_n40
+       and 1.0 V (pre_margin_ns, ``signoff run`` of 2026-12-26 at commit
+       418341a). ``make timing`` searches t_setup(PRE_N), the least lead
+       after which the buffered PRE_N reaches 90% of VDD before RWL15
+       crosses VDD/2: 0.328 ns at ss_n40 and 1.2 V and 6.719 ns at ss_n40
+       and 1.0 V with the buf_16 on PRE_N (``doc/write_timing.csv``,
+       2026-12-26), against 0.953 ns and 19.375 ns with the buf_4 before
+       it. The lead computed from the two buffers' delays lies inside the
+       search's final bracket at every corner and supply, and
+       ``tests/test_write_timing_runs.py`` holds it at ss_n40. The pattern
+       bench leads RE by t_setup(PRE_N) plus 20%. The read bench's leads of
+       2 ns and 40 ns exceed both.
    * - V8
      - low
      - Nine wtrip runs at 1.0 V and a 1.0 V read at 25 ps would bring CI

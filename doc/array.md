@@ -59,11 +59,11 @@ Every pin is labelled on metal in the top cell.
 
 | Array | Width x height (um) | Area (um2) | Area per bit (um2) |
 |---|---|---|---|
-| onarow_array8t_8x8 | 48.84 x 43.79 | 2138.7 | 33.4 |
-| onarow_array8t_9x15 | 75.16 x 46.76 | 3514.5 | 26.0 |
-| onarow_array8t_16x16 | 78.92 x 67.55 | 5331.0 | 20.8 |
+| onarow_array8t_8x8 | 56.20 x 43.79 | 2461.0 | 38.5 |
+| onarow_array8t_9x15 | 82.52 x 46.76 | 3858.6 | 28.6 |
+| onarow_array8t_16x16 | 86.28 x 67.55 | 5828.2 | 22.8 |
 
-The areas are the lvs figures of `signoff run signoff/onarow.toml` on 2026-12-25, and the outlines are the bounding boxes of the built GDS files. The bitcell alone is 11.45 um2, so the periphery and the ring take 45% of the 16x16 array and 66% of the 8x8 array.
+The areas are the lvs figures of `signoff run signoff/onarow.toml -j 2` on 2026-12-26 at commit 418341a, and the outlines are the bounding boxes of the built GDS files. The bitcell alone is 11.45 um2, so the periphery and the ring take 50% of the 16x16 array and 70% of the 8x8 array. The buf_16 read wordline driver made every array 7.36 um wider than the buf_4 before it (5331.0 um2 for the 16x16 array).
 
 ## Read column
 
