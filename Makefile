@@ -70,7 +70,7 @@ sizing: netlists
 	$(PYTHON) benches/sizing/sizing.py --publish doc
 
 # The write timing of the extracted 16x16 array, outside CI. Both supplies run side by side, five searches at
-# a time, and each holds the array in about 2.3 GB. The 1.0 V searches take the longer waits, so they get three.
+# a time, and each holds the array in about 2.7 GB. The 1.0 V searches take the longer waits, so they get three.
 TIMING_SEARCHES = timing_pulse timing_hold timing_setup
 timing: all
 	rm -rf build/timing

@@ -37,7 +37,7 @@ The signed-off arrays are onarow_array8t_8x8, onarow_array8t_9x15 and onarow_arr
 
 `make characterise` reruns the device characterisation study, which sweeps the channel length of nfet_01v8 and nfet_01v8_lvt at every corner and chooses the read-stack length (`doc/characterisation.md`). It is not part of `make test`, which runs a short form of it (two corners, three lengths) among the pytest tests. Its pictures need Matplotlib.
 
-`make timing` searches the write timing of the extracted 16x16 array, t_pulse(WE), t_hold(D) and t_setup(PRE_N), at the corners and supplies of the pattern rows, and writes `doc/write_timing.csv` (`doc/array.md`, Write timing). It runs outside CI, with five array runs at a time of about 2.3 GB each, and took 40 minutes on the 8-core machine on 2026-12-25. `make test` tries the row of ss_n40 and 1.2 V again.
+`make timing` searches the write timing of the extracted 16x16 array, t_pulse(WE), t_hold(D) and t_setup(PRE_N), at the corners and supplies of the pattern rows, and writes `doc/write_timing.csv` (`doc/array.md`, Write timing). It runs outside CI, with five array runs at a time of about 2.7 GB each, and took 42.5 minutes on the 8-core machine on 2026-12-26. `make test` tries the row of ss_n40 and 1.2 V again.
 
 `make sizing` reruns the bitcell sizing study, which scans the write margin against the pull-up length and the access and pull-down widths at every corner and shows why the bitcell has its sizes (`doc/bitcell.md`). `make test` runs two of its candidates at fs_27 among the pytest tests. Its picture needs Matplotlib.
 
