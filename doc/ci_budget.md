@@ -2,7 +2,7 @@
 
 CI runs `signoff run signoff/onarow.toml` on 2 cores and must finish within 60 minutes. The budget aims at 45 minutes for sign-off. Nearly all of the time goes to ngspice on the extracted 16x16 array (3,274 devices, Magic's "c" extraction), one thread per run.
 
-An array run costs a fixed start and then a rate for each simulated nanosecond. The start is about 69 s. Reading the kit's models and the netlist takes about 11 to 18 s of it, and the initial point with every stored node set by `.ic` takes 52 to 70 s. The transient then costs about 2.8 s per simulated ns at a 25 ps maximum step. Every bench of the array is now built and measured: the leak and read benches in M14, and the wtrip and pattern benches in M15. With the deck settings of "Bringing the budget back" the locked rows and the views' checks need 5,013 s on one thread, or 41.8 minutes on 2 cores, without dropping a row.
+An array run costs a fixed start and then a rate for each simulated nanosecond. The start is about 69 s. Reading the kit's models and the netlist takes about 11 to 18 s of it, and the initial point with every stored node set by `.ic` takes 52 to 70 s. The transient then costs about 2.8 s per simulated ns at a 25 ps maximum step. Every bench of the array is built and measured: the leak and read benches in M14, the wtrip and pattern benches in M15, and all of them again with the buf_16 read wordline driver in M17 and M18. With the deck settings of "Bringing the budget back" the locked rows and the views' checks need 5,006 s on one thread, or 41.7 minutes on 2 cores, without dropping a row. The buf_16 driver brings the extracted 16x16 array from 3,274 to 3,852 devices and each of its runs to about 2.7 GB, and a read run took 9% (1.2 V) to 14% (1.0 V) longer than with the buf_4, while the shorter t_setup(PRE_N) shortened the pattern's cycles.
 
 ## Measured runs
 
@@ -26,6 +26,8 @@ Every run was made on 2026-12-25 on the 8-core machine that builds the project, 
 | M14 | `signoff run signoff/onarow.toml` at commit fbc9949 with the leak and read benches, 13:43 to 13:51, all 8 cores | not noted | 444.5 | | | every leak and read row measured and the read_stack_bypassed fault caught. SIGNOFF FAIL, because `signoff/pending` still listed the leak and read rows and the pullup_widened patch no longer applied to the moved floor plan, both mended after the run |
 | M15 | `signoff run signoff/onarow.toml -j 6` with the wtrip and pattern benches, on the files of commit 4cbafe4, 16:49 to 17:06, while two scratch pattern runs shared the machine | not noted | 1009.5 | 4528 (user) | | every row of the array measured, every pattern cycle good at all six corners and supplies. SIGNOFF OPEN, with only the well-tap's lvs (a tool: row) open. spec took 905.8 s and faults 102.2 s |
 | M16 | `signoff run signoff/onarow.toml -j 6` with the views (lef and rebuilt checks and three more faults), on the files of commit b55cc5e, 20:54 to 21:11, while pytest shared the machine | not noted | 984.8 | 4207 (user) | | SIGNOFF OPEN, with only the well-tap's lvs open. lef took 3 s, rebuilt 3 s, spec 862 s and faults 122.4 s |
+| M17 | `signoff run signoff/onarow.toml -j 2` with the buf_16 read wordline driver and the column's hold part, on the files of commit 418341a, 2026-12-26 01:30 to 02:14, while `make timing` ran five array runs beside it | not noted | 2627 | 4944 (user) | | SIGNOFF OPEN, with only the well-tap's lvs open, on the write timing table of 2026-12-25. spec took 2,466 s and faults 160 s |
+| M18 | `signoff sim signoff/onarow.toml pattern --corner tt_27,fs_27,ss_n40,ff_125 -j 4` on the write timing of `make timing` of 2026-12-26, 02:14 to 02:24 | not noted | | | | 24 good cycles at all six corners and supplies, with cycles of 9 ns and 120 ns |
 
 In M10, each of the 512 `.ic` lines becomes a switch (`sw`, 10 Ohm on, 1e15 Ohm off) from the stored node to VDD or ground, and every switch opens between 0.5 and 0.6 ns. The initial point is then an ordinary operating point, and the cells run free from 0.6 ns on.
 
@@ -58,32 +60,32 @@ The transient of M2 took 94.5 s in one run and 81.9 s in the other, and M6 took 
 |---|---|---|
 | leak | two DC sweeps of two points | Measured in M14. A source holds S of every cell, so each state is one operating point, and the second sweep repeats the first at a tenfold lower gmin. |
 | read | 10.2 ns at 25 ps (1.2 V), 102.2 ns at 100 ps (1.0 V) | Measured in M14. Hold switches set the cells, a DC sweep of a lone read inverter (about 55 points) comes first, and the read window is 6 ns at 1.2 V and 60 ns at 1.0 V after a PRE_N lead of 2 ns and 40 ns. |
-| pattern | 26 cycles of 10 ns and 2 ns, 262 ns at 100 ps | Measured in M15. The cycle is set by the read part at ss_n40 (`doc/array.md`, Pattern bench), and each cycle writes one corner word and reads the other. |
-| pattern_1v0 | 26 cycles of 140 ns and 2 ns, 3,642 ns at 500 ps | Measured in M15, with the cycle set by the read part at ss_n40 and 1.0 V |
+| pattern | 26 cycles of 9 ns and 2 ns, 236 ns at 100 ps | Measured in M15 with 10 ns cycles and in M18 with 9 ns. The cycle is set by the read part at ss_n40 (`doc/array.md`, Pattern bench), and each cycle writes one corner word and reads the other. |
+| pattern_1v0 | 26 cycles of 120 ns and 2 ns, 3,122 ns at 500 ps | Measured in M15 with 140 ns cycles and in M18 with 120 ns, with the cycle set by the read part at ss_n40 and 1.0 V |
 | wtrip | 1 us ramp and 25 ns at 1 ns | Measured in M15. A run took 49 to 60 s, half of the 108 s that M5 gave, because the wtrip deck starts from hold switches in place of `.ic`. |
 
 ## Budget
 
-The bitcell, column and smoke rows give the seconds of M13's runs from their folders under `build/signoff/onarow/spec/`, including the post script. The leak and read rows give the sum of M14's nine runs of each, printed by `python3 doc/run_seconds.py leak read`, with their mean as the seconds per run. M14 ran up to eight runs at a time on 8 cores. The pattern and wtrip rows give the mean of M15's runs, printed by `python3 doc/run_seconds.py pattern wtrip`, which reads a command bench's start from the header that signoff writes into its folder. M15 ran up to six runs at a time, beside two scratch runs. The drc, lvs and pex rows give the seconds of the check in M13's `report.json`. These checks ran their cells side by side, and on one thread their logs add up to 35 s for drc and 27 s for extraction and netgen. A fault row gives the seconds from the patch to its last log, including the make of the patched copy. The lef and rebuilt rows and the three fault rows of the views come from M16's `report.json` and fault folders. The fault with the read stack bypassed reruns the leak bench at nine corners, and the build of its copy is not counted. The read stack shortened until the ratio fails stays pending as out of reach, so it runs nothing.
+Most rows give the seconds of M17's runs from their folders under `build/signoff/onarow/spec/`, including the post script, printed by `python3 doc/run_seconds.py BENCH`, with their mean as the seconds per run. M17 ran two runs at a time beside five runs of `make timing` on 8 cores. The pattern rows give the mean of M18's runs, which used the write timing table of 2026-12-26, because M17's pattern runs still took the table of 2026-12-25. The fault rows and the views' rows keep the seconds of M13, M14 and M16, since M17 gives only the faults' 160 s in all.
 
 | Item | Runs | Simulated length | Step | Seconds per run | Seconds | Basis |
 |---|---|---|---|---|---|---|
-| leak (rbl_ratio) | 9 | two operating points, twice | none | 17.7 | 159.6 | M14 |
-| leak (rbl_ratio_1v0) | 9 | two operating points, twice | none | 12.2 | 109.4 | M14 |
-| read (rbl_swing, read0_margin, read_back) | 9 | 10.2 ns | 25 ps | 50.0 | 450.4 | M14 |
-| read (the rows at 1.0 V) | 9 | 102.2 ns | 100 ps | 72.3 | 650.3 | M14 |
-| pattern | 4 | 262 ns | 100 ps | 249.65 | 998.6 | M15 |
-| pattern_1v0 | 2 | 3642 ns | 500 ps | 449.8 | 899.6 | M15 |
-| wtrip (wtrip_margin and wtrip_margin_all) | 9 | 1025 ns | 1 ns | 54.4 | 489.6 | M15 |
-| wtrip (wtrip_margin_1v0) | 2 | 1025 ns | 1 ns | 50.5 | 101.0 | M15 |
-| smoke | 2 | 33 ns | 25 ps | 156.2 | 312 | M13 |
-| hold | 58 | its own | its own | 1.8 | 104 | M13 |
-| write | 58 | its own | its own | 1.2 | 70 | M13 |
-| retention | 9 | its own | its own | 22.6 | 203 | M13 |
-| column | 18 | its own | its own | 7.0 | 126 | M13 |
-| drc | 1 | none | none | 20.5 | 21 | M13 |
-| lvs | 1 | none | none | 14.1 | 14 | M13 |
-| pex | 1 | none | none | 14.3 | 14 | M13 |
+| leak (rbl_ratio) | 9 | two operating points, twice | none | 14.2 | 127.9 | M17 |
+| leak (rbl_ratio_1v0) | 9 | two operating points, twice | none | 14.1 | 127.3 | M17 |
+| read (rbl_swing, read0_margin, read_back) | 9 | 10.2 ns | 25 ps | 54.6 | 491.0 | M17 |
+| read (the rows at 1.0 V) | 9 | 102.2 ns | 100 ps | 82.5 | 742.7 | M17 |
+| pattern | 4 | 236 ns | 100 ps | 240.5 | 962.0 | M18 |
+| pattern_1v0 | 2 | 3122 ns | 500 ps | 452.0 | 904.0 | M18 |
+| wtrip (wtrip_margin and wtrip_margin_all) | 9 | 1025 ns | 1 ns | 56.2 | 505.9 | M17 |
+| wtrip (wtrip_margin_1v0) | 2 | 1025 ns | 1 ns | 55.8 | 111.6 | M17 |
+| smoke | 2 | 33 ns | 25 ps | 149.8 | 299.5 | M17 |
+| hold | 58 | its own | its own | 1.02 | 58.9 | M17 |
+| write | 58 | its own | its own | 0.49 | 28.6 | M17 |
+| retention | 9 | its own | its own | 13.61 | 122.5 | M17 |
+| column | 18 | its own | its own | 9.97 | 179.4 | M17, with the hold part of a read of 1 |
+| drc | 1 | none | none | 12 | 12 | M17 |
+| lvs | 1 | none | none | 21 | 21 | M17 |
+| pex | 1 | none | none | 21 | 21 | M17 |
 | fault poly_diff_spacing | 1 | none | none | 34.2 | 34 | M13 |
 | fault pullup_widened | 1 | its own | its own | 14.1 | 14 | M13 |
 | fault guard_ring_deleted | 1 | none | none | 5.7 | 6 | M13 |
@@ -97,14 +99,14 @@ The bitcell, column and smoke rows give the seconds of M13's runs from their fol
 | fault lef_li1_uncovered | 1 | none | none | 13 | 13 | M16 |
 | fault lef_obs_too_close | 1 | none | none | 15 | 15 | M16 |
 | fault verilog_read_during_write | 1 | none | none | 4 | 4 | M16 |
-| Total on one thread | | | | | 5012.8 | |
-| On 2 cores | | | | | 2506.4 | |
+| Total on one thread | | | | | 5005.6 | |
+| On 2 cores | | | | | 2502.8 | |
 
 The `.ci/run` of a clean clone at commit 22a4331, with an empty HOME and held to two cores by `taskset -c 0,1` on 2026-12-25, took 579 s in all. pytest took 191 s, and signoff reported drc 17 s, lvs 32 s, pex 32 s, spec 329 s and faults 37 s, with the array benches other than the smoke still pending. Some of signoff's checks run side by side, so their seconds add up to more than their share of the 579 s. With the leak and read benches and the bypassed read stack fault, the same kind of run at commit eea632f took 1,426 s in all. pytest took 232 s, and signoff reported drc 12 s, lvs 20 s, pex 20 s, spec 879 s and faults 126 s. The leak runs took 211 s and the read runs 1,005 s there, two at a time, against 269 s and 1,101 s in M14. With the wtrip and pattern benches, the same kind of run at commit ab17b8d took 2,747 s in all. pytest took 444 s, and signoff reported drc 14 s, lvs 24 s, pex 24 s, spec 2,166 s and faults 120 s. Its six pattern runs took 221 to 233 s at 1.2 V and 423 and 469 s at 1.0 V, and its eleven wtrip runs 42 to 60 s, two at a time. With the views, the `.ci/run` of a clean clone at commit b55cc5e, with an empty HOME, CI=true, no `../shared` beside it and all 8 cores, took 1,299 s. pytest took 441 s, and signoff reported lef 3 s, rebuilt 3 s, drc 13 s, lvs 9 s, pex 9 s, spec 735 s and faults 105 s.
 
 The sum on 2 cores is the sum on one thread divided by 2. Signoff keeps both cores busy with runs of one thread, and the longest run (pattern_1v0, 2,811 s) is shorter than half the sum. The build and pytest come on top of the table (pytest took 191 s in the CI run above). `tests/test_ci_budget.py` checks that the rows add up.
 
-The longest single run is a pattern_1v0 run of 473 s, well inside the bench's limit of 25 minutes (`minutes = 25`) and signoff's 30. pytest adds two tests that run the extracted array through `signoff sim`: `tests/test_array_write.py` (the wtrip and write benches at fs_27, about 80 s) and `tests/test_write_timing_runs.py` (five trials of the write timing at ss_n40 and 1.2 V, two at a time).
+The longest single run is a pattern_1v0 run of 472 s (M18), well inside the bench's limit of 25 minutes (`minutes = 25`) and signoff's 30. pytest adds two tests that run the extracted array through `signoff sim`: `tests/test_array_write.py` (the wtrip and write benches at fs_27, about 80 s) and `tests/test_write_timing_runs.py` (five trials of the write timing at ss_n40 and 1.2 V, two at a time).
 
 ## Bringing the budget back
 
