@@ -110,3 +110,24 @@ def test_setup_lead_fails_without_an_edge(tmp_path):
         table.setup_lead(tmp_path)
     with pytest.raises(DataError, match="missing"):
         table.setup_lead(tmp_path / "none")
+
+
+def test_bounds_come_from_the_specification():
+    print("reading the binding rows' bounds", flush=True)
+    found = table.bounds()
+    assert found == {"rbl_swing": (3.0, "max"), "rbl_ratio": (10.0, "min"), "read0_margin": (100.0, "min"),
+                     "read_back": (1.0, "min")}
+
+
+def test_missing_or_garbled_configuration_fails(tmp_path):
+    print("reading a missing, a garbled and a rowless configuration", flush=True)
+    with pytest.raises(DataError, match="can't be read"):
+        table.bounds((tmp_path / "none.toml",))
+    garbled = tmp_path / "garbled.toml"
+    garbled.write_text("[[spec]\nname = \"rbl_swing\"\n")
+    with pytest.raises(DataError, match="can't be read"):
+        table.bounds((garbled,))
+    stretch = tmp_path / "stretch.toml"
+    stretch.write_text("[[spec]]\nname = \"rbl_swing\"\nmax = 3\nstretch = true\n")
+    with pytest.raises(DataError, match="no bound for rbl_swing"):
+        table.bounds((stretch,))

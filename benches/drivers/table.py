@@ -4,6 +4,7 @@
 import argparse
 import csv
 import sys
+import tomllib
 from pathlib import Path
 
 import klayout.db as db
@@ -11,6 +12,7 @@ import klayout.db as db
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
+from onarow.characterise.write_timing import PRE_OFF_SHARE  # noqa: E402
 from onarow.measure import read  # noqa: E402
 from onarow.measure.column import crossing  # noqa: E402
 from onarow.measure.wrdata import DataError  # noqa: E402
@@ -29,12 +31,27 @@ RECORDED = (
     ("read0_margin", "fs_27", 1.2), ("read0_margin", "fs_27", 1.0),
 )
 
-# Binding rows at 1.2 V, each with its bound and its sense
-BINDING = (("rbl_swing", 3.0, "max"), ("rbl_ratio", 10.0, "min"), ("read0_margin", 100.0, "min"),
-           ("read_back", 1.0, "min"))
+# Binding rows of the read path at 1.2 V, whose bounds are read from the configuration
+BINDING = ("rbl_swing", "rbl_ratio", "read0_margin", "read_back")
+CONFIGURATION = (ROOT / "signoff" / "onarow.limits.toml", ROOT / "signoff" / "onarow.toml")
 
-# The buffered PRE_N counts as off at this share of the supply, as in the write timing's setup search
-PRE_OFF_SHARE = 0.9
+
+def bounds(paths=CONFIGURATION):
+    """{row: (bound, "max" or "min")} of the binding rows, from the specification and the configuration."""
+    found = {}
+    for path in paths:
+        try:
+            rows = tomllib.loads(Path(path).read_text()).get("spec", [])
+        except (OSError, tomllib.TOMLDecodeError) as error:
+            raise DataError(f"{path} can't be read ({error})") from None
+        for row in rows:
+            if row.get("name") in BINDING and not row.get("stretch"):
+                sense = "max" if "max" in row else "min"
+                found[row["name"]] = (float(row[sense]), sense)
+    missing = [name for name in BINDING if name not in found]
+    if missing:
+        raise DataError(f"no bound for {', '.join(missing)} in {', '.join(str(path) for path in paths)}")
+    return found
 
 
 def where(corner, supply):
@@ -73,10 +90,12 @@ def worst(found, row, sense, supply):
     return min(pairs, key=lambda pair: (pair[0], pair[1]))
 
 
-def binding_held(found):
+def binding_held(found, limits=None):
     """The binding rows at 1.2 V that miss, as text; empty when every one holds."""
+    limits = bounds() if limits is None else limits
     missed = []
-    for row, bound, sense in BINDING:
+    for row in BINDING:
+        bound, sense = limits[row]
         value, corner = worst(found, row, sense, 1.2)
         if (sense == "max" and value > bound) or (sense == "min" and value < bound):
             missed.append(f"{row} {value:g} at {corner}")
