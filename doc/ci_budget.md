@@ -104,6 +104,8 @@ Most rows give the seconds of M17's runs from their folders under `build/signoff
 
 The `.ci/run` of a clean clone at commit 22a4331, with an empty HOME and held to two cores by `taskset -c 0,1` on 2026-12-25, took 579 s in all. pytest took 191 s, and signoff reported drc 17 s, lvs 32 s, pex 32 s, spec 329 s and faults 37 s, with the array benches other than the smoke still pending. Some of signoff's checks run side by side, so their seconds add up to more than their share of the 579 s. With the leak and read benches and the bypassed read stack fault, the same kind of run at commit eea632f took 1,426 s in all. pytest took 232 s, and signoff reported drc 12 s, lvs 20 s, pex 20 s, spec 879 s and faults 126 s. The leak runs took 211 s and the read runs 1,005 s there, two at a time, against 269 s and 1,101 s in M14. With the wtrip and pattern benches, the same kind of run at commit ab17b8d took 2,747 s in all. pytest took 444 s, and signoff reported drc 14 s, lvs 24 s, pex 24 s, spec 2,166 s and faults 120 s. Its six pattern runs took 221 to 233 s at 1.2 V and 423 and 469 s at 1.0 V, and its eleven wtrip runs 42 to 60 s, two at a time. With the views, the `.ci/run` of a clean clone at commit b55cc5e, with an empty HOME, CI=true, no `../shared` beside it and all 8 cores, took 1,299 s. pytest took 441 s, and signoff reported lef 3 s, rebuilt 3 s, drc 13 s, lvs 9 s, pex 9 s, spec 735 s and faults 105 s.
 
+The `.ci/run` of a clean clone at commit cf1ddb4, with the buf_16 read wordline driver, an empty HOME and two cores (`taskset -c 0,1`) on 2026-12-26, ended with exit 0 in 3,018 s (50.3 min), against 2,425 s with the buf_4. pytest took 533 s, and signoff reported rebuilt 1 s, lef 3 s, drc 13 s, lvs 21 s, pex 21 s, spec 2,300 s and faults 168 s. That leaves under 10 minutes of the 60, so the Liberty models check must be timed against this run.
+
 The sum on 2 cores is the sum on one thread divided by 2. Signoff keeps both cores busy with runs of one thread, and the longest run (pattern_1v0, 2,811 s) is shorter than half the sum. The build and pytest come on top of the table (pytest took 191 s in the CI run above). `tests/test_ci_budget.py` checks that the rows add up.
 
 The longest single run is a pattern_1v0 run of 472 s (M18), well inside the bench's limit of 25 minutes (`minutes = 25`) and signoff's 30. pytest adds two tests that run the extracted array through `signoff sim`: `tests/test_array_write.py` (the wtrip and write benches at fs_27, about 80 s) and `tests/test_write_timing_runs.py` (five trials of the write timing at ss_n40 and 1.2 V, two at a time).
