@@ -22,17 +22,17 @@ def main(argv=None):
         library = Library(args.out)
         cores, arrays = tiler.build(library, [(words, bits)])
         for sheet in (*cores, *arrays):
-            print(f"tiler: wrote {library.write(sheet)}")
+            print(f"arrays: wrote {library.write(sheet)}")
 
         # Write the array's netlist and views beside its GDS
         cell, port_list = ports.array_ports(words, bits)
         netlist = ports.array_script().write_array(words, bits, args.out)
-        print(f"tiler: wrote {netlist}")
-        print(f"tiler: wrote {lef.write(cell, Path(args.out) / f'{cell}.gds', port_list, args.out)}")
-        print(f"tiler: wrote {verilog.write(words, bits, args.out, netlist=netlist)}")
-        print(f"tiler: wrote {symbol.write(cell, port_list, args.out)}")
+        print(f"arrays: wrote {netlist}")
+        print(f"arrays: wrote {lef.write(cell, Path(args.out) / f'{cell}.gds', port_list, args.out)}")
+        print(f"arrays: wrote {verilog.write(words, bits, args.out, netlist=netlist)}")
+        print(f"arrays: wrote {symbol.write(cell, port_list, args.out)}")
     except (SizeError, magic.DeviceError, lef.LefError, ports.PortError, OSError) as error:
-        print(f"tiler: {error}", file=sys.stderr)
+        print(f"arrays: {error}", file=sys.stderr)
         return 1
     return 0
 

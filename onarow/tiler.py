@@ -7,9 +7,6 @@ from onarow.primitives import (access, bitcell8t, cross_pair, dummy_edge, guard_
                                read_stack, wordline, write_drivers)
 from onarow.primitives.plan import CORES, array_name, bit_x, core_name, count, merge, origin, row_span
 
-# Keep SizeError here for the tests that still read it from the tiler
-from onarow.primitives.plan import SizeError  # noqa: F401
-
 # Clearance from the dummy ring's outline to the guard ring's box (um)
 CLEARANCE = 0.5
 

@@ -11,8 +11,8 @@ from pathlib import Path
 
 import pytest
 
-from onarow import tiler
 from onarow.measure import pattern
+from onarow.primitives import plan
 from onarow.primitives.plan import COUNTS, SizeError
 from onarow.views import ports, verilog
 from onarow.views.ports import PortError
@@ -249,7 +249,7 @@ def yosys_ports(path):
 
 def test_yosys_reads_every_size(tmp_path, every_size):
     files = sorted(every_size.glob("*.v"))
-    assert sorted(path.stem for path in files) == sorted(tiler.array_name(*size) for size in SIZES)
+    assert sorted(path.stem for path in files) == sorted(plan.array_name(*size) for size in SIZES)
     assert not [path for path in every_size.iterdir() if path.suffix != ".v"]
 
     # read every file with and without the supply pins in one yosys run

@@ -3,7 +3,6 @@
 import klayout.db as db
 import pytest
 
-from onarow import tiler
 from onarow.layout import LABEL, MET2, POLY, Library
 from onarow.primitives import kit, plan, wordline
 
@@ -79,5 +78,5 @@ def test_kit_cells_are_placed_as_instances(columns):
 @pytest.mark.parametrize("words", [7, 17, "x"])
 def test_word_count_out_of_range(tmp_path, words):
     print(f"building a column of {words!r} words", flush=True)
-    with pytest.raises(tiler.SizeError, match="from 8 to 16"):
+    with pytest.raises(plan.SizeError, match="from 8 to 16"):
         wordline.build(Library(tmp_path), words)

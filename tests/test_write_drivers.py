@@ -3,7 +3,7 @@
 import klayout.db as db
 import pytest
 
-from onarow import merge, tiler
+from onarow import merge
 from onarow.layout import LABEL, MET1, MET2, Library
 from onarow.primitives import kit, plan, read_inverter, write_drivers
 
@@ -59,8 +59,8 @@ def test_outputs_meet_the_foot_columns(built, bits):
     met2 = metal(layout, cell, MET2)
     for bit in range(bits):
         for x in (plan.X_WBL, plan.X_WBLB):
-            assert reach(met2, tiler.bit_x(bit, x), write_drivers.TOP - 0.01)[1] == write_drivers.TOP, (bit, x)
-        x_q = tiler.bit_x(bit, read_inverter.X_Q)
+            assert reach(met2, plan.bit_x(bit, x), write_drivers.TOP - 0.01)[1] == write_drivers.TOP, (bit, x)
+        x_q = plan.bit_x(bit, read_inverter.X_Q)
         assert reach(met2, x_q, write_drivers.TOP - 0.01) == (write_drivers.BOTTOM, write_drivers.TOP), bit
 
 
@@ -93,5 +93,5 @@ def test_kit_cells_are_placed_as_drawn(built):
 @pytest.mark.parametrize("bits", [7, 17, "x"])
 def test_bit_count_out_of_range(tmp_path, bits):
     print(f"building the write drivers for {bits!r} bits", flush=True)
-    with pytest.raises(tiler.SizeError):
+    with pytest.raises(plan.SizeError):
         write_drivers.build(Library(tmp_path), bits)
