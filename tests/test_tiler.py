@@ -8,6 +8,7 @@ import klayout.db as db
 import pytest
 
 from onarow import arrays, tiler
+from onarow.layout import BOUNDARY, LABEL, MET1, MET2, MET3, Library
 from onarow.primitives import dummy_edge, guard_ring, plan
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -63,6 +64,43 @@ def test_core_netlist_is_current(words, bits):
     lines = text.splitlines()
     assert sum(line.startswith("XD") for line in lines) == 2 * (bits + 2) + 2 * words
     assert sum(line.endswith(" onarow_bitcell8t") for line in lines) == words * bits
+
+
+def test_dummy_netlist_is_current():
+    core = load_core_script()
+    committed = ROOT / "xschem" / f"{dummy_edge.NAME}.spice"
+    print("comparing", committed.name, "with the script's output", flush=True)
+    assert committed.is_file(), "committed dummy edge netlist is missing"
+    text = core.dummy_text()
+    assert text == committed.read_text()
+    lines = text.splitlines()
+    assert f".subckt {dummy_edge.NAME} VDD VSS" in lines
+    assert sum(line.startswith("X") for line in lines) == len(dummy_edge.DEVICES)
+
+
+def test_dummy_labels_its_rails_and_nothing_else(tmp_path):
+    print("drawing the dummy edge cell into", tmp_path, flush=True)
+    library = Library(tmp_path)
+    path = library.write(dummy_edge.build(library))
+    layout = db.Layout()
+    layout.read(str(path))
+    top = layout.cell(dummy_edge.NAME)
+
+    # each port is one label on the met1 rail of its net
+    rails = {"VSS": plan.VSS_RAIL, "VDD": plan.VDD_RAIL}
+    labels = [shape.text for shape in top.shapes(layout.layer(*LABEL[MET1])).each()]
+    assert sorted(text.string for text in labels) == sorted(dummy_edge.PORTS)
+    metal = db.Region(top.shapes(layout.layer(*MET1)))
+    for text in labels:
+        low, high = rails[text.string]
+        assert low * 1000 < text.y < high * 1000, text.string
+        assert metal.interacting(db.Region(db.Box(text.x - 1, text.y - 1, text.x + 1, text.y + 1))), text.string
+    for layer in (LABEL[MET2], LABEL[MET3]):
+        assert top.shapes(layout.layer(*layer)).is_empty()
+
+    # the outline is the bitcell's pitch
+    outline = [shape.box for shape in top.shapes(layout.layer(*BOUNDARY)).each()]
+    assert outline == [db.Box(0, 0, round(plan.WIDTH * 1000), round(plan.HEIGHT * 1000))]
 
 
 def core_layout(tmp_path, words, bits):

@@ -1,7 +1,7 @@
 """Dummy edge cell"""
 
 from onarow.primitives import access, bitcell8t, cross_pair, plan, read_stack
-from onarow.layout import LI
+from onarow.layout import LI, MET1
 
 NAME = "onarow_dummy_edge"
 PAIR = "onarow_dummy_pair"
@@ -54,4 +54,9 @@ def build(library, gate=None, stack=None):
     reach = plan.PU[2] / 2 + 0.23
     half = plan.PU[1] / 2 + 0.02
     sheet.box(LI, plan.X_PU0 - reach, plan.Y_PROW - half, plan.X_PU1 + reach, plan.Y_PROW + half)
+
+    # Label the rails where the bitcell labels its own
+    sheet.label(MET1, "VSS", 0.6, plan.Y_VSS_MCON)
+    sheet.label(MET1, "VDD", 1.5, plan.Y_VDD_MCON)
+    sheet.outline(0, 0, plan.WIDTH, plan.HEIGHT)
     return sheet
