@@ -3,13 +3,14 @@ Design review
 
 This table tracks the findings of the design review of the architecture
 (DR1 to DR9), the three cases of the second review (R2-1 to R2-3) and
-the findings of the bitcell layout (L1 to L4), the review of the first
+the findings of the bitcell layout (L1 to L4 and E1), the review of the first
 changes (K1 to K5), the review of the periphery plan (P1 to P4) and the
 review of the array benches and views (V1 to V8) and the review of the
 Liberty, datasheet and crossings plan (L1 to L5). For
 each finding it gives the fix, or the reason for none, and the test or run
 that covers it. Today the bitcell (onarow_bitcell8t), its mirrored tiles,
-the well-tap strip (onarow_welltap), the core onarow_core8t_9x15 (the
+the dummy edge cell (onarow_dummy_edge), the well-tap strip
+(onarow_welltap), the core onarow_core8t_9x15 (the
 bitcells inside a ring of dummy edge cells and a p-tap guard ring) and the
 read column onarow_column8t_16 (16 bitcells on the precharge, keeper and
 read inverter) and the arrays onarow_array8t_8x8, onarow_array8t_9x15 and
@@ -406,6 +407,13 @@ devices.
        and both supplies kept Q below 1 mV in every hold window (RBL at
        worst 0.889 V at sf_27 and 1.0 V), so the fault can't fail keep_ok
        as the issue asked, and keep_ok alone does not show the keeper.
+   * - E1
+     - low
+     - onarow_dummy_edge labelled neither VDD nor VSS, so signoff could
+       not extract it or compare it alone.
+     - VDD and VSS are labelled on its met1 rails.
+     - lvs and pex of onarow_dummy_edge (commit c3e6beb), and
+       ``tests/test_tiler.py``.
 
 Review of the first changes
 ---------------------------
@@ -651,8 +659,8 @@ Review of the array benches and views
      - OBS on li1, met1, met2 and met3.
      - ``onarow/views/lef.py`` covers every listed cell's outline with
        OBS on li1, met1, met2 and met3, clear of the pins. signoff's lef
-       check passes on all 11 cells with no metal under no PIN or OBS
-       (``signoff run --only lef`` on 2026-12-25). The planted fault
+       check passes on all 12 cells with no metal under no PIN or OBS
+       (``signoff run`` at commit c3e6beb on 2026-12-26). The planted fault
        ``lef_li1_uncovered`` leaves li1 out, and the lef check then failed
        its cover item on every cell in a probe on a copy of the project.
        The OBS keeps the wide-metal spacing from each pin (0.28 um on met1

@@ -181,7 +181,7 @@ def test_writer_writes_every_cell_and_size(tmp_path):
     names = sorted(path.name for path in (tmp_path / "first").iterdir())
     expected = set(LISTED) | {cell_ports.array_ports(*size)[0] for size in SIZES}
     assert names == sorted(f"{cell}.sym" for cell in expected)
-    assert len(names) == 89
+    assert len(names) == 90
 
     # write again and compare byte for byte
     second = run_writer(tmp_path / "second")

@@ -429,7 +429,7 @@ Every cell that `signoff/onarow.toml` lists comes with the views that a digital 
 
 ### Outline
 
-Each listed cell carries one box on the kit's place-and-route boundary layer (prBoundary, GDS 235/4), and the LEF's SIZE is that box. The cells that abut on a pitch take their pitch as their outline: the bitcell 3.76 um by 2.97 um, a tile R x 2.97 um high and C x 3.76 um wide, the read inverter and the precharge 3.76 um wide and 2.90 um and 2.20 um high, and the well-tap strip 0.92 um by 2.72 um, whose rails and wells reach past it into the next row as those of the hd cells do. The blocks (the core, the column and every array) take the rectangle that holds every shape. A block is moved so that its outline starts at (0, 0), because a digital flow places a macro's GDS by its origin, and its LEF then needs no ORIGIN offset.
+Each listed cell carries one box on the kit's place-and-route boundary layer (prBoundary, GDS 235/4), and the LEF's SIZE is that box. The cells that abut on a pitch take their pitch as their outline: the bitcell and the dummy edge cell 3.76 um by 2.97 um, a tile R x 2.97 um high and C x 3.76 um wide, the read inverter and the precharge 3.76 um wide and 2.90 um and 2.20 um high, and the well-tap strip 0.92 um by 2.72 um, whose rails and wells reach past it into the next row as those of the hd cells do. The blocks (the core, the column and every array) take the rectangle that holds every shape. A block is moved so that its outline starts at (0, 0), because a digital flow places a macro's GDS by its origin, and its LEF then needs no ORIGIN offset.
 
 ### LEF
 

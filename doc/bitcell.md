@@ -121,6 +121,8 @@ The area is the extent of the drawing, pins included. The bitcell is 11.449 um2,
 
 onarow_dummy_edge repeats the bitcell's devices, poly, diffusion, taps, wells, implants and rails exactly where the bitcell has them, so the outermost bitcells of a core see the same neighbourhood as the inner ones. It is one cell, placed mirrored at the four sides and the corners, because mirroring gives each seam the same shapes as a seam between two bitcells. Its wiring is its own. One li plate ties the read stack's contacts and both its gates to VSS, another ties the write half's n contacts, the access devices' gates and the shared gates of the cross pair to VSS, and a third ties the p row's contacts to VDD. The pull-ups share their gate poly with the pull-downs, so their gates sit on VSS and each pull-up conducts between two VDD nodes, which carries no current. The poly is left as the bitcell has it rather than cut between the rows.
 
+Its ports are VDD and VSS, labelled on its met1 rails where the bitcell labels its own, and its outline is the bitcell's 3.76 um by 2.97 um. signoff judges the cell alone in DRC, LVS and extraction against `xschem/onarow_dummy_edge.spice`, which `xschem/core.py` types out from the same device table as the dummies of the core and array netlists. In that lvs signoff drops the six nfets, whose terminals all sit on VSS, and compares the two pull-ups as one merged device, so the cell's own lvs shows its pull-ups and its ports but not its nfets.
+
 The dummies are also written into the core's schematic. netgen with the kit's set-up keeps devices whose terminals are tied off (design review K2). In the lvs of onarow_core8t_9x15, signoff dropped the dummies' nfets, whose terminals all sit on VSS, but kept the 104 pull-ups, whose gates sit on VSS, as one merged device (its netgen input at commit b392168). A probe against a schematic without the dummies failed with "pfet_01v8: 271 in the layout, 270 in the schematic (parallel ones as one)". With the dummies written in, lvs matches. The other choice, edge cells with no poly over diffusion, would hold no device, but it would also not repeat the bitcell's gates next to the outer cells, which is what the dummies are for.
 
 ![Dummy edge cell](dummy_edge.png)
@@ -218,6 +220,7 @@ The kit's KLayout deck that signoff runs has no poly-to-diffusion rule, so the s
 | onarow_tile8t_2x2.area_um2 | 44.669 | the same run |
 | onarow_tile8t_3x3.area_um2 | 101.35 | the same run |
 | onarow_core8t_9x15.area_um2 | 2348.2 | `signoff run signoff/onarow.toml`, 2026-12-25, commit b392168 |
+| onarow_dummy_edge.area_um2 | 11.449, the bitcell's footprint | `signoff run signoff/onarow.toml`, 2026-12-26, commit c3e6beb |
 | onarow_welltap.area_um2 | 4.16, the extent of the n-well and rails (0.92 um by 2.72 um between the rail centres) | `signoff run signoff/onarow.toml`, 2026-12-25, commit f32039c |
 
-drc (the kit's KLayout deck and Magic's full rules), lvs and pex passed on the bitcell and the tiles in the run at commit dc118c7, and on the bitcell, the tiles and onarow_core8t_9x15 in the run at commit b392168. In the run at commit f32039c, after the strip's implants were redrawn, onarow_welltap passed drc and pex, lvs refused it as described above, and the other cells passed again.
+drc (the kit's KLayout deck and Magic's full rules), lvs and pex passed on the bitcell and the tiles in the run at commit dc118c7, and on the bitcell, the tiles and onarow_core8t_9x15 in the run at commit b392168. In the run at commit f32039c, after the strip's implants were redrawn, onarow_welltap passed drc and pex, lvs refused it as described above, and the other cells passed again. In the run at commit c3e6beb onarow_dummy_edge passed drc, lvs and pex alone, with 1.143 fF of wiring.
