@@ -5,7 +5,8 @@ This table tracks the findings of the design review of the architecture
 (DR1 to DR9), the three cases of the second review (R2-1 to R2-3) and
 the findings of the bitcell layout (L1 to L4 and E1), the review of the first
 changes (K1 to K5), the review of the periphery plan (P1 to P4) and the
-review of the array benches and views (V1 to V8) and the review of the
+review of the array benches and views (V1 to V8, with U1 on the array's
+user guide) and the review of the
 Liberty, datasheet and crossings plan (L1 to L5). For
 each finding it gives the fix, or the reason for none, and the test or run
 that covers it. Today the bitcell (onarow_bitcell8t), its mirrored tiles,
@@ -722,6 +723,13 @@ Review of the array benches and views
        for a read run at 1.2 V, 12.2 s and 72.3 s at 1.0 V. The wtrip
        stretch row at 1.0 V runs at fs_27 and ss_n40 only. In M15 a
        wtrip run took 49 to 60 s, 590.6 s for all eleven.
+   * - U1
+     - medium
+     - ``doc/array.md`` gave a read of 1's hold without mismatch as a
+       bound, access_ns without saying Q is unloaded, and no least
+       precharge.
+     - Now stated, with the least precharge.
+     - Pattern bench's precharge; no bench loads Q or adds mismatch.
 
 Review of the Liberty, datasheet and crossings plan
 ---------------------------------------------------

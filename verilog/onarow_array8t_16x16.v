@@ -75,9 +75,10 @@ module onarow_array8t_16x16 (
                 held = held | (contents[word*BITS +: BITS] & {BITS{read_enable[word]}});
         end
 
-        // Hold the discharged bits until PRE_N falls. With the precharge device off, nothing pulls a
-        // discharged RBL up again, and the keeper is off because its gate is Q. An unknown PRE_N may
-        // precharge, so it makes every held 1 unknown and leaves every held 0.
+        // Hold the discharged bits until PRE_N falls. The precharge device is off, and so is the keeper,
+        // because its gate is Q, so only off-currents lift a discharged RBL. The model does not time
+        // that hold, which is no bound under mismatch (doc/array.md, Column bench). An unknown PRE_N
+        // may precharge, so it makes every held 1 unknown and leaves every held 0.
         if (PRE_N === 1'b0) begin
             held = {BITS{1'b0}};
             lost = 1'b0;

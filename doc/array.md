@@ -10,7 +10,7 @@ The arrays onarow_array8t_8x8, onarow_array8t_9x15 and onarow_array8t_16x16 are 
 |---|---|---|---|
 | WE | input | R | Write enable of each word, active high. A buffer drives WWL of the word. |
 | RE | input | R | Read enable of each word, active high. A buffer drives RWL of the word. |
-| PRE_N | input | 1 | Precharges every RBL to VDD while low. It must rise before any RE rises, by the lead given under Timing rules, and stay high while any RE is high. |
+| PRE_N | input | 1 | Precharges every RBL to VDD while low. It must rise before any RE rises, by the lead given under Timing rules, stay high while any RE is high, and stay low between two read phases for the precharge given there. |
 | D | input | C | Write data. The write drivers put D on WBL and its complement on WBLB. |
 | Q | output | C | Read data, the inverted RBL of each bit. |
 | VDD | supply | 1 | 1.2 V, or 1.0 V for the stretch rows. |
@@ -22,7 +22,7 @@ Every cell powers up in an unknown state, so you must write a word before you re
 
 A read starts with PRE_N low and every RE low. The read phase begins when PRE_N rises and, after the lead given under Timing rules, RE of one word is asserted. Each bit of that word whose stored value is 1 discharges its RBL, and Q follows through the column's read inverter. The read phase ends when RE falls and PRE_N goes low again. A keeper holds every RBL that reads 0 at VDD, so the read phase may last as long as your clock needs, including a stopped clock.
 
-Q does not return to 0 when RE falls. After a read of 1, RBL stays low with the precharge device and the keeper both off, so Q stays 1 until PRE_N falls. After a read of 0, the keeper holds RBL high and Q stays 0. Q therefore holds the word read, and the OR of every word whose RE was high in the read phase, until PRE_N falls, and PRE_N must not fall before RE. The floating RBL of a read of 1 is lifted by the off-current of the precharge device and the keeper, so that hold has a limit, which is shortest at the fast and hot corner (0.71 us at ff_125, Column bench). If you sample Q after RE falls, do it within that time. A read of 0 holds for any length of read phase.
+Q does not return to 0 when RE falls. After a read of 1, RBL stays low with the precharge device and the keeper both off, so Q stays 1 until PRE_N falls. After a read of 0, the keeper holds RBL high and Q stays 0. Q therefore holds the word read, and the OR of every word whose RE was high in the read phase, until PRE_N falls, and PRE_N must not fall before RE. The floating RBL of a read of 1 is lifted by the off-current of the precharge device and the keeper, so that hold has a limit. Without mismatch it is shortest at the fast and hot corner, 0.708 us at 1.2 V and 0.834 us at 1.0 V at ff_125 (Column bench). Local mismatch shortens that hold well below these figures in some columns, so they are no bound for sampling Q after RE falls. A read sampled while RE is high does not depend on the hold. A read of 0 holds for any length of read phase.
 
 A write asserts WE of one word for one pulse while D is stable. Every bit of the word is written together. The write drivers hold WBL and WBLB at all times, because a cell is written only while its WWL is high.
 
@@ -123,7 +123,7 @@ The keeper keeps its first size, pfet_01v8 0.42/1.0, because both bounds hold wi
 
 `tests/test_column_hand.py` checks swing_ns at ss_n40 against a hand calculation on the same extracted netlist. RBL's capacitance is 19.12 fF by a 50 uA current step (11.56 fF of it in the netlist's wiring capacitors), and with RBL 75 mV below VDD the read current is 32.61 uA and the keeper's 0.342 uA. C times 150 mV over their difference gives 88.8 ps against the bench's 113.8 ps. The test takes the ratio between 0.7 and 1.4, which a factor of 2 in C or in the current, or a swing timed from the foot of the RWL edge, would leave. The bench runs about 25 ps behind the hand figure, because RWL15 reaches VDD only half an edge after it crosses VDD/2.
 
-After a read of 1 the off-currents of the precharge device and the keeper charge the floating RBL, and the cells discharge it. The hold part stores 0 in the 15 other cells, because a cell that stores 0 leaks through two off devices in series and so pulls RBL down least. The hold is shortest at ff_125 and 1.2 V, where Q falls 0.708 us after RE, so you must sample Q within that time of RE falling. The project states no bound for the hold, so no row judges it. A 5 ns step gave 0.7126 us there against 0.7081 us at 20 ns. `tests/test_column_hold.py` compares that figure with a hand calculation. With RBL held by a source, every RWL low and PRE_N high, 20.85 nA flows into RBL at 0.342 V, midway between the -11.8 mV that the read leaves and the 0.696 V at which Q crosses VDD/2, and the current step gives C_RBL = 19.05 fF at ff_125. C times that rise over the current gives 0.646 us, and the bench runs 9.5% longer because the current falls from 39.6 nA at 0 V to about 11 nA just below the switching point. The test takes the ratio between 0.7 and 1.4, which a factor of 2 in C or in the current would leave. A probe of the hold part alone over 10 ms at a 1 us step put the hold at 0.53 ms at tt_27 and 4.5 ms at ss_27 (1.2 V), and Q still held after 10 ms at sf_27, ff_n40 and ss_n40. The table below comes from `signoff sim signoff/onarow.toml column --corner tt_27,ss_27,ff_27,sf_27,fs_27,ss_n40,ss_125,ff_n40,ff_125 --at vdd=1.2,1.0 -j 3` on 2026-12-26, in which each run took 9.8 to 10.7 s.
+After a read of 1 the off-currents of the precharge device and the keeper charge the floating RBL, and the cells discharge it. The hold part stores 0 in the 15 other cells, because a cell that stores 0 leaks through two off devices in series and so pulls RBL down least. Without mismatch the hold is shortest at ff_125 and 1.2 V, where Q falls 0.708 us after RE. The bench runs without mismatch, and local mismatch shortens the hold well below that figure in some columns, so it is no bound for sampling Q after RE falls. The project states no bound for the hold, so no row judges it. A 5 ns step gave 0.7126 us there against 0.7081 us at 20 ns. `tests/test_column_hold.py` compares that figure with a hand calculation. With RBL held by a source, every RWL low and PRE_N high, 20.85 nA flows into RBL at 0.342 V, midway between the -11.8 mV that the read leaves and the 0.696 V at which Q crosses VDD/2, and the current step gives C_RBL = 19.05 fF at ff_125. C times that rise over the current gives 0.646 us, and the bench runs 9.5% longer because the current falls from 39.6 nA at 0 V to about 11 nA just below the switching point. The test takes the ratio between 0.7 and 1.4, which a factor of 2 in C or in the current would leave. A probe of the hold part alone over 10 ms at a 1 us step put the hold at 0.53 ms at tt_27 and 4.5 ms at ss_27 (1.2 V), and Q still held after 10 ms at sf_27, ff_n40 and ss_n40. The table below comes from `signoff sim signoff/onarow.toml column --corner tt_27,ss_27,ff_27,sf_27,fs_27,ss_n40,ss_125,ff_n40,ff_125 --at vdd=1.2,1.0 -j 3` on 2026-12-26, in which each run took 9.8 to 10.7 s.
 
 | Corner | hold1_us, 1.2 V | hold1_us, 1.0 V |
 |---|---|---|
@@ -233,7 +233,7 @@ The deck takes the 1.0 V column below 1.1 V. The post script (`onarow/measure/re
 | Figure | Meaning |
 |---|---|
 | swing_ns | RWL15 at VDD/2 at the edge of the core (the driver's output) to RBL15 150 mV below VDD |
-| access_ns | RE15 at VDD/2 at the pin to the last Q of a read-1 bit at VDD/2 |
+| access_ns | RE15 at VDD/2 at the pin to the last Q of a read-1 bit at VDD/2, with Q unloaded |
 | read0_margin_mv | the least distance over the read window between the RBL of a read-0 bit and the switching point |
 | read_ok | 1 when every read-1 Q rises through VDD/2 inside the window and stays there, and every read-0 Q stays below VDD/2 |
 | switch_mv | the read inverter's switching point |
@@ -241,7 +241,7 @@ The deck takes the 1.0 V column below 1.1 V. The post script (`onarow/measure/re
 | lead_ns | PRE_N at VDD/2 to RE15 at VDD/2, at the pins |
 | pre_margin_ns | the buffered PRE_N at 90% of VDD to RWL15 at 10% of VDD, the part of the lead that is spare |
 
-The read window runs from RE15 at VDD/2 to RE15 falling through VDD/2. access_ns is printed only when read_ok is 1. These rows of `signoff/onarow.toml` judge the bench:
+The read window runs from RE15 at VDD/2 to RE15 falling through VDD/2. access_ns is printed only when read_ok is 1. A load on Q adds to access_ns, and the smoke and pattern benches leave Q unloaded too. These rows of `signoff/onarow.toml` judge the bench:
 
 | Row | Figure | Limit | Corners |
 |---|---|---|---|
@@ -400,14 +400,15 @@ The steps were checked against a 25 ps maximum step at ss_n40, outside CI, by re
 
 ## Timing rules
 
-You must keep the rules below. The figures are the largest of `doc/write_timing.csv` at each supply (Write timing, above), all at ss_n40. The Liberty files and the datasheet will give them per corner.
+You must keep the rules below. The figures of t_hold(D), t_pulse(WE) and t_setup(PRE_N) are the largest of `doc/write_timing.csv` at each supply (Write timing, above), all at ss_n40. The Liberty files and the datasheet will give them per corner.
 
 | Parameter | Rule | Measured |
 |---|---|---|
 | t_hold(D) | D must not change for at least t_hold(D) after WE falls. | 1.3 ns at 1.2 V, 25.5 ns at 1.0 V |
 | t_pulse(WE) | WE must stay high for at least t_pulse(WE). | 1.7 ns at 1.2 V, 31.5 ns at 1.0 V |
 | Read phase | Any length, because the keeper holds a read of 0. | keep_ok and keeper_ratio of the column bench, above. |
-| End of the read phase | PRE_N must not fall before RE. Q holds the word read from RE falling until PRE_N falls. | A read of 1 holds for at least 0.708 us at 1.2 V and 0.834 us at 1.0 V, both at ff_125, and a read of 0 for any length (hold1_us of the column bench, above). |
+| End of the read phase | PRE_N must not fall before RE. Q holds the word read from RE falling until PRE_N falls. | Without mismatch a read of 1 held 0.708 us at 1.2 V and 0.834 us at 1.0 V at ff_125 (hold1_us of the column bench, above). Local mismatch shortens that hold well below these figures in some columns, so they are no bound. A read of 0 holds for any length. |
+| Precharge | PRE_N must stay low for at least 4 ns at 1.2 V and 60 ns at 1.0 V between two read phases. | The precharge of the pattern bench, above. At ss_n40 and 1.0 V a much shorter precharge leaves RBL low after a read of 1, and the next read returns the 1. |
 | t_setup(PRE_N) | PRE_N must rise at least t_setup(PRE_N) before any RE rises, so that the buffered PRE_N has turned every precharge device off before RWL rises. | 0.328 ns at 1.2 V, 6.719 ns at 1.0 V. The read bench keeps its own leads of 2 ns at 1.2 V and 40 ns at 1.0 V, with which the buffered PRE_N reached 90% of VDD at least 1.484 ns (1.2 V) and 29.73 ns (1.0 V) before RWL15 reached 10% of VDD, both at ss_n40. |
 
 t_hold(D) is the shortest hold after which the stored node moves by less than 10% of VDD. The D hold time is needed because, when D changes as WE falls, the write driver moves WBLB through a single inverter stage while WWL falls later through the wordline buffer, and the cell that was just written can take the new value of D. This is worst at ss_n40, where a schematic study with estimated loads (`benches/review/d_hold.sp`) needed 850 ps at 1.2 V. A hold 25 ps shorter than t_hold(D) can leave the cell metastable, so the pattern bench changes D at t_hold(D) plus 20%. On the extracted array ss_n40 needs 1.3 ns at 1.2 V. At 1.0 V and ss_n40 the hvt pull-ups of the hd buffers are so slow that WWL fell 21.5 ns after WE, D had to be held 18 ns, and a WE pulse of 3.5 ns wrote nothing, so both limits are given per supply.
