@@ -163,8 +163,9 @@ module {cell} (
 
         // Hold the discharged bits until PRE_N falls. The precharge device is off, and so is the keeper,
         // because its gate is Q, so only off-currents lift a discharged RBL. The model does not time
-        // that hold, which is no bound under mismatch (doc/array.md, Column bench). An unknown PRE_N
-        // may precharge, so it makes every held 1 unknown and leaves every held 0.
+        // that hold, which local mismatch shortens well below the column bench's figures in some
+        // columns (doc/array.md, Column bench). An unknown PRE_N may precharge, so it makes every
+        // held 1 unknown and leaves every held 0.
         if (PRE_N === 1'b0) begin
             held = {{BITS{{1'b0}}}};
             lost = 1'b0;
